@@ -2,20 +2,14 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := $(basename $(notdir $(wildcard schematics/*.cell)))
+CELLS := $(basename $(notdir $(wildcard schematics/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists schematics sim blocks test clean
+.PHONY: all netlists sim blocks test clean
 
 all: netlists
 
-schematics: $(CELLS:%=schematics/%.sch)
-
 netlists: $(NETLISTS)
-
-# SCHEMATICS FROM DEVICE LISTS
-schematics/%.sch: schematics/%.cell tools/mksch.py
-	python3 tools/mksch.py $< $@
 
 # NETLISTS FROM SCHEMATICS
 # xschem leaves a top cell's .subckt lines commented; signoff reads them as they are.

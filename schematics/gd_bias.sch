@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gd_bias: written by tools/mksch.py from schematics/gd_bias.cell} -600 -260 0 0 0.3 0.3 {}
+T {gd_bias: first cut, to be redrawn} -600 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=EN}

@@ -1,35 +1,21 @@
-"""The committed schematics are the writer's output for their device lists."""
+"""Leaf schematics hold kit devices only, and the upper levels hold instances only."""
 
-import subprocess
-import sys
-import tempfile
+import re
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-WRITER = ROOT / "tools" / "mksch.py"
+INSTANCE = re.compile(r"^C \{([^}]*)\} (-?[\d.]+) (-?[\d.]+) \d \d \{name=(\S+)")
+DRAWING = {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym", "lab_wire.sym", "title.sym"}
 
 
-def write(cell_text, name="gd_case"):
-    with tempfile.TemporaryDirectory() as folder:
-        source = Path(folder, f"{name}.cell")
-        source.write_text(cell_text)
-        result = subprocess.run([sys.executable, str(WRITER), str(source), str(Path(folder, "out.sch"))],
-                                capture_output=True, text=True)
-        out = Path(folder, "out.sch")
-        return result, out.read_text() if out.exists() else None
-
-
-class Committed(unittest.TestCase):
-    def test_each_schematic_matches_its_device_list(self):
-        cells = sorted((ROOT / "schematics").glob("*.cell"))
-        self.assertGreater(len(cells), 0)
-        for cell in cells:
-            result, text = write(cell.read_text(), cell.stem)
-            self.assertEqual(result.returncode, 0, result.stderr)
-            committed = (ROOT / "schematics" / f"{cell.stem}.sch").read_text()
-            self.assertEqual(text.replace(f"schematics/{cell.stem}.cell", ""),
-                             committed.replace(f"schematics/{cell.stem}.cell", ""), cell.name)
+def instances(schematic):
+    found = []
+    for line in schematic.read_text().splitlines():
+        match = INSTANCE.match(line)
+        if match and match.group(1) not in DRAWING:
+            found.append((match.group(4), match.group(1)))
+    return found
 
 
 class KitDevicesOnly(unittest.TestCase):
@@ -39,14 +25,20 @@ class KitDevicesOnly(unittest.TestCase):
 
     def test_plain_resistors_are_the_link_estimates(self):
         found = set()
-        for cell in sorted((ROOT / "schematics").glob("*.cell")):
-            for line in cell.read_text().splitlines():
-                words = line.split("|")[0].split()
-                if len(words) > 1 and words[1] == "wire":
-                    self.assertEqual(cell.stem, "gd_tnet", line)
-                    self.assertIn("value=0.5", words, line)
-                    found.add(words[0])
+        schematics = sorted((ROOT / "schematics").glob("*.sch"))
+        self.assertGreater(len(schematics), 0)
+        for schematic in schematics:
+            for name, symbol in instances(schematic):
+                if not symbol.startswith("sg13g2_pr/"):
+                    self.assertEqual((schematic.stem, symbol), ("gd_tnet", "res.sym"), name)
+                    found.add(name)
         self.assertEqual(found, self.LINKS)
+
+    def test_no_multiplier_on_devices(self):
+        for schematic in sorted((ROOT / "schematics").glob("*.sch")):
+            for line in schematic.read_text().splitlines():
+                if line.startswith("C {sg13g2_pr/"):
+                    self.assertNotRegex(line, r"\bm=(?!1\b)", line)
 
     def test_upper_levels_hold_instances_only(self):
         for level in ("goalder_core", "goalder"):
@@ -55,32 +47,6 @@ class KitDevicesOnly(unittest.TestCase):
             self.assertGreater(len(elements), 3, level)
             for line in elements:
                 self.assertEqual(line[0].lower(), "x", line)
-
-
-class Writer(unittest.TestCase):
-    GOOD = "cell gd_case\nport A inout\nport B inout\nR1 rppd P=A M=B w=2u l=10u b=0 | unit\n"
-
-    def test_good_cell(self):
-        result, text = write(self.GOOD)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("lab=A", text)
-        self.assertIn("unit", text)
-
-    def test_multiplier_refused(self):
-        result, _ = write(self.GOOD.replace("b=0", "b=0 m=2"))
-        self.assertNotEqual(result.returncode, 0)
-
-    def test_unconnected_port_refused(self):
-        result, _ = write(self.GOOD + "port C inout\n")
-        self.assertNotEqual(result.returncode, 0)
-
-    def test_missing_pin_refused(self):
-        result, _ = write(self.GOOD.replace(" M=B", ""))
-        self.assertNotEqual(result.returncode, 0)
-
-    def test_garbled_line_refused(self):
-        result, _ = write(self.GOOD + "R2 rppd P=A M=B w\n")
-        self.assertNotEqual(result.returncode, 0)
 
 
 if __name__ == "__main__":
