@@ -4,162 +4,225 @@ K {}
 V {}
 S {}
 E {}
-T {gd_rsw: first cut, to be redrawn} -600 -260 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -120 0 0 {name=p3 lab=EN}
-C {ipin.sym} -400 -80 0 0 {name=p4 lab=RANGE}
-C {opin.sym} -400 -40 0 0 {name=p5 lab=SNS}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=DRV}
-C {iopin.sym} -400 40 0 0 {name=p7 lab=BF}
-C {iopin.sym} -400 80 0 0 {name=p8 lab=BS}
-C {iopin.sym} -400 120 0 0 {name=p9 lab=CF}
-C {iopin.sym} -400 160 0 0 {name=p10 lab=CS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MLN1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=rangen}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=stack1}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {logic NAND, sizes for a few ns edges} 120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MLN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l5 sig_type=std_logic lab=stack1}
-C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 620 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {logic} 720 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MLP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l9 sig_type=std_logic lab=rangen}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 1220 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {logic} 1320 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MLP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 1 {name=l13 sig_type=std_logic lab=rangen}
-C {lab_pin.sym} 1780 0 0 0 {name=l14 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1820 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {logic} 1920 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MLN3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=select}
-C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=rangen}
-C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {inverter} 120 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MLP3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 1 {name=l21 sig_type=std_logic lab=select}
-C {lab_pin.sym} 580 200 0 0 {name=l22 sig_type=std_logic lab=rangen}
-C {lab_pin.sym} 620 170 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 200 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {inverter} 720 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MDN1 w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l25 sig_type=std_logic lab=delay1}
-C {lab_pin.sym} 1180 200 0 0 {name=l26 sig_type=std_logic lab=select}
-C {lab_pin.sym} 1220 230 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {long L for a slow stage} 1320 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MDP1 w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 230 0 1 {name=l29 sig_type=std_logic lab=delay1}
-C {lab_pin.sym} 1780 200 0 0 {name=l30 sig_type=std_logic lab=select}
-C {lab_pin.sym} 1820 170 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {long L for a slow stage} 1920 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CD1 w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 370 0 1 {name=l33 sig_type=std_logic lab=delay1}
-C {lab_pin.sym} 0 430 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {54 fF, about 10 ns of overlap} 120 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MDN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l35 sig_type=std_logic lab=selectd}
-C {lab_pin.sym} 580 400 0 0 {name=l36 sig_type=std_logic lab=delay1}
-C {lab_pin.sym} 620 430 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 400 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {restores the edge} 720 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MDP2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 430 0 1 {name=l39 sig_type=std_logic lab=selectd}
-C {lab_pin.sym} 1180 400 0 0 {name=l40 sig_type=std_logic lab=delay1}
-C {lab_pin.sym} 1220 370 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 400 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {restores the edge} 1320 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MBN1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 1 {name=l43 sig_type=std_logic lab=gateb}
-C {lab_pin.sym} 1780 400 0 0 {name=l44 sig_type=std_logic lab=select}
-C {lab_pin.sym} 1820 430 0 1 {name=l45 sig_type=std_logic lab=stack2}
-C {lab_pin.sym} 1820 400 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {NAND} 1920 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MBN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l47 sig_type=std_logic lab=stack2}
-C {lab_pin.sym} -20 600 0 0 {name=l48 sig_type=std_logic lab=selectd}
-C {lab_pin.sym} 20 630 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 600 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {NAND} 120 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MBP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 1 {name=l51 sig_type=std_logic lab=gateb}
-C {lab_pin.sym} 580 600 0 0 {name=l52 sig_type=std_logic lab=select}
-C {lab_pin.sym} 620 570 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 600 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {NAND} 720 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MBP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 1 {name=l55 sig_type=std_logic lab=gateb}
-C {lab_pin.sym} 1180 600 0 0 {name=l56 sig_type=std_logic lab=selectd}
-C {lab_pin.sym} 1220 570 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 600 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {NAND} 1320 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MCN1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 1 {name=l59 sig_type=std_logic lab=gatecn}
-C {lab_pin.sym} 1780 600 0 0 {name=l60 sig_type=std_logic lab=select}
-C {lab_pin.sym} 1820 630 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 600 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {NOR} 1920 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MCN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l63 sig_type=std_logic lab=gatecn}
-C {lab_pin.sym} -20 800 0 0 {name=l64 sig_type=std_logic lab=selectd}
-C {lab_pin.sym} 20 830 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 800 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {NOR} 120 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MCP1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 830 0 1 {name=l67 sig_type=std_logic lab=gatecn}
-C {lab_pin.sym} 580 800 0 0 {name=l68 sig_type=std_logic lab=select}
-C {lab_pin.sym} 620 770 0 1 {name=l69 sig_type=std_logic lab=stack3}
-C {lab_pin.sym} 620 800 0 1 {name=l70 sig_type=std_logic lab=VDD}
-T {NOR} 720 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MCP2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 830 0 1 {name=l71 sig_type=std_logic lab=stack3}
-C {lab_pin.sym} 1180 800 0 0 {name=l72 sig_type=std_logic lab=selectd}
-C {lab_pin.sym} 1220 770 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 800 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {NOR} 1320 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MCN3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 1 {name=l75 sig_type=std_logic lab=gatec}
-C {lab_pin.sym} 1780 800 0 0 {name=l76 sig_type=std_logic lab=gatecn}
-C {lab_pin.sym} 1820 830 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 800 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {inverter} 1920 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MCP3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l79 sig_type=std_logic lab=gatec}
-C {lab_pin.sym} -20 1000 0 0 {name=l80 sig_type=std_logic lab=gatecn}
-C {lab_pin.sym} 20 970 0 1 {name=l81 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1000 0 1 {name=l82 sig_type=std_logic lab=VDD}
-T {inverter} 120 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MSB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l83 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} 580 1000 0 0 {name=l84 sig_type=std_logic lab=gateb}
-C {lab_pin.sym} 620 1030 0 1 {name=l85 sig_type=std_logic lab=BS}
-C {lab_pin.sym} 620 1000 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {gate current only; long L for the low Vth} 720 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MSC w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l87 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} 1180 1000 0 0 {name=l88 sig_type=std_logic lab=gatec}
-C {lab_pin.sym} 1220 1030 0 1 {name=l89 sig_type=std_logic lab=CS}
-C {lab_pin.sym} 1220 1000 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {gate current only; long L for the low Vth} 1320 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MXB w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 1 {name=l91 sig_type=std_logic lab=DRV}
-C {lab_pin.sym} 1780 1000 0 0 {name=l92 sig_type=std_logic lab=gateb}
-C {lab_pin.sym} 1820 1030 0 1 {name=l93 sig_type=std_logic lab=BF}
-C {lab_pin.sym} 1820 1000 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {12 uA with about 10 mV drop at tt} 1920 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MXC w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l95 sig_type=std_logic lab=DRV}
-C {lab_pin.sym} -20 1200 0 0 {name=l96 sig_type=std_logic lab=gatec}
-C {lab_pin.sym} 20 1230 0 1 {name=l97 sig_type=std_logic lab=CF}
-C {lab_pin.sym} 20 1200 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {same as the B switch} 120 1180 0 0 0.2 0.2 {}
+T {gd_rsw: range select with make-before-break, sense and drive muxes} -200 -520 0 0 0.4 0.4 {}
+T {RANGE and EN} -200 -470 0 0 0.25 0.25 {}
+T {select} 500 -470 0 0 0.25 0.25 {}
+T {overlap delay} 740 -470 0 0 0.25 0.25 {}
+T {B on unless select and selectd} 1240 -470 0 0 0.25 0.25 {}
+T {C on if select or selectd} 1600 -470 0 0 0.25 0.25 {}
+T {sense mux (no network current)} 2260 -470 0 0 0.25 0.25 {}
+T {drive mux} 2660 -470 0 0 0.25 0.25 {}
+C {iopin.sym} -200 -400 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -200 400 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -200 200 0 0 {name=p3 lab=EN}
+C {ipin.sym} -200 -240 0 0 {name=p4 lab=RANGE}
+C {opin.sym} 2420 -160 0 0 {name=p5 lab=SNS}
+C {iopin.sym} 2820 -160 0 0 {name=p6 lab=DRV}
+C {iopin.sym} 2660 100 0 1 {name=p7 lab=BF}
+C {iopin.sym} 2260 100 0 1 {name=p8 lab=BS}
+C {iopin.sym} 2860 100 0 1 {name=p9 lab=CF}
+C {iopin.sym} 2460 100 0 1 {name=p10 lab=CS}
+N -200 -400 3000 -400 {lab=VDD}
+N -200 400 3000 400 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MLP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -240 0 0 {name=MLP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=MLN1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MLN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND: minimum L,
+edges of a few ns} -190 80 0 0 0.2 0.2 {}
+N 20 -270 20 -400 {}
+N 220 -270 220 -400 {}
+N 20 -240 50 -240 {}
+N 50 -240 50 -400 {}
+N 220 -240 250 -240 {}
+N 250 -240 250 -400 {}
+N 20 -210 20 -160 {}
+N 20 -160 220 -160 {}
+N 220 -160 220 -210 {}
+N 120 -160 120 10 {}
+N 120 70 120 120 {}
+N 120 120 120 170 {}
+C {lab_wire.sym} 120 120 0 0 {name=l1 lab=stack1}
+N 120 230 120 400 {}
+N 120 40 150 40 {}
+N 150 40 150 400 {}
+N 120 200 150 200 {}
+N -200 -240 -20 -240 {}
+N -80 -240 -80 40 {}
+N -80 40 80 40 {}
+N -200 200 80 200 {}
+C {lab_pin.sym} 140 -240 0 0 {name=l2 lab=EN}
+N 140 -240 180 -240 {}
+N 220 -160 340 -160 {}
+N 340 -160 480 -160 {}
+C {lab_wire.sym} 340 -160 0 0 {name=l3 lab=rangen}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -240 0 0 {name=MLP3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MLN3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter, PMOS
+twice for even edges} 560 -320 0 0 0.2 0.2 {}
+N 520 -270 520 -400 {}
+N 520 230 520 400 {}
+N 520 -240 550 -240 {}
+N 550 -240 550 -400 {}
+N 520 200 550 200 {}
+N 550 200 550 400 {}
+N 480 -240 480 200 {}
+N 520 -210 520 170 {}
+N 520 0 620 0 {}
+N 620 0 720 0 {}
+C {lab_wire.sym} 620 0 0 0 {name=l4 lab=select}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -240 0 0 {name=MDP1 w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 200 0 0 {name=MDN1 w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L for
+a slow stage} 800 -320 0 0 0.2 0.2 {}
+N 760 -270 760 -400 {}
+N 760 230 760 400 {}
+N 760 -240 790 -240 {}
+N 790 -240 790 -400 {}
+N 760 200 790 200 {}
+N 790 200 790 400 {}
+N 720 -240 720 200 {}
+N 760 -210 760 170 {}
+N 760 0 820 0 {}
+N 820 0 880 0 {}
+C {lab_wire.sym} 820 0 0 0 {name=l5 lab=delay1}
+N 880 0 960 0 {}
+N 880 0 880 170 {}
+N 880 230 880 400 {}
+C {sg13g2_pr/cap_cmim.sym} 880 200 0 0 {name=CD1 w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
+T {54 fF: about
+10 ns of overlap} 900 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -240 0 0 {name=MDP2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=MDN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {restores
+the edge} 1040 -320 0 0 0.2 0.2 {}
+N 1000 -270 1000 -400 {}
+N 1000 230 1000 400 {}
+N 1000 -240 1030 -240 {}
+N 1030 -240 1030 -400 {}
+N 1000 200 1030 200 {}
+N 1030 200 1030 400 {}
+N 960 -240 960 200 {}
+N 1000 -210 1000 170 {}
+N 1000 0 1100 0 {}
+C {lab_pin.sym} 1100 0 0 1 {name=l6 lab=selectd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -240 0 0 {name=MBP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -240 0 0 {name=MBP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 40 0 0 {name=MBN1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 200 0 0 {name=MBN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND: minimum L} 1410 100 0 0 0.2 0.2 {}
+N 1260 -270 1260 -400 {}
+N 1460 -270 1460 -400 {}
+N 1260 -240 1290 -240 {}
+N 1290 -240 1290 -400 {}
+N 1460 -240 1490 -240 {}
+N 1490 -240 1490 -400 {}
+N 1260 -210 1260 -160 {}
+N 1260 -160 1460 -160 {}
+N 1460 -160 1460 -210 {}
+N 1360 -160 1360 10 {}
+N 1360 70 1360 120 {}
+N 1360 120 1360 170 {}
+C {lab_wire.sym} 1360 120 0 0 {name=l7 lab=stack2}
+N 1360 230 1360 400 {}
+N 1360 40 1390 40 {}
+N 1390 40 1390 400 {}
+N 1360 200 1390 200 {}
+C {lab_pin.sym} 1180 -240 0 0 {name=l8 lab=select}
+N 1180 -240 1220 -240 {}
+C {lab_pin.sym} 1380 -240 0 0 {name=l9 lab=selectd}
+N 1380 -240 1420 -240 {}
+C {lab_pin.sym} 1280 40 0 0 {name=l10 lab=select}
+N 1280 40 1320 40 {}
+C {lab_pin.sym} 1280 200 0 0 {name=l11 lab=selectd}
+N 1280 200 1320 200 {}
+N 1460 -160 1540 -160 {}
+C {lab_pin.sym} 1540 -160 0 1 {name=l12 lab=gateb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -300 0 0 {name=MCP2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -140 0 0 {name=MCP1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 160 0 0 {name=MCN1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MCN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NOR: stacked PMOS
+twice as wide} 1760 -200 0 0 0.2 0.2 {}
+N 1700 -330 1700 -400 {}
+N 1700 -270 1700 -220 {}
+N 1700 -220 1700 -170 {}
+C {lab_wire.sym} 1700 -220 0 0 {name=l13 lab=stack3}
+N 1700 -300 1730 -300 {}
+N 1730 -300 1730 -400 {}
+N 1700 -140 1730 -140 {}
+N 1730 -140 1730 -300 {}
+N 1700 -110 1700 40 {}
+N 1620 130 1620 40 {}
+N 1620 40 1760 40 {}
+N 1760 40 1820 40 {}
+C {lab_wire.sym} 1760 40 0 0 {name=l14 lab=gatecn}
+N 1820 40 1820 130 {}
+N 1620 190 1620 400 {}
+N 1820 190 1820 400 {}
+N 1620 160 1650 160 {}
+N 1650 160 1650 400 {}
+N 1820 160 1850 160 {}
+N 1850 160 1850 400 {}
+C {lab_pin.sym} 1620 -300 0 0 {name=l15 lab=selectd}
+N 1620 -300 1660 -300 {}
+C {lab_pin.sym} 1620 -140 0 0 {name=l16 lab=select}
+N 1620 -140 1660 -140 {}
+C {lab_pin.sym} 1540 160 0 0 {name=l17 lab=select}
+N 1540 160 1580 160 {}
+C {lab_pin.sym} 1740 160 0 0 {name=l18 lab=selectd}
+N 1740 160 1780 160 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -240 0 0 {name=MCP3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 200 0 0 {name=MCN3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter} 2040 -320 0 0 0.2 0.2 {}
+N 2000 -270 2000 -400 {}
+N 2000 230 2000 400 {}
+N 2000 -240 2030 -240 {}
+N 2030 -240 2030 -400 {}
+N 2000 200 2030 200 {}
+N 2030 200 2030 400 {}
+N 1960 -240 1960 200 {}
+N 1820 40 1960 40 {}
+N 2000 -210 2000 170 {}
+N 2000 0 2080 0 {}
+C {lab_pin.sym} 2080 0 0 1 {name=l19 lab=gatec}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MSB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=MSC w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate current only,
+long L for the low Vth} 2300 -260 0 0 0.2 0.2 {}
+N 2320 -30 2320 -100 {}
+N 2320 -100 2520 -100 {}
+N 2520 -100 2520 -30 {}
+N 2420 -100 2420 -160 {}
+N 2320 30 2320 100 {}
+N 2320 100 2260 100 {}
+N 2520 30 2520 100 {}
+N 2520 100 2460 100 {}
+N 2320 0 2350 0 {}
+N 2350 0 2350 400 {}
+N 2520 0 2550 0 {}
+N 2550 0 2550 400 {}
+C {lab_pin.sym} 2240 0 0 0 {name=l20 lab=gateb}
+N 2240 0 2280 0 {}
+C {lab_pin.sym} 2440 0 0 0 {name=l21 lab=gatec}
+N 2440 0 2480 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MXB w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 0 0 0 {name=MXC w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12 uA with about
+10 mV drop at tt} 2700 -260 0 0 0.2 0.2 {}
+N 2720 -30 2720 -100 {}
+N 2720 -100 2920 -100 {}
+N 2920 -100 2920 -30 {}
+N 2820 -100 2820 -160 {}
+N 2720 30 2720 100 {}
+N 2720 100 2660 100 {}
+N 2920 30 2920 100 {}
+N 2920 100 2860 100 {}
+N 2720 0 2750 0 {}
+N 2750 0 2750 400 {}
+N 2920 0 2950 0 {}
+N 2950 0 2950 400 {}
+C {lab_pin.sym} 2640 0 0 0 {name=l22 lab=gateb}
+N 2640 0 2680 0 {}
+C {lab_pin.sym} 2840 0 0 0 {name=l23 lab=gatec}
+N 2840 0 2880 0 {}
