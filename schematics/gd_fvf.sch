@@ -4,214 +4,332 @@ K {}
 V {}
 S {}
 E {}
-T {gd_fvf: first cut, to be redrawn} -600 -260 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -120 0 0 {name=p3 lab=EN}
-C {ipin.sym} -400 -80 0 0 {name=p4 lab=VREF}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=VCF}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=VCS}
-C {ipin.sym} -400 40 0 0 {name=p7 lab=PB}
-C {ipin.sym} -400 80 0 0 {name=p8 lab=NB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPT1 w=2u l=2u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=common}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {2u/2u: one PB unit, 5 uA tail} 120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPA w=40u l=1u ng=4 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l5 sig_type=std_logic lab=folda}
-C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=VCS}
-C {lab_pin.sym} 620 -30 0 1 {name=l7 sig_type=std_logic lab=common}
-C {lab_pin.sym} 620 0 0 1 {name=l8 sig_type=std_logic lab=common}
-T {40u/1u: weak inversion, Vsg 0.43 V at ss_cold leaves the tail 0.25 V} 720 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPB w=40u l=1u ng=4 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l9 sig_type=std_logic lab=foldb}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1220 -30 0 1 {name=l11 sig_type=std_logic lab=common}
-C {lab_pin.sym} 1220 0 0 1 {name=l12 sig_type=std_logic lab=common}
-T {40u/1u: matches MPA} 1320 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNFA w=2u l=2u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l13 sig_type=std_logic lab=folda}
-C {lab_pin.sym} 1780 0 0 0 {name=l14 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1820 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {2u/2u: NB unit, 2.5 uA pair plus 2.5 uA branch} 1920 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNFB w=2u l=2u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=foldb}
-C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {2u/2u: matches MNFA} 120 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNCA w=4u l=2u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l21 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 580 200 0 0 {name=l22 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 620 230 0 1 {name=l23 sig_type=std_logic lab=folda}
-C {lab_pin.sym} 620 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {4u/2u: long L for output resistance at 125 C} 720 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNCB w=4u l=2u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l25 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1180 200 0 0 {name=l26 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 1220 230 0 1 {name=l27 sig_type=std_logic lab=foldb}
-C {lab_pin.sym} 1220 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {4u/2u: matches MNCA} 1320 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MPMA w=5u l=1u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 230 0 1 {name=l29 sig_type=std_logic lab=topa}
-C {lab_pin.sym} 1780 200 0 0 {name=l30 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1820 170 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {5u/1u: moderate inversion, Vsg low enough for the cascode below} 1920 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPMB w=5u l=1u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l33 sig_type=std_logic lab=topb}
-C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 20 370 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 400 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {5u/1u: matches MPMA} 120 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MPCA w=5u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 430 0 1 {name=l37 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 580 400 0 0 {name=l38 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 620 370 0 1 {name=l39 sig_type=std_logic lab=topa}
-C {lab_pin.sym} 620 400 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {5u/0.5u: weak inversion cascode, lets the gate rise to VDD - 0.3 V} 720 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MPCB w=5u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 430 0 1 {name=l41 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1180 400 0 0 {name=l42 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1220 370 0 1 {name=l43 sig_type=std_logic lab=topb}
-C {lab_pin.sym} 1220 400 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {5u/0.5u: matches MPCA} 1320 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 400 0 0 {name=RB w=0.5u l=150u b=0 body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1800 370 0 1 {name=l45 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1800 430 0 1 {name=l46 sig_type=std_logic lab=pcas}
-T {78 kohm: 0.17 V at 2.3 uA holds MPMA and MPMB in saturation} 1920 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPN w=1u l=2u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l47 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} -20 600 0 0 {name=l48 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20 570 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 600 0 1 {name=l50 sig_type=std_logic lab=VDD}
-T {1u/2u: half PB unit, 2.5 uA} 120 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNN w=1u l=8u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l51 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 580 600 0 0 {name=l52 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 620 630 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 600 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {1u/8u: ncas near 0.56 V, fold nodes 0.2 to 0.34 V over corners} 720 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MPS w=30u l=0.5u ng=6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 1 {name=l55 sig_type=std_logic lab=VCF}
-C {lab_pin.sym} 1180 600 0 0 {name=l56 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1220 570 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 600 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {30u/0.5u: 63 to 73 uA at Vsg 0.42 to 0.60 V} 1320 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MNPULL1 w=2u l=2u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 1 {name=l59 sig_type=std_logic lab=VCF}
-C {lab_pin.sym} 1780 600 0 0 {name=l60 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1820 630 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 600 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {2u/2u: NB unit, three give the 15 uA pull-down} 1920 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNPULL2 w=2u l=2u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l63 sig_type=std_logic lab=VCF}
-C {lab_pin.sym} -20 800 0 0 {name=l64 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 20 830 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 800 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {2u/2u: NB unit, three give the 15 uA pull-down} 120 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MNPULL3 w=2u l=2u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 770 0 1 {name=l67 sig_type=std_logic lab=VCF}
-C {lab_pin.sym} 580 800 0 0 {name=l68 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 620 830 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 800 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {2u/2u: NB unit, three give the 15 uA pull-down} 720 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=RZ w=2u l=46u b=0 body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1200 770 0 1 {name=l71 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1200 830 0 1 {name=l72 sig_type=std_logic lab=zero}
-T {6 kohm: zero near 5 MHz, below the VC pole with 5 pF} 1320 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=CC w=57.7u l=57.7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1800 770 0 1 {name=l73 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 1800 830 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {5 pF: dominant pole at the shunt gate, tied to VDD for supply rejection} 1920 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CREF w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 970 0 1 {name=l75 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 0 1030 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {2 pF: low pass with the 10 kohm VREF feed} 120 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNDET w=2u l=1u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l77 sig_type=std_logic lab=det}
-C {lab_pin.sym} 580 1000 0 0 {name=l78 sig_type=std_logic lab=VCF}
-C {lab_pin.sym} 620 1030 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 1000 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {2u/1u: holds det below 30 mV at VCF = 0.4 V in every corner} 720 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPDET w=0.4u l=2u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1030 0 1 {name=l81 sig_type=std_logic lab=det}
-C {lab_pin.sym} 1180 1000 0 0 {name=l82 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1220 970 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 1000 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {0.4u/2u: 1 uA from PB} 1320 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNBST w=0.3u l=0.13u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 1 {name=l85 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1780 1000 0 0 {name=l86 sig_type=std_logic lab=det}
-C {lab_pin.sym} 1820 1030 0 1 {name=l87 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 1820 1000 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {0.3u/0.13u: short channel, low leakage onto the gate at 125 C} 1920 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNBI w=8u l=2u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l89 sig_type=std_logic lab=boost}
-C {lab_pin.sym} -20 1200 0 0 {name=l90 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 20 1230 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1200 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {8u/2u: limits the boost to 20 uA to avoid chatter} 120 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MPI w=1u l=0.13u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1230 0 1 {name=l93 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 580 1200 0 0 {name=l94 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 620 1170 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 1200 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {1u/0.13u: inverter} 720 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MNI w=0.5u l=0.13u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l97 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1180 1200 0 0 {name=l98 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1220 1230 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1200 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {0.5u/0.13u: inverter} 1320 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MPEG w=1u l=0.13u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1230 0 1 {name=l101 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1780 1200 0 0 {name=l102 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1820 1170 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 1200 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {1u/0.13u: shunt off} 1920 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPEM w=1u l=0.13u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 1 {name=l105 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} -20 1400 0 0 {name=l106 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 1370 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1400 0 1 {name=l108 sig_type=std_logic lab=VDD}
-T {1u/0.13u: mirror to VDD} 120 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MNEC w=1u l=0.13u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l109 sig_type=std_logic lab=common}
-C {lab_pin.sym} 580 1400 0 0 {name=l110 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 620 1430 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 1400 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {1u/0.13u: pair source and well to VSS} 720 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MNEFA w=0.5u l=0.13u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 1 {name=l113 sig_type=std_logic lab=folda}
-C {lab_pin.sym} 1180 1400 0 0 {name=l114 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1220 1430 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1400 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {0.5u/0.13u: fold node to VSS} 1320 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MNEFB w=0.5u l=0.13u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1370 0 1 {name=l117 sig_type=std_logic lab=foldb}
-C {lab_pin.sym} 1780 1400 0 0 {name=l118 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1820 1430 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 1400 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {0.5u/0.13u: fold node to VSS} 1920 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNEN w=1u l=0.13u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l121 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} -20 1600 0 0 {name=l122 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 1630 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1600 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {1u/0.13u: cascode bias to VSS} 120 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MNED w=1u l=0.13u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 1 {name=l125 sig_type=std_logic lab=det}
-C {lab_pin.sym} 580 1600 0 0 {name=l126 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 620 1630 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 1600 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {1u/0.13u: detector off} 720 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MNEV w=1u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 1 {name=l129 sig_type=std_logic lab=VCF}
-C {lab_pin.sym} 1180 1600 0 0 {name=l130 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1220 1630 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1600 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {1u/0.5u: VCF to VSS, longer L for low leakage on VC} 1320 1580 0 0 0.2 0.2 {}
+T {gd_fvf: VC buffer, folded-cascode error stage driving a PMOS shunt source} -500 -860 0 0 0.4 0.4 {}
+T {input pair} 200 -800 0 0 0.25 0.25 {}
+T {fold and cascode mirror} 600 -800 0 0 0.25 0.25 {}
+T {compensation and shunt} 1000 -800 0 0 0.25 0.25 {}
+T {start-up boost} 1700 -800 0 0 0.25 0.25 {}
+T {cascode bias} 2100 -800 0 0 0.25 0.25 {}
+T {power-down} 2300 -800 0 0 0.25 0.25 {}
+C {iopin.sym} -500 -700 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -500 700 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -500 100 0 0 {name=p3 lab=EN}
+C {ipin.sym} -500 -200 0 0 {name=p4 lab=VREF}
+C {iopin.sym} 1620 -100 0 0 {name=p5 lab=VCF}
+C {iopin.sym} -500 -300 0 1 {name=p6 lab=VCS}
+C {ipin.sym} -500 200 0 0 {name=p7 lab=PB}
+C {ipin.sym} -500 300 0 0 {name=p8 lab=NB}
+N -500 -700 3500 -700 {lab=VDD}
+N -500 700 3500 700 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -560 0 0 {name=MPT1 w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one PB unit,
+5 uA tail} 340 -520 0 0 0.15 0.15 {}
+N 320 -590 320 -700 {}
+N 320 -560 350 -560 {}
+N 350 -560 350 -700 {}
+C {lab_pin.sym} 240 -560 0 0 {name=l1 lab=PB}
+N 240 -560 280 -560 {}
+N 320 -530 320 -470 {}
+N 320 -470 320 -420 {}
+C {lab_wire.sym} 320 -470 0 0 {name=l2 lab=common}
+N 220 -420 490 -420 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPA w=40u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak inversion: Vsg 0.43 V
+at ss_cold leaves the tail 0.25 V} 60 -250 0 0 0.15 0.15 {}
+N 220 -420 220 -330 {}
+N 220 -300 250 -300 {}
+N 250 -300 250 -420 {}
+N -500 -300 180 -300 {}
+N 220 -270 220 400 {}
+N 220 400 420 400 {}
+N 420 400 620 400 {}
+C {lab_wire.sym} 420 400 0 0 {name=l3 lab=folda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -300 0 0 {name=MPB w=40u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches MPA} 480 -250 0 0 0.15 0.15 {}
+N 460 -420 460 -330 {}
+N 460 -300 490 -300 {}
+N 490 -300 490 -420 {}
+N -500 -200 400 -200 {}
+N 400 -200 400 -300 {}
+N 400 -300 420 -300 {}
+N 460 -270 460 380 {}
+N 460 380 700 380 {}
+N 700 380 820 380 {}
+C {lab_wire.sym} 700 380 0 0 {name=l4 lab=foldb}
+C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=CREF w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+T {2 pF: low pass with
+the 10 kohm VREF feed} 30 -60 0 0 0.15 0.15 {}
+N 0 -200 0 -130 {}
+N 0 -70 0 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNCA w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long L for output
+resistance at 125 C} 660 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MNFA w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NB unit: 2.5 uA pair
+plus 2.5 uA branch} 660 540 0 0 0.15 0.15 {}
+N 620 330 620 470 {}
+N 620 530 620 700 {}
+N 620 300 650 300 {}
+N 650 300 650 700 {}
+N 620 500 650 500 {}
+C {lab_pin.sym} 540 300 0 0 {name=l5 lab=ncas}
+N 540 300 580 300 {}
+C {lab_pin.sym} 540 500 0 0 {name=l6 lab=NB}
+N 540 500 580 500 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNCB w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MNCA} 860 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MNFB w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MNFA} 860 540 0 0 0.15 0.15 {}
+N 820 330 820 470 {}
+N 820 530 820 700 {}
+N 820 300 850 300 {}
+N 850 300 850 700 {}
+N 820 500 850 500 {}
+C {lab_pin.sym} 740 300 0 0 {name=l7 lab=ncas}
+N 740 300 780 300 {}
+C {lab_pin.sym} 740 500 0 0 {name=l8 lab=NB}
+N 740 500 780 500 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=MPMA w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {moderate inversion, Vsg low
+enough for the cascode below} 660 -640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=MPCA w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak-inversion cascode, lets
+the gate rise to VDD - 0.3 V} 640 -370 0 0 0.15 0.15 {}
+N 620 -590 620 -700 {}
+N 620 -560 650 -560 {}
+N 650 -560 650 -700 {}
+N 620 -420 650 -420 {}
+N 650 -420 650 -560 {}
+N 620 -530 620 -490 {}
+N 620 -490 620 -450 {}
+C {lab_wire.sym} 620 -490 0 0 {name=l9 lab=topa}
+N 620 -390 620 -300 {}
+N 620 -300 620 -130 {}
+C {sg13g2_pr/rppd.sym} 620 -100 0 0 {name=RB w=0.5u l=150u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+T {78 kohm: 0.17 V at 2.3 uA holds
+MPMA and MPMB in saturation} 650 -160 0 0 0.15 0.15 {}
+N 620 -70 620 100 {}
+N 620 100 620 270 {}
+C {lab_wire.sym} 620 100 0 0 {name=l10 lab=pcas}
+N 620 -300 570 -300 {}
+N 570 -300 520 -300 {}
+C {lab_wire.sym} 570 -300 0 0 {name=l11 lab=mirror}
+N 520 -300 520 -560 {}
+N 520 -560 580 -560 {}
+C {lab_pin.sym} 550 -420 0 0 {name=l12 lab=pcas}
+N 550 -420 580 -420 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=MPMB w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches MPMA} 860 -640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -420 0 0 {name=MPCB w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches MPCA} 860 -440 0 0 0.15 0.15 {}
+N 820 -590 820 -700 {}
+N 820 -560 850 -560 {}
+N 850 -560 850 -700 {}
+N 820 -420 850 -420 {}
+N 850 -420 850 -560 {}
+N 820 -530 820 -490 {}
+N 820 -490 820 -450 {}
+C {lab_wire.sym} 820 -490 0 0 {name=l13 lab=topb}
+C {lab_pin.sym} 760 -560 0 0 {name=l14 lab=mirror}
+N 760 -560 780 -560 {}
+C {lab_pin.sym} 760 -420 0 0 {name=l15 lab=pcas}
+N 760 -420 780 -420 {}
+N 820 -390 820 -200 {}
+N 820 -200 820 270 {}
+N 820 -200 1000 -200 {}
+N 1000 -200 1050 -200 {}
+N 1050 -200 1100 -200 {}
+C {lab_wire.sym} 1050 -200 0 0 {name=l16 lab=gate}
+C {sg13g2_pr/rppd.sym} 1000 -330 2 0 {name=RZ w=2u l=46u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+T {6 kohm: zero near 5 MHz,
+below the VC pole} 1030 -320 0 0 0.15 0.15 {}
+N 1000 -300 1000 -200 {}
+N 1000 -360 1000 -400 {}
+N 1000 -400 1000 -440 {}
+C {lab_wire.sym} 1000 -400 0 0 {name=l17 lab=zero}
+C {sg13g2_pr/cap_cmim.sym} 1000 -470 2 0 {name=CC w=57.7u l=57.7u m=1 model=cap_cmim spiceprefix=X}
+T {5 pF: dominant pole at the shunt
+gate, to VDD for supply rejection} 1030 -520 0 0 0.15 0.15 {}
+N 1000 -500 1000 -700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=MPS w=30u l=0.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {63 to 73 uA at
+Vsg 0.42 to 0.60 V} 1260 -640 0 0 0.15 0.15 {}
+N 1100 -200 1100 -560 {}
+N 1100 -560 1180 -560 {}
+N 1220 -590 1220 -700 {}
+N 1220 -560 1250 -560 {}
+N 1250 -560 1250 -700 {}
+N 1220 -530 1220 -100 {}
+N 1220 -100 1220 300 {}
+N 1220 300 1220 370 {}
+N 1220 -100 1620 -100 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNPULL1 w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 400 0 0 {name=MNPULL2 w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 400 0 0 {name=MNPULL3 w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NB units: three give
+the 15 uA pull-down} 1260 470 0 0 0.15 0.15 {}
+N 1220 430 1220 700 {}
+N 1220 400 1250 400 {}
+N 1250 400 1250 700 {}
+C {lab_pin.sym} 1140 400 0 0 {name=l18 lab=NB}
+N 1140 400 1180 400 {}
+N 1380 370 1380 300 {}
+N 1380 300 1220 300 {}
+N 1380 430 1380 700 {}
+N 1380 400 1410 400 {}
+N 1410 400 1410 700 {}
+C {lab_pin.sym} 1300 400 0 0 {name=l19 lab=NB}
+N 1300 400 1340 400 {}
+N 1540 370 1540 300 {}
+N 1540 300 1380 300 {}
+N 1540 430 1540 700 {}
+N 1540 400 1570 400 {}
+N 1570 400 1570 700 {}
+C {lab_pin.sym} 1460 400 0 0 {name=l20 lab=NB}
+N 1460 400 1500 400 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -560 0 0 {name=MPDET w=0.4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 uA from PB} 1760 -640 0 0 0.15 0.15 {}
+N 1720 -590 1720 -700 {}
+N 1720 -560 1750 -560 {}
+N 1750 -560 1750 -700 {}
+C {lab_pin.sym} 1640 -560 0 0 {name=l21 lab=PB}
+N 1640 -560 1680 -560 {}
+N 1720 -530 1720 -300 {}
+N 1720 -300 1720 -100 {}
+N 1720 -100 1720 370 {}
+C {lab_wire.sym} 1720 -300 0 0 {name=l22 lab=det}
+N 1620 -100 1620 400 {}
+N 1620 400 1680 400 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 0 {name=MNDET w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds det below 30 mV
+at VCF = 0.4 V} 1760 470 0 0 0.15 0.15 {}
+N 1720 430 1720 700 {}
+N 1720 400 1750 400 {}
+N 1750 400 1750 700 {}
+N 1720 -100 1880 -100 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=MNBST w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short channel: low leakage
+onto the gate at 125 C} 1960 -60 0 0 0.15 0.15 {}
+N 1920 -100 1950 -100 {}
+N 1950 -100 1950 700 {}
+N 1920 -130 1920 -200 {}
+C {lab_pin.sym} 1920 -200 0 1 {name=l23 lab=gate}
+N 1920 -70 1920 150 {}
+N 1920 150 1920 370 {}
+C {lab_wire.sym} 1920 150 0 0 {name=l24 lab=boost}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MNBI w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {limits the boost to
+20 uA against chatter} 1960 470 0 0 0.15 0.15 {}
+N 1920 430 1920 700 {}
+N 1920 400 1950 400 {}
+C {lab_pin.sym} 1840 400 0 0 {name=l25 lab=NB}
+N 1840 400 1880 400 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -560 0 0 {name=MPN w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half PB unit,
+2.5 uA} 2160 -640 0 0 0.15 0.15 {}
+N 2120 -590 2120 -700 {}
+N 2120 -560 2150 -560 {}
+N 2150 -560 2150 -700 {}
+C {lab_pin.sym} 2040 -560 0 0 {name=l26 lab=PB}
+N 2040 -560 2080 -560 {}
+N 2120 -530 2120 0 {}
+N 2120 0 2120 370 {}
+C {lab_wire.sym} 2120 0 0 0 {name=l27 lab=ncas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MNN w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ncas near 0.56 V, fold
+nodes 0.2 to 0.34 V} 2160 470 0 0 0.15 0.15 {}
+N 2120 430 2120 700 {}
+N 2120 400 2150 400 {}
+N 2150 400 2150 700 {}
+N 2080 400 2080 340 {}
+N 2080 340 2120 340 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=MPI w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=MNI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {EN inverter} 2340 -100 0 0 0.15 0.15 {}
+N 2320 -590 2320 -700 {}
+N 2320 430 2320 700 {}
+N 2320 -560 2350 -560 {}
+N 2350 -560 2350 -700 {}
+N 2320 400 2350 400 {}
+N 2350 400 2350 700 {}
+N 2280 -560 2280 400 {}
+C {lab_pin.sym} 2240 0 0 0 {name=l28 lab=EN}
+N 2240 0 2280 0 {}
+N 2320 -530 2320 0 {}
+N 2320 0 2320 370 {}
+N 2320 0 2380 0 {}
+C {lab_pin.sym} 2380 0 0 1 {name=l29 lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -560 0 0 {name=MPEG w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shunt off} 2540 -460 0 0 0.15 0.15 {}
+N 2520 -590 2520 -700 {}
+N 2520 -560 2550 -560 {}
+N 2550 -560 2550 -700 {}
+C {lab_pin.sym} 2440 -560 0 0 {name=l30 lab=EN}
+N 2440 -560 2480 -560 {}
+N 2520 -530 2520 -480 {}
+C {lab_pin.sym} 2520 -480 0 1 {name=l31 lab=gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -560 0 0 {name=MPEM w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror to VDD} 2740 -460 0 0 0.15 0.15 {}
+N 2720 -590 2720 -700 {}
+N 2720 -560 2750 -560 {}
+N 2750 -560 2750 -700 {}
+C {lab_pin.sym} 2640 -560 0 0 {name=l32 lab=EN}
+N 2640 -560 2680 -560 {}
+N 2720 -530 2720 -480 {}
+C {lab_pin.sym} 2720 -480 0 1 {name=l33 lab=mirror}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=MNEC w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair source
+and well} 2540 460 0 0 0.15 0.15 {}
+N 2520 370 2520 320 {}
+C {lab_pin.sym} 2520 320 0 1 {name=l34 lab=common}
+C {lab_pin.sym} 2440 400 0 0 {name=l35 lab=enb}
+N 2440 400 2480 400 {}
+N 2520 430 2520 700 {}
+N 2520 400 2550 400 {}
+N 2550 400 2550 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 400 0 0 {name=MNEFA w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold node} 2720 460 0 0 0.15 0.15 {}
+N 2700 370 2700 320 {}
+C {lab_pin.sym} 2700 320 0 1 {name=l36 lab=folda}
+C {lab_pin.sym} 2620 400 0 0 {name=l37 lab=enb}
+N 2620 400 2660 400 {}
+N 2700 430 2700 700 {}
+N 2700 400 2730 400 {}
+N 2730 400 2730 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 400 0 0 {name=MNEFB w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold node} 2900 460 0 0 0.15 0.15 {}
+N 2880 370 2880 320 {}
+C {lab_pin.sym} 2880 320 0 1 {name=l38 lab=foldb}
+C {lab_pin.sym} 2800 400 0 0 {name=l39 lab=enb}
+N 2800 400 2840 400 {}
+N 2880 430 2880 700 {}
+N 2880 400 2910 400 {}
+N 2910 400 2910 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 400 0 0 {name=MNEN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode bias} 3080 460 0 0 0.15 0.15 {}
+N 3060 370 3060 320 {}
+C {lab_pin.sym} 3060 320 0 1 {name=l40 lab=ncas}
+C {lab_pin.sym} 2980 400 0 0 {name=l41 lab=enb}
+N 2980 400 3020 400 {}
+N 3060 430 3060 700 {}
+N 3060 400 3090 400 {}
+N 3090 400 3090 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 400 0 0 {name=MNED w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {detector} 3260 460 0 0 0.15 0.15 {}
+N 3240 370 3240 320 {}
+C {lab_pin.sym} 3240 320 0 1 {name=l42 lab=det}
+C {lab_pin.sym} 3160 400 0 0 {name=l43 lab=enb}
+N 3160 400 3200 400 {}
+N 3240 430 3240 700 {}
+N 3240 400 3270 400 {}
+N 3270 400 3270 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 400 0 0 {name=MNEV w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {longer L: low
+leakage on VC} 3440 460 0 0 0.15 0.15 {}
+N 3420 370 3420 320 {}
+C {lab_pin.sym} 3420 320 0 1 {name=l44 lab=VCF}
+C {lab_pin.sym} 3340 400 0 0 {name=l45 lab=enb}
+N 3340 400 3380 400 {}
+N 3420 430 3420 700 {}
+N 3420 400 3450 400 {}
+N 3450 400 3450 700 {}
