@@ -4,277 +4,392 @@ K {}
 V {}
 S {}
 E {}
-T {gd_bias: first cut, to be redrawn} -600 -260 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -120 0 0 {name=p3 lab=EN}
-C {opin.sym} -400 -80 0 0 {name=p4 lab=PB}
-C {opin.sym} -400 -40 0 0 {name=p5 lab=NB}
-C {opin.sym} -400 0 0 0 {name=p6 lab=PCAS}
-C {opin.sym} -400 40 0 0 {name=p7 lab=BIASOK}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=core}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=core}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {20u/2u: weak inversion at 5 uA, long L against DIBL} 120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l5 sig_type=std_logic lab=foot}
-C {lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=core}
-C {lab_pin.sym} 620 30 0 1 {name=l7 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 620 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {20u/2u: one of eight copies of M1, K = 8} 720 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l9 sig_type=std_logic lab=foot}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=core}
-C {lab_pin.sym} 1220 30 0 1 {name=l11 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 1220 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {20u/2u: copy of M1} 1320 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M4 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l13 sig_type=std_logic lab=foot}
-C {lab_pin.sym} 1780 0 0 0 {name=l14 sig_type=std_logic lab=core}
-C {lab_pin.sym} 1820 30 0 1 {name=l15 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 1820 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {20u/2u: copy of M1} 1920 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=foot}
-C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=core}
-C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {20u/2u: copy of M1} 120 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M6 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l21 sig_type=std_logic lab=foot}
-C {lab_pin.sym} 580 200 0 0 {name=l22 sig_type=std_logic lab=core}
-C {lab_pin.sym} 620 230 0 1 {name=l23 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 620 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {20u/2u: copy of M1} 720 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M7 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l25 sig_type=std_logic lab=foot}
-C {lab_pin.sym} 1180 200 0 0 {name=l26 sig_type=std_logic lab=core}
-C {lab_pin.sym} 1220 230 0 1 {name=l27 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 1220 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {20u/2u: copy of M1} 1320 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M8 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 1 {name=l29 sig_type=std_logic lab=foot}
-C {lab_pin.sym} 1780 200 0 0 {name=l30 sig_type=std_logic lab=core}
-C {lab_pin.sym} 1820 230 0 1 {name=l31 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 1820 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {20u/2u: copy of M1} 1920 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M9 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l33 sig_type=std_logic lab=foot}
-C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=core}
-C {lab_pin.sym} 20 430 0 1 {name=l35 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 20 400 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {20u/2u: copy of M1} 120 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M10 w=10u l=1u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l37 sig_type=std_logic lab=top}
-C {lab_pin.sym} 580 400 0 0 {name=l38 sig_type=std_logic lab=top}
-C {lab_pin.sym} 620 430 0 1 {name=l39 sig_type=std_logic lab=core}
-C {lab_pin.sym} 620 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {10u/1u: cascode diode, top one Vgs above core} 720 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M11 w=10u l=1u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l41 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1180 400 0 0 {name=l42 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1220 430 0 1 {name=l43 sig_type=std_logic lab=foot}
-C {lab_pin.sym} 1220 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {10u/1u: same as M10, so foot sits at V(core)} 1320 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 400 0 0 {name=R1 w=2u l=52u b=0 body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1800 370 0 1 {name=l45 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 1800 430 0 1 {name=l46 sig_type=std_logic lab=tap}
-T {2u/52u: with R2 13.6 kohm, 68 mV at 5 uA} 1920 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R2 w=2u l=52u b=0 body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 570 0 1 {name=l47 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 0 630 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {2u/52u: same segment as R1} 120 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M12 w=2u l=2u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 1 {name=l49 sig_type=std_logic lab=top}
-C {lab_pin.sym} 580 600 0 0 {name=l50 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 620 570 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 600 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {2u/2u: unit, mirrors PB into top} 720 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M13 w=2u l=2u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 1 {name=l53 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1180 600 0 0 {name=l54 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1220 570 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 600 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {2u/2u: PB diode, the 5 uA unit itself} 1320 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=M14 w=2u l=2u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 630 0 1 {name=l57 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1780 600 0 0 {name=l58 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1820 570 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 600 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {2u/2u: one unit into NB} 1920 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M15 w=2u l=2u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l61 sig_type=std_logic lab=NB}
-C {lab_pin.sym} -20 800 0 0 {name=l62 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 20 830 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 800 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {2u/2u: NB unit diode} 120 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M16 w=1u l=2u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 770 0 1 {name=l65 sig_type=std_logic lab=PCAS}
-C {lab_pin.sym} 580 800 0 0 {name=l66 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 620 830 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 800 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {1u/2u: half unit, 2.5 uA} 720 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=M17 w=1u l=4u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 830 0 1 {name=l69 sig_type=std_logic lab=PCAS}
-C {lab_pin.sym} 1180 800 0 0 {name=l70 sig_type=std_logic lab=PCAS}
-C {lab_pin.sym} 1220 770 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 800 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {1u/4u: VDD - PCAS = 0.81 V at 2.5 uA} 1320 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=M20 w=1u l=2u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 830 0 1 {name=l73 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1780 800 0 0 {name=l74 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1820 770 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 800 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {1u/2u: half unit, 2.5 uA} 1920 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M21 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l77 sig_type=std_logic lab=sense}
-C {lab_pin.sym} -20 1000 0 0 {name=l78 sig_type=std_logic lab=core}
-C {lab_pin.sym} 20 1030 0 1 {name=l79 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 20 1000 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {20u/2u: replica of M2} 120 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=M22 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l81 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 580 1000 0 0 {name=l82 sig_type=std_logic lab=core}
-C {lab_pin.sym} 620 1030 0 1 {name=l83 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 620 1000 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {20u/2u: replica of M2} 720 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M23 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l85 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1180 1000 0 0 {name=l86 sig_type=std_logic lab=core}
-C {lab_pin.sym} 1220 1030 0 1 {name=l87 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 1220 1000 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {20u/2u: replica of M2} 1320 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=M24 w=20u l=2u ng=2 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 1 {name=l89 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1780 1000 0 0 {name=l90 sig_type=std_logic lab=core}
-C {lab_pin.sym} 1820 1030 0 1 {name=l91 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 1820 1000 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {20u/2u: replica of M2} 1920 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R3 w=2u l=52u b=0 body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l93 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 0 1230 0 1 {name=l94 sig_type=std_logic lab=chain1}
-T {2u/52u: R1 segment} 120 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=R4 w=2u l=52u b=0 body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 1 {name=l95 sig_type=std_logic lab=chain1}
-C {lab_pin.sym} 600 1230 0 1 {name=l96 sig_type=std_logic lab=chain2}
-T {2u/52u: R1 segment} 720 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R5 w=2u l=52u b=0 body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 1 {name=l97 sig_type=std_logic lab=chain2}
-C {lab_pin.sym} 1200 1230 0 1 {name=l98 sig_type=std_logic lab=chain3}
-T {2u/52u: R1 segment} 1320 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 1200 0 0 {name=R6 w=2u l=52u b=0 body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1800 1170 0 1 {name=l99 sig_type=std_logic lab=chain3}
-C {lab_pin.sym} 1800 1230 0 1 {name=l100 sig_type=std_logic lab=chain4}
-T {2u/52u: R1 segment} 1920 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R7 w=2u l=52u b=0 body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 1 {name=l101 sig_type=std_logic lab=chain4}
-C {lab_pin.sym} 0 1430 0 1 {name=l102 sig_type=std_logic lab=chain5}
-T {2u/52u: R1 segment} 120 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=R8 w=2u l=52u b=0 body=VSS b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 600 1370 0 1 {name=l103 sig_type=std_logic lab=chain5}
-C {lab_pin.sym} 600 1430 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {2u/52u: R1 segment} 720 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=M25 w=0.5u l=8u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 1 {name=l105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 1400 0 0 {name=l106 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1220 1430 0 1 {name=l107 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1220 1400 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {0.5u/8u: kick kept below the core current, limits overshoot} 1320 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=M26 w=1u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1430 0 1 {name=l109 sig_type=std_logic lab=either}
-C {lab_pin.sym} 1780 1400 0 0 {name=l110 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1820 1370 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 1400 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {1u/0.5u: NOR of sense and off} 1920 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=M27 w=1u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1630 0 1 {name=l113 sig_type=std_logic lab=kick}
-C {lab_pin.sym} -20 1600 0 0 {name=l114 sig_type=std_logic lab=off}
-C {lab_pin.sym} 20 1570 0 1 {name=l115 sig_type=std_logic lab=either}
-C {lab_pin.sym} 20 1600 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {1u/0.5u: NOR of sense and off} 120 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=M28 w=0.5u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 1 {name=l117 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 580 1600 0 0 {name=l118 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 620 1630 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 1600 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {0.5u/0.5u: NOR of sense and off} 720 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=M29 w=0.5u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 1 {name=l121 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1180 1600 0 0 {name=l122 sig_type=std_logic lab=off}
-C {lab_pin.sym} 1220 1630 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1600 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {0.5u/0.5u: NOR of sense and off} 1320 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=M30 w=1u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1630 0 1 {name=l125 sig_type=std_logic lab=wait}
-C {lab_pin.sym} 1780 1600 0 0 {name=l126 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1820 1570 0 1 {name=l127 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 1600 0 1 {name=l128 sig_type=std_logic lab=VDD}
-T {1u/0.5u: small inverter on sense} 1920 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M31 w=0.5u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l129 sig_type=std_logic lab=wait}
-C {lab_pin.sym} -20 1800 0 0 {name=l130 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 20 1830 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1800 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {0.5u/0.5u: small inverter on sense} 120 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=M32 w=2u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1830 0 1 {name=l133 sig_type=std_logic lab=BIASOK}
-C {lab_pin.sym} 580 1800 0 0 {name=l134 sig_type=std_logic lab=wait}
-C {lab_pin.sym} 620 1770 0 1 {name=l135 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 1800 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {2u/0.5u: output inverter, drives about 10 fF} 720 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M33 w=1u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l137 sig_type=std_logic lab=BIASOK}
-C {lab_pin.sym} 1180 1800 0 0 {name=l138 sig_type=std_logic lab=wait}
-C {lab_pin.sym} 1220 1830 0 1 {name=l139 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1800 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {1u/0.5u: output inverter} 1320 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=M34 w=1u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1830 0 1 {name=l141 sig_type=std_logic lab=off}
-C {lab_pin.sym} 1780 1800 0 0 {name=l142 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1820 1770 0 1 {name=l143 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 1800 0 1 {name=l144 sig_type=std_logic lab=VDD}
-T {1u/0.5u: EN inverter} 1920 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=M35 w=0.5u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 1 {name=l145 sig_type=std_logic lab=off}
-C {lab_pin.sym} -20 2000 0 0 {name=l146 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 2030 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2000 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {0.5u/0.5u: EN inverter} 120 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=M36 w=1u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 2030 0 1 {name=l149 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 580 2000 0 0 {name=l150 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 620 1970 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 2000 0 1 {name=l152 sig_type=std_logic lab=VDD}
-T {1u/0.5u: PB pull-up, about 15 ns on 1 pF} 720 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=M37 w=1u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2030 0 1 {name=l153 sig_type=std_logic lab=PCAS}
-C {lab_pin.sym} 1180 2000 0 0 {name=l154 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1220 1970 0 1 {name=l155 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 2000 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {1u/0.5u: PCAS pull-up} 1320 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=M38 w=0.5u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1970 0 1 {name=l157 sig_type=std_logic lab=core}
-C {lab_pin.sym} 1780 2000 0 0 {name=l158 sig_type=std_logic lab=off}
-C {lab_pin.sym} 1820 2030 0 1 {name=l159 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 2000 0 1 {name=l160 sig_type=std_logic lab=VSS}
-T {0.5u/0.5u: core pull-down} 1920 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=M39 w=0.5u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l161 sig_type=std_logic lab=top}
-C {lab_pin.sym} -20 2200 0 0 {name=l162 sig_type=std_logic lab=off}
-C {lab_pin.sym} 20 2230 0 1 {name=l163 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2200 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {0.5u/0.5u: top pull-down} 120 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=M40 w=0.5u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2170 0 1 {name=l165 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 580 2200 0 0 {name=l166 sig_type=std_logic lab=off}
-C {lab_pin.sym} 620 2230 0 1 {name=l167 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 2200 0 1 {name=l168 sig_type=std_logic lab=VSS}
-T {0.5u/0.5u: NB pull-down} 720 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=M42 w=0.5u l=0.5u ng=1 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2170 0 1 {name=l169 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1180 2200 0 0 {name=l170 sig_type=std_logic lab=off}
-C {lab_pin.sym} 1220 2230 0 1 {name=l171 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 2200 0 1 {name=l172 sig_type=std_logic lab=VSS}
-T {0.5u/0.5u: sense pull-down} 1320 2180 0 0 0.2 0.2 {}
+T {gd_bias: beta multiplier with start-up, PB/NB/PCAS bias and a BIASOK flag} -500 -860 0 0 0.4 0.4 {}
+T {beta multiplier, K = 8} 0 -800 0 0 0.25 0.25 {}
+T {NB and PCAS} 2000 -800 0 0 0.25 0.25 {}
+T {current sense against a replica} 2600 -800 0 0 0.25 0.25 {}
+T {start-up kick} 3900 -800 0 0 0.25 0.25 {}
+T {BIASOK} 4400 -800 0 0 0.25 0.25 {}
+T {power-down} 4900 -800 0 0 0.25 0.25 {}
+C {iopin.sym} -500 -700 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -500 700 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 4800 0 0 0 {name=p3 lab=EN}
+C {opin.sym} 460 -300 0 0 {name=p4 lab=PB}
+C {opin.sym} 2080 0 0 0 {name=p5 lab=NB}
+C {opin.sym} 2380 0 0 0 {name=p6 lab=PCAS}
+C {opin.sym} 4700 0 0 0 {name=p7 lab=BIASOK}
+N -500 -700 5900 -700 {lab=VDD}
+N -500 700 5900 700 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M12 w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {unit, mirrors
+PB into top} 60 -640 0 0 0.15 0.15 {}
+N 20 -590 20 -700 {}
+N 20 -560 50 -560 {}
+N 50 -560 50 -700 {}
+C {lab_pin.sym} -60 -560 0 0 {name=l1 lab=PB}
+N -60 -560 -20 -560 {}
+N 20 -530 20 -200 {}
+N 20 -200 20 -30 {}
+N 20 -200 160 -200 {}
+N 160 -200 220 -200 {}
+N 220 -200 300 -200 {}
+C {lab_wire.sym} 160 -200 0 0 {name=l2 lab=top}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M10 w=10u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode diode,
+top one Vgs above core} 60 40 0 0 0.15 0.15 {}
+N -20 0 -20 -60 {}
+N -20 -60 20 -60 {}
+N 20 0 50 0 {}
+N 50 0 50 700 {}
+N 20 30 20 150 {}
+N 20 150 20 270 {}
+C {lab_wire.sym} 20 150 0 0 {name=l3 lab=core}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion at 5 uA,
+long L against DIBL} 60 340 0 0 0.15 0.15 {}
+N -20 300 -20 240 {}
+N -20 240 20 240 {}
+N 20 300 50 300 {}
+N 20 330 20 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M25 w=0.5u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {kick kept below the core
+current, limits overshoot} 230 -380 0 0 0.15 0.15 {}
+N 220 -330 220 -700 {}
+N 220 -270 220 -200 {}
+C {lab_pin.sym} 140 -300 0 0 {name=l4 lab=kick}
+N 140 -300 180 -300 {}
+C {lab_pin.sym} 220 -300 0 1 {name=l5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M13 w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PB diode, the
+5 uA unit itself} 460 -640 0 0 0.15 0.15 {}
+N 420 -590 420 -700 {}
+N 420 -560 450 -560 {}
+N 450 -560 450 -700 {}
+N 380 -560 380 -480 {}
+N 380 -480 420 -480 {}
+N 420 -530 420 -480 {}
+N 420 -480 420 -300 {}
+N 420 -300 420 -30 {}
+N 420 -300 460 -300 {}
+N 300 -200 300 0 {}
+N 300 0 380 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M11 w=10u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M10,
+so foot sits at V(core)} 460 40 0 0 0.15 0.15 {}
+N 420 0 450 0 {}
+N 450 0 450 700 {}
+N 420 30 420 200 {}
+N 420 200 1540 200 {}
+C {lab_wire.sym} 1000 200 0 0 {name=l6 lab=foot}
+N 420 400 1540 400 {}
+N 1540 400 1620 400 {}
+N 1620 400 1700 400 {}
+C {lab_wire.sym} 1620 400 0 0 {name=l7 lab=NR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M2 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 420 270 420 200 {}
+N 420 330 420 400 {}
+N 420 300 450 300 {}
+C {lab_pin.sym} 340 300 0 0 {name=l8 lab=core}
+N 340 300 380 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 300 0 0 {name=M3 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 580 270 580 200 {}
+N 580 330 580 400 {}
+N 580 300 610 300 {}
+N 610 300 610 700 {}
+C {lab_pin.sym} 500 300 0 0 {name=l9 lab=core}
+N 500 300 540 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M4 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 740 270 740 200 {}
+N 740 330 740 400 {}
+N 740 300 770 300 {}
+N 770 300 770 700 {}
+C {lab_pin.sym} 660 300 0 0 {name=l10 lab=core}
+N 660 300 700 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=M5 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 900 270 900 200 {}
+N 900 330 900 400 {}
+N 900 300 930 300 {}
+N 930 300 930 700 {}
+C {lab_pin.sym} 820 300 0 0 {name=l11 lab=core}
+N 820 300 860 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=M6 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1060 270 1060 200 {}
+N 1060 330 1060 400 {}
+N 1060 300 1090 300 {}
+N 1090 300 1090 700 {}
+C {lab_pin.sym} 980 300 0 0 {name=l12 lab=core}
+N 980 300 1020 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M7 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1220 270 1220 200 {}
+N 1220 330 1220 400 {}
+N 1220 300 1250 300 {}
+N 1250 300 1250 700 {}
+C {lab_pin.sym} 1140 300 0 0 {name=l13 lab=core}
+N 1140 300 1180 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 300 0 0 {name=M8 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1380 270 1380 200 {}
+N 1380 330 1380 400 {}
+N 1380 300 1410 300 {}
+N 1410 300 1410 700 {}
+C {lab_pin.sym} 1300 300 0 0 {name=l14 lab=core}
+N 1300 300 1340 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 300 0 0 {name=M9 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1540 270 1540 200 {}
+N 1540 330 1540 400 {}
+N 1540 300 1570 300 {}
+N 1570 300 1570 700 {}
+C {lab_pin.sym} 1460 300 0 0 {name=l15 lab=core}
+N 1460 300 1500 300 {}
+T {M2 to M9: eight copies of M1 (20u/2u), K = 8} 420 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1700 480 0 0 {name=R1 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=R2 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+T {2u/52u each: 13.6 kohm
+in all, 68 mV at 5 uA} 1730 420 0 0 0.15 0.15 {}
+N 1700 400 1700 450 {}
+N 1700 510 1700 540 {}
+N 1700 540 1700 570 {}
+C {lab_wire.sym} 1700 540 0 0 {name=l16 lab=tap}
+N 1700 630 1700 700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -560 0 0 {name=M14 w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit
+into NB} 2060 -640 0 0 0.15 0.15 {}
+N 2020 -590 2020 -700 {}
+N 2020 -560 2050 -560 {}
+N 2050 -560 2050 -700 {}
+C {lab_pin.sym} 1940 -560 0 0 {name=l17 lab=PB}
+N 1940 -560 1980 -560 {}
+N 2020 -530 2020 0 {}
+N 2020 0 2020 100 {}
+N 2020 100 2020 240 {}
+N 2020 240 2020 270 {}
+N 2020 0 2080 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M15 w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NB unit diode} 2060 340 0 0 0.15 0.15 {}
+N 1980 300 1980 240 {}
+N 1980 240 2020 240 {}
+N 2020 330 2020 700 {}
+N 2020 300 2050 300 {}
+N 2050 300 2050 700 {}
+N 2020 100 2200 100 {}
+N 2200 100 2200 300 {}
+N 2200 300 2280 300 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=M17 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VDD - PCAS = 0.81 V
+at 2.5 uA} 2360 -640 0 0 0.15 0.15 {}
+N 2320 -590 2320 -700 {}
+N 2320 -560 2350 -560 {}
+N 2350 -560 2350 -700 {}
+N 2280 -560 2280 -480 {}
+N 2280 -480 2320 -480 {}
+N 2320 -530 2320 -480 {}
+N 2320 -480 2320 0 {}
+N 2320 0 2320 270 {}
+N 2320 0 2380 0 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=M16 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half unit,
+2.5 uA} 2360 340 0 0 0.15 0.15 {}
+N 2320 330 2320 700 {}
+N 2320 300 2350 300 {}
+N 2350 300 2350 700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -560 0 0 {name=M20 w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half unit,
+2.5 uA} 2660 -640 0 0 0.15 0.15 {}
+N 2620 -590 2620 -700 {}
+N 2620 -560 2650 -560 {}
+N 2650 -560 2650 -700 {}
+C {lab_pin.sym} 2540 -560 0 0 {name=l18 lab=PB}
+N 2540 -560 2580 -560 {}
+N 2620 -530 2620 0 {}
+N 2620 0 2620 200 {}
+C {lab_wire.sym} 2620 0 0 0 {name=l19 lab=sense}
+N 2620 200 3100 200 {}
+N 2620 400 3100 400 {}
+N 3100 400 3160 400 {}
+N 3160 400 3230 400 {}
+C {lab_wire.sym} 3160 400 0 0 {name=l20 lab=replica}
+N 3230 400 3230 550 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 300 0 0 {name=M21 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2620 270 2620 200 {}
+N 2620 330 2620 400 {}
+N 2620 300 2650 300 {}
+N 2650 300 2650 700 {}
+C {lab_pin.sym} 2540 300 0 0 {name=l21 lab=core}
+N 2540 300 2580 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 300 0 0 {name=M22 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2780 270 2780 200 {}
+N 2780 330 2780 400 {}
+N 2780 300 2810 300 {}
+N 2810 300 2810 700 {}
+C {lab_pin.sym} 2700 300 0 0 {name=l22 lab=core}
+N 2700 300 2740 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 300 0 0 {name=M23 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2940 270 2940 200 {}
+N 2940 330 2940 400 {}
+N 2940 300 2970 300 {}
+N 2970 300 2970 700 {}
+C {lab_pin.sym} 2860 300 0 0 {name=l23 lab=core}
+N 2860 300 2900 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 300 0 0 {name=M24 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3100 270 3100 200 {}
+N 3100 330 3100 400 {}
+N 3100 300 3130 300 {}
+N 3130 300 3130 700 {}
+C {lab_pin.sym} 3020 300 0 0 {name=l24 lab=core}
+N 3020 300 3060 300 {}
+T {M21 to M24: replica of half of M2 to M9, so sense
+rises only once the core carries its current} 2620 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3260 550 3 0 {name=R3 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+N 3290 550 3330 550 {}
+C {lab_wire.sym} 3290 550 0 0 {name=l25 lab=chain1}
+C {sg13g2_pr/rppd.sym} 3360 550 3 0 {name=R4 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+N 3390 550 3430 550 {}
+C {lab_wire.sym} 3390 550 0 0 {name=l26 lab=chain2}
+C {sg13g2_pr/rppd.sym} 3460 550 3 0 {name=R5 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+N 3490 550 3530 550 {}
+C {lab_wire.sym} 3490 550 0 0 {name=l27 lab=chain3}
+C {sg13g2_pr/rppd.sym} 3560 550 3 0 {name=R6 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+N 3590 550 3630 550 {}
+C {lab_wire.sym} 3590 550 0 0 {name=l28 lab=chain4}
+C {sg13g2_pr/rppd.sym} 3660 550 3 0 {name=R7 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+N 3690 550 3730 550 {}
+C {lab_wire.sym} 3690 550 0 0 {name=l29 lab=chain5}
+C {sg13g2_pr/rppd.sym} 3760 550 3 0 {name=R8 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+N 3790 550 3790 700 {}
+T {R3 to R8: six R1 segments, 1.5 times the core's resistor} 3230 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -560 0 0 {name=M26 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -400 0 0 {name=M27 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3920 300 0 0 {name=M28 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 300 0 0 {name=M29 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NOR of sense and off:
+kick while the core is idle} 4060 -300 0 0 0.15 0.15 {}
+N 4020 -590 4020 -700 {}
+N 4020 -560 4050 -560 {}
+N 4050 -560 4050 -700 {}
+C {lab_pin.sym} 3940 -560 0 0 {name=l30 lab=sense}
+N 3940 -560 3980 -560 {}
+N 4020 -530 4020 -480 {}
+N 4020 -480 4020 -430 {}
+C {lab_wire.sym} 4020 -480 0 0 {name=l31 lab=either}
+C {lab_pin.sym} 3940 -400 0 0 {name=l32 lab=off}
+N 3940 -400 3980 -400 {}
+N 4020 -400 4050 -400 {}
+N 4050 -400 4050 -560 {}
+N 4020 -370 4020 100 {}
+N 4020 100 4020 200 {}
+C {lab_wire.sym} 4020 100 0 0 {name=l33 lab=kick}
+N 3940 200 4120 200 {}
+N 3940 270 3940 200 {}
+N 4120 270 4120 200 {}
+C {lab_pin.sym} 3860 300 0 0 {name=l34 lab=sense}
+N 3860 300 3900 300 {}
+N 3940 330 3940 700 {}
+N 3940 300 3970 300 {}
+N 3970 300 3970 700 {}
+C {lab_pin.sym} 4040 300 0 0 {name=l35 lab=off}
+N 4040 300 4080 300 {}
+N 4120 330 4120 700 {}
+N 4120 300 4150 300 {}
+N 4150 300 4150 700 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -560 0 0 {name=M30 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 300 0 0 {name=M31 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small inverter
+on sense} 4440 -100 0 0 0.15 0.15 {}
+N 4420 -590 4420 -700 {}
+N 4420 -560 4450 -560 {}
+N 4450 -560 4450 -700 {}
+N 4420 330 4420 700 {}
+N 4420 300 4450 300 {}
+N 4450 300 4450 700 {}
+N 4380 -560 4380 300 {}
+C {lab_pin.sym} 4340 0 0 0 {name=l36 lab=sense}
+N 4340 0 4380 0 {}
+N 4420 -530 4420 0 {}
+N 4420 0 4420 270 {}
+N 4420 0 4500 0 {}
+N 4500 0 4580 0 {}
+C {lab_wire.sym} 4500 0 0 0 {name=l37 lab=wait}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -560 0 0 {name=M32 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 300 0 0 {name=M33 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output inverter,
+drives about 10 fF} 4640 -100 0 0 0.15 0.15 {}
+N 4620 -590 4620 -700 {}
+N 4620 -560 4650 -560 {}
+N 4650 -560 4650 -700 {}
+N 4620 330 4620 700 {}
+N 4620 300 4650 300 {}
+N 4650 300 4650 700 {}
+N 4580 -560 4580 300 {}
+N 4620 -530 4620 0 {}
+N 4620 0 4620 270 {}
+N 4620 0 4700 0 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -560 0 0 {name=M34 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 300 0 0 {name=M35 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {EN inverter} 4940 -100 0 0 0.15 0.15 {}
+N 4920 -590 4920 -700 {}
+N 4920 -560 4950 -560 {}
+N 4950 -560 4950 -700 {}
+N 4920 330 4920 700 {}
+N 4920 300 4950 300 {}
+N 4950 300 4950 700 {}
+N 4880 -560 4880 300 {}
+N 4800 0 4880 0 {}
+N 4920 -530 4920 0 {}
+N 4920 0 4920 270 {}
+N 4920 0 5000 0 {}
+C {lab_pin.sym} 5000 0 0 1 {name=l38 lab=off}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -560 0 0 {name=M36 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PB pull-up, about
+15 ns on 1 pF} 5240 -460 0 0 0.15 0.15 {}
+N 5220 -590 5220 -700 {}
+N 5220 -560 5250 -560 {}
+N 5250 -560 5250 -700 {}
+C {lab_pin.sym} 5140 -560 0 0 {name=l39 lab=EN}
+N 5140 -560 5180 -560 {}
+N 5220 -530 5220 -480 {}
+C {lab_pin.sym} 5220 -480 0 1 {name=l40 lab=PB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -560 0 0 {name=M37 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PCAS pull-up} 5440 -460 0 0 0.15 0.15 {}
+N 5420 -590 5420 -700 {}
+N 5420 -560 5450 -560 {}
+N 5450 -560 5450 -700 {}
+C {lab_pin.sym} 5340 -560 0 0 {name=l41 lab=EN}
+N 5340 -560 5380 -560 {}
+N 5420 -530 5420 -480 {}
+C {lab_pin.sym} 5420 -480 0 1 {name=l42 lab=PCAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 300 0 0 {name=M38 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {core} 5240 360 0 0 0.15 0.15 {}
+N 5220 270 5220 220 {}
+C {lab_pin.sym} 5220 220 0 1 {name=l43 lab=core}
+C {lab_pin.sym} 5140 300 0 0 {name=l44 lab=off}
+N 5140 300 5180 300 {}
+N 5220 330 5220 700 {}
+N 5220 300 5250 300 {}
+N 5250 300 5250 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5380 300 0 0 {name=M39 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {top} 5420 360 0 0 0.15 0.15 {}
+N 5400 270 5400 220 {}
+C {lab_pin.sym} 5400 220 0 1 {name=l45 lab=top}
+C {lab_pin.sym} 5320 300 0 0 {name=l46 lab=off}
+N 5320 300 5360 300 {}
+N 5400 330 5400 700 {}
+N 5400 300 5430 300 {}
+N 5430 300 5430 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5560 300 0 0 {name=M40 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NB} 5600 360 0 0 0.15 0.15 {}
+N 5580 270 5580 220 {}
+C {lab_pin.sym} 5580 220 0 1 {name=l47 lab=NB}
+C {lab_pin.sym} 5500 300 0 0 {name=l48 lab=off}
+N 5500 300 5540 300 {}
+N 5580 330 5580 700 {}
+N 5580 300 5610 300 {}
+N 5610 300 5610 700 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5740 300 0 0 {name=M42 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense} 5780 360 0 0 0.15 0.15 {}
+N 5760 270 5760 220 {}
+C {lab_pin.sym} 5760 220 0 1 {name=l49 lab=sense}
+C {lab_pin.sym} 5680 300 0 0 {name=l50 lab=off}
+N 5680 300 5720 300 {}
+N 5760 330 5760 700 {}
+N 5760 300 5790 300 {}
+N 5790 300 5790 700 {}
+T {pull-downs, minimum-size switches} 5200 460 0 0 0.15 0.15 {}
