@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard schematics/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists sim blocks test clean
+.PHONY: all netlists sim blocks crossings mismatch test clean
 
 all: netlists
 
@@ -27,6 +27,27 @@ blocks: netlists
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/goalder.toml tnet fvf --corner $$corner --out build/blocks/$$corner || exit 1; \
 	done
+
+# CROSSINGS AND MISMATCH, OUTSIDE CI
+# Each leaf's block bench and the dc and line benches between and beyond the three corners.
+CROSSINGS := x_slow_cold x_fast_hot_low x_ss_bcs_cold x_ff_wcs_hot
+CROSSING_BENCHES := tnet fvf ea dc line
+JOBS ?= 4
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  echo "== signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner"; \
+	  signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	  cat build/crossings/$$corner.log; \
+	done; exit $$status
+
+# The match bench with 300 samples at tt; CI keeps the 30 of the specification.
+mismatch: netlists
+	@mkdir -p build/mismatch
+	signoff sim signoff/goalder.toml match --corner tt --samples 300 -j $(JOBS) --out build/mismatch \
+	  > build/mismatch/match.log 2>&1; status=$$?; cat build/mismatch/match.log; exit $$status
 
 # Every configuration in signoff/ runs whole; the limits files are included by them.
 test: netlists
