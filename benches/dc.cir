@@ -34,7 +34,7 @@ xll4 ol4 vddl lane
 
 .options method=gear
 .control
-save vddh vddl v(xhi.xcore.xtnet.b) v(xhi.xcore.xtnet.vc) v(xlo.xcore.xtnet.c) v(xlo.xcore.xtnet.vc)
+save vddh vddl v(xhi.xcore.b) v(xhi.vc) v(xlo.xcore.c) v(xlo.vc)
 + v(xhi.xcore.g) v(xlo.xcore.g) i(vddh)
 + i(v.xlh1.vsense) i(v.xlh2.vsense) i(v.xlh3.vsense) i(v.xlh4.vsense)
 + i(v.xll1.vsense) i(v.xll2.vsense) i(v.xll3.vsense) i(v.xll4.vsense)
@@ -49,8 +49,8 @@ meas tran il1 avg i(v.xll1.vsense) from=4.5u to=5u
 meas tran il2 avg i(v.xll2.vsense) from=4.5u to=5u
 meas tran il3 avg i(v.xll3.vsense) from=4.5u to=5u
 meas tran il4 avg i(v.xll4.vsense) from=4.5u to=5u
-let err_h = v(xhi.xcore.xtnet.b) - v(xhi.xcore.xtnet.vc)
-let err_l = v(xlo.xcore.xtnet.c) - v(xlo.xcore.xtnet.vc)
+let err_h = v(xhi.xcore.b) - v(xhi.vc)
+let err_l = v(xlo.xcore.c) - v(xlo.vc)
 let head_h = v(vddh) - v(xhi.xcore.g)
 let head_l = v(vddl) - v(xlo.xcore.g)
 meas tran eh avg err_h from=4.5u to=5u

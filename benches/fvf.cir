@@ -7,9 +7,9 @@ renh enh en_h 1k
 vrefh refh 0 0.4
 rrefh refh vrefh 10k
 xbiash vddh 0 en_h pbh nbh pcash okh gd_bias
-xfvfh vddh 0 en_h vrefh vcfh vcsh pbh nbh gd_fvf
-xneth 0 vcfh vcsh bfh bfh cfh cfh gd_tnet
-ipassh vddh bfh 12.01u
+xfvfh vddh 0 en_h vrefh vch vch pbh nbh gd_fvf
+xneth 0 vch bh ch gd_tnet
+ipassh vddh bh 12.01u
 
 * LOW RANGE: PASS CURRENT INTO C
 vddl vddl 0 {vdd}
@@ -18,16 +18,16 @@ renl enl en_l 1k
 vrefl refl 0 0.4
 rrefl refl vrefl 10k
 xbiasl vddl 0 en_l pbl nbl pcasl okl gd_bias
-xfvfl vddl 0 en_l vrefl vcfl vcsl pbl nbl gd_fvf
-xnetl 0 vcfl vcsl bfl bfl cfl cfl gd_tnet
-ipassl vddl cfl 2.059u
+xfvfl vddl 0 en_l vrefl vcl vcl pbl nbl gd_fvf
+xnetl 0 vcl bl cl gd_tnet
+ipassl vddl cl 2.059u
 
 .options method=gear
 .control
-save v(vcsh) v(vrefh) v(vcsl) v(vrefl)
+save v(vch) v(vrefh) v(vcl) v(vrefl)
 tran 5n 3u 0 10n
-let diff_h = v(vcsh) - v(vrefh)
-let diff_l = v(vcsl) - v(vrefl)
+let diff_h = v(vch) - v(vrefh)
+let diff_l = v(vcl) - v(vrefl)
 meas tran eh avg diff_h from=2.5u to=3u
 meas tran el avg diff_l from=2.5u to=3u
 let vc_vref_hi = eh * 1e3

@@ -4,14 +4,14 @@ Goalder loop: loop gain of the error-amplifier loop and of the VC buffer loop in
 
 * GOALDER WITH ITS TWO LOOPS OPENED FOR INJECTION
 * Same blocks and connections as goalder and goalder_core. GX and GY are the amplifier output and
-* the pass gates. VX and VY are the network's VC sense node and the buffer's sense input.
+* the pass gates. VX is the network's VC node with the buffer's output, VY the buffer's sense input.
 .subckt goalder_open VDD VSS VREF EN RANGE IOUT1 IOUT2 IOUT3 IOUT4 GX GY VX VY
 xbias VDD VSS EN pb nb pcas biasok gd_bias
-xfvf VDD VSS EN VREF vcf VY pb nb gd_fvf
+xfvf VDD VSS EN VREF VX VY pb nb gd_fvf
 xea VDD VSS biasok sns VX GX pb gd_ea
 xpass VDD GY pcas drv icopy gd_pass
-xrsw VDD VSS EN RANGE sns drv bf bs cf cs gd_rsw
-xtnet VSS vcf VX bf bs cf cs gd_tnet
+xrsw VDD VSS EN RANGE sns drv b b c c gd_rsw
+xtnet VSS VX b c gd_tnet
 xmirror VDD VSS EN icopy IOUT1 IOUT2 IOUT3 IOUT4 gd_mirror
 xcwg GY VDD cparasitic C=30f
 xcwsns sns VSS cparasitic C=20f
@@ -19,7 +19,7 @@ xcwdrv drv VSS cparasitic C=20f
 xcwpb pb VDD cparasitic C=50f
 xcwnb nb VSS cparasitic C=30f
 xcwpcas pcas VDD cparasitic C=30f
-xcwvcf vcf VSS cparasitic C=50f
+xcwvc VX VSS cparasitic C=50f
 .ends goalder_open
 
 .subckt bench RANGE GX GY VX VY

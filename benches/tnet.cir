@@ -1,18 +1,18 @@
 gd_tnet alone: transresistance and output resistance in both ranges
 
 * OUTPUT NODE AND VC HELD AT 0.4 V, D GROUNDED
-xhi 0 vc_hi vc_hi bf_hi bf_hi cf_hi cf_hi gd_tnet
+xhi 0 vc_hi b_hi c_hi gd_tnet
 vvc_hi vc_hi 0 0.4
-vout_hi bf_hi 0 0.4
-xlo 0 vc_lo vc_lo bf_lo bf_lo cf_lo cf_lo gd_tnet
+vout_hi b_hi 0 0.4
+xlo 0 vc_lo b_lo c_lo gd_tnet
 vvc_lo vc_lo 0 0.4
-vout_lo cf_lo 0 0.4
+vout_lo c_lo 0 0.4
 
 * OUTPUT NODE FED BY ITS RANGE CURRENT
-xrhi 0 vr_hi vr_hi br_hi br_hi cr_hi cr_hi gd_tnet
+xrhi 0 vr_hi br_hi cr_hi gd_tnet
 vvr_hi vr_hi 0 0.4
 ir_hi 0 br_hi dc 12u ac 1
-xrlo 0 vr_lo vr_lo br_lo br_lo cr_lo cr_lo gd_tnet
+xrlo 0 vr_lo br_lo cr_lo gd_tnet
 vvr_lo vr_lo 0 0.4
 ir_lo 0 cr_lo dc 2.06u ac 1
 
@@ -29,6 +29,8 @@ let rt_hi_calc = 24 * ru
 let rt_lo_calc = 140 * ru
 let rout_hi_calc = ru * 4.8 / 5.8
 let rout_lo_calc = 4 * ru + ru * 4.8 / 5.8
+let rt_ratio = rt_lo / rt_hi
+let rt_ratio_err = (rt_ratio / (35 / 6) - 1) * 100
 echo ru_kohm = $&ru
 echo rt_hi_kohm = $&rt_hi
 echo rt_hi_calc_kohm = $&rt_hi_calc
@@ -36,6 +38,8 @@ echo rt_lo_kohm = $&rt_lo
 echo rt_lo_calc_kohm = $&rt_lo_calc
 echo rout_hi_calc_kohm = $&rout_hi_calc
 echo rout_lo_calc_kohm = $&rout_lo_calc
+echo rt_ratio = $&rt_ratio
+echo rt_ratio_err_pct = $&rt_ratio_err
 
 ac lin 1 1 1
 let rout_hi = mag(v(br_hi)) / 1000

@@ -4,99 +4,63 @@ K {}
 V {}
 S {}
 E {}
-T {gd_tnet: first cut, to be redrawn} -600 -260 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=D}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=VCF}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=VCS}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=BF}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=BS}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=CF}
-C {iopin.sym} -400 40 0 0 {name=p7 lab=CS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RU1 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=D}
-T {2u/10.466u: 1.3875 kohm unit with heads, precision width} 120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RU2 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 1 {name=l3 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 600 30 0 1 {name=l4 sig_type=std_logic lab=s1}
-T {unit} 720 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RU3 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l5 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1200 30 0 1 {name=l6 sig_type=std_logic lab=s2}
-T {unit} 1320 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RU4 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 1 {name=l7 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1800 30 0 1 {name=l8 sig_type=std_logic lab=s3}
-T {unit} 1920 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RU5 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 170 0 1 {name=l9 sig_type=std_logic lab=s5}
-C {lab_pin.sym} 0 230 0 1 {name=l10 sig_type=std_logic lab=a}
-T {unit} 120 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RU6 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 600 170 0 1 {name=l11 sig_type=std_logic lab=s6}
-C {lab_pin.sym} 600 230 0 1 {name=l12 sig_type=std_logic lab=s5}
-T {unit} 720 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RU7 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 1 {name=l13 sig_type=std_logic lab=s7}
-C {lab_pin.sym} 1200 230 0 1 {name=l14 sig_type=std_logic lab=s6}
-T {unit} 1320 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RU8 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1800 170 0 1 {name=l15 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1800 230 0 1 {name=l16 sig_type=std_logic lab=s7}
-T {unit} 1920 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RU9 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 370 0 1 {name=l17 sig_type=std_logic lab=s9}
-C {lab_pin.sym} 0 430 0 1 {name=l18 sig_type=std_logic lab=b}
-T {unit} 120 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RU10 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 600 370 0 1 {name=l19 sig_type=std_logic lab=s10}
-C {lab_pin.sym} 600 430 0 1 {name=l20 sig_type=std_logic lab=s9}
-T {unit} 720 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RU11 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 1 {name=l21 sig_type=std_logic lab=s11}
-C {lab_pin.sym} 1200 430 0 1 {name=l22 sig_type=std_logic lab=s10}
-T {unit} 1320 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 400 0 0 {name=RU12 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1800 370 0 1 {name=l23 sig_type=std_logic lab=c}
-C {lab_pin.sym} 1800 430 0 1 {name=l24 sig_type=std_logic lab=s11}
-T {unit} 1920 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RU13 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 570 0 1 {name=l25 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 0 630 0 1 {name=l26 sig_type=std_logic lab=a}
-T {unit, shunt A-VC} 120 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RU14 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 600 570 0 1 {name=l27 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 600 630 0 1 {name=l28 sig_type=std_logic lab=b}
-T {unit, shunt B-VC} 720 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RD1 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 1 {name=l29 sig_type=std_logic lab=D}
-C {lab_pin.sym} 1200 630 0 1 {name=l30 sig_type=std_logic lab=D}
-T {end dummy, same etch as units} 1320 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RD2 w=2u l=10.466u b=0 body=D b=0 m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 1 {name=l31 sig_type=std_logic lab=D}
-C {lab_pin.sym} 1800 630 0 1 {name=l32 sig_type=std_logic lab=D}
-T {end dummy} 1920 580 0 0 0.2 0.2 {}
-C {res.sym} 0 800 0 0 {name=RWVCF value=0.5 m=1}
-C {lab_pin.sym} 0 770 0 1 {name=l33 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 0 830 0 1 {name=l34 sig_type=std_logic lab=VCF}
-T {force link, carries 48 to 58 uA} 120 780 0 0 0.2 0.2 {}
-C {res.sym} 600 800 0 0 {name=RWVCS value=0.5 m=1}
-C {lab_pin.sym} 600 770 0 1 {name=l35 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 600 830 0 1 {name=l36 sig_type=std_logic lab=VCS}
-T {sense link, gate current only} 720 780 0 0 0.2 0.2 {}
-C {res.sym} 1200 800 0 0 {name=RWBF value=0.5 m=1}
-C {lab_pin.sym} 1200 770 0 1 {name=l37 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1200 830 0 1 {name=l38 sig_type=std_logic lab=BF}
-T {force link} 1320 780 0 0 0.2 0.2 {}
-C {res.sym} 1800 800 0 0 {name=RWBS value=0.5 m=1}
-C {lab_pin.sym} 1800 770 0 1 {name=l39 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1800 830 0 1 {name=l40 sig_type=std_logic lab=BS}
-T {sense link} 1920 780 0 0 0.2 0.2 {}
-C {res.sym} 0 1000 0 0 {name=RWCF value=0.5 m=1}
-C {lab_pin.sym} 0 970 0 1 {name=l41 sig_type=std_logic lab=c}
-C {lab_pin.sym} 0 1030 0 1 {name=l42 sig_type=std_logic lab=CF}
-T {force link} 120 980 0 0 0.2 0.2 {}
-C {res.sym} 600 1000 0 0 {name=RWCS value=0.5 m=1}
-C {lab_pin.sym} 600 970 0 1 {name=l43 sig_type=std_logic lab=c}
-C {lab_pin.sym} 600 1030 0 1 {name=l44 sig_type=std_logic lab=CS}
-T {sense link} 720 980 0 0 0.2 0.2 {}
+C {iopin.sym} -80 0 0 1 {name=p1 lab=D}
+C {iopin.sym} -80 -300 0 1 {name=p2 lab=VC}
+C {iopin.sym} 980 160 1 0 {name=p3 lab=B}
+C {iopin.sym} 1520 0 0 0 {name=p4 lab=C}
+T {gd_tnet: rppd T-network, D driven end, A and B shunted to VC} -120 -520 0 0 0.4 0.4 {}
+T {Every unit is rppd w=2u l=10.466u, 1.3875 kohm with its two heads.
+2 um is the kit's precision width (matching 15 nm); the length gives
+R_T = 24 R_u = 33.3 kohm (12.01 uA at 0.4 V) and 140 R_u = 194.25 kohm (2.059 uA).
+Bodies on D; the substrate ring of the array is D.} -120 -460 0 0 0.25 0.25 {}
+T {VC, B and C: force and sense straps leave the unit's terminal separately in the layout,
+both labelled with the node name; the level above makes the split.} -120 380 0 0 0.25 0.25 {}
+N -80 -300 980 -300 {lab=VC}
+N -80 0 50 0 {lab=D}
+C {sg13g2_pr/rppd.sym} 80 0 1 0 {name=RU1 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 110 0 170 0 {lab=s1}
+C {sg13g2_pr/rppd.sym} 200 0 1 0 {name=RU2 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 230 0 290 0 {lab=s2}
+C {sg13g2_pr/rppd.sym} 320 0 1 0 {name=RU3 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 350 0 410 0 {lab=s3}
+C {sg13g2_pr/rppd.sym} 440 0 1 0 {name=RU4 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+T {arm D-A: 4 units (a = 4)} 60 -70 0 0 0.25 0.25 {}
+N 470 0 530 0 {lab=a}
+C {sg13g2_pr/rppd.sym} 560 0 1 0 {name=RU5 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 590 0 650 0 {lab=s5}
+C {sg13g2_pr/rppd.sym} 680 0 1 0 {name=RU6 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 710 0 770 0 {lab=s6}
+C {sg13g2_pr/rppd.sym} 800 0 1 0 {name=RU7 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 830 0 890 0 {lab=s7}
+C {sg13g2_pr/rppd.sym} 920 0 1 0 {name=RU8 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+T {arm A-B: 4 units} 560 -70 0 0 0.25 0.25 {}
+N 950 0 1010 0 {lab=B}
+C {sg13g2_pr/rppd.sym} 1040 0 1 0 {name=RU9 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 1070 0 1130 0 {lab=s9}
+C {sg13g2_pr/rppd.sym} 1160 0 1 0 {name=RU10 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 1190 0 1250 0 {lab=s10}
+C {sg13g2_pr/rppd.sym} 1280 0 1 0 {name=RU11 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 1310 0 1370 0 {lab=s11}
+C {sg13g2_pr/rppd.sym} 1400 0 1 0 {name=RU12 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+T {arm B-C: 4 units} 1040 -70 0 0 0.25 0.25 {}
+N 1430 0 1520 0 {lab=C}
+C {sg13g2_pr/rppd.sym} 500 -150 0 0 {name=RU13 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 500 -300 500 -180 {lab=VC}
+N 500 -120 500 0 {lab=a}
+T {shunt A-VC: 1 unit} 600 -180 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 980 -150 0 0 {name=RU14 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 980 -300 980 -180 {lab=VC}
+N 980 -120 980 0 {lab=B}
+T {shunt B-VC: 1 unit} 1080 -180 0 0 0.25 0.25 {}
+N 980 0 980 160 {lab=B}
+N 0 0 0 290 {lab=D}
+N 0 290 400 290 {lab=D}
+C {sg13g2_pr/rppd.sym} 240 220 0 0 {name=RD1 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 240 250 240 290 {lab=D}
+N 200 190 240 190 {lab=D}
+N 200 190 200 290 {lab=D}
+C {sg13g2_pr/rppd.sym} 400 220 0 0 {name=RD2 w=2u l=10.466u b=0 body=D m=1 value=1.3875k model=rppd spiceprefix=X}
+N 400 250 400 290 {lab=D}
+N 360 190 400 190 {lab=D}
+N 360 190 360 290 {lab=D}
+T {end dummies of the array, same unit, shorted to D} 460 200 0 0 0.25 0.25 {}

@@ -1,10 +1,10 @@
 * goalder_core: error amplifier, T-network, range switches and pass pair
 
-.subckt goalder_core VDD VSS BIASOK EN RANGE PB PCAS VCF VCS ICOPY
-xea VDD VSS BIASOK sns VCS g PB gd_ea
+.subckt goalder_core VDD VSS BIASOK EN RANGE PB PCAS VC ICOPY
+xea VDD VSS BIASOK sns VC g PB gd_ea
 xpass VDD g PCAS drv ICOPY gd_pass
-xrsw VDD VSS EN RANGE sns drv bf bs cf cs gd_rsw
-xtnet VSS VCF VCS bf bs cf cs gd_tnet
+xrsw VDD VSS EN RANGE sns drv b b c c gd_rsw
+xtnet VSS VC b c gd_tnet
 
 * WIRE LOADS
 xcwg g VDD cparasitic C=30f

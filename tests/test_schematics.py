@@ -19,20 +19,16 @@ def instances(schematic):
 
 
 class KitDevicesOnly(unittest.TestCase):
-    """Plain SPICE elements allowed in the IP: the Kelvin link estimates of the network, nothing else."""
+    """No plain SPICE element in the IP: every leaf instance is a kit device."""
 
-    LINKS = {"RWVCF", "RWVCS", "RWBF", "RWBS", "RWCF", "RWCS"}
-
-    def test_plain_resistors_are_the_link_estimates(self):
-        found = set()
+    def test_leaf_instances_are_kit_devices(self):
         schematics = sorted((ROOT / "schematics").glob("*.sch"))
         self.assertGreater(len(schematics), 0)
         for schematic in schematics:
-            for name, symbol in instances(schematic):
-                if not symbol.startswith("sg13g2_pr/"):
-                    self.assertEqual((schematic.stem, symbol), ("gd_tnet", "res.sym"), name)
-                    found.add(name)
-        self.assertEqual(found, self.LINKS)
+            found = instances(schematic)
+            self.assertGreater(len(found), 0, schematic.name)
+            for name, symbol in found:
+                self.assertTrue(symbol.startswith("sg13g2_pr/"), f"{schematic.name}: {name} is {symbol}")
 
     def test_no_multiplier_on_devices(self):
         for schematic in sorted((ROOT / "schematics").glob("*.sch")):

@@ -5,20 +5,16 @@
 vnr nr 0 pwl(0 0 {tnr} 0 {tnr+1n} {vnr})
 .ends stub_bias
 
-.subckt stub_tnet
+.subckt stub_core VDD
 vb b 0 {vb}
 vc c 0 {vcn}
-vvc vc 0 {vvc}
-.ends stub_tnet
-
-.subckt stub_core VDD
-xtnet stub_tnet
 vg g VDD {-vgh}
 .ends stub_core
 
 .subckt goalder VDD VSS VREF EN RANGE IOUT1 IOUT2 IOUT3 IOUT4
 xbias stub_bias
 xcore VDD stub_core
+vvc vc 0 {vvc}
 rown VDD VSS {rown}
 i1 IOUT1 VSS pwl(0 0 0.1u 0 0.1001u {i1a} {t1} {i1a} {t1+1n} {i1b} {tstep} {i1b} {tstep+1n} {i1c})
 i2 IOUT2 VSS pwl(0 0 0.1u 0 0.1001u {i2a} {t2} {i2a} {t2+1n} {i2b} {tstep} {i2b} {tstep+1n} {i2c})
