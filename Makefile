@@ -19,6 +19,18 @@ build/netlists/%.spice: schematics/%.sch
 	  -o $(CURDIR)/build/netlists -N $*.spice $*.sch > $(CURDIR)/build/netlists/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+# LAYOUTS FROM MAGIC SCRIPTS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/gd_tnet.gds
+
+build/layout/gd_tnet.gds: layout/gd_tnet.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/gd_tnet.mag build/layout/gd_tnet.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gd_tnet.tcl \
+	  < /dev/null > gd_tnet.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/gd_tnet.tcl, see build/layout/gd_tnet.log"; exit 1; }
+
 sim: netlists
 	signoff sim signoff/goalder.toml dc --corner tt
 
