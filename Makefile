@@ -41,7 +41,7 @@ blocks: netlists
 	done
 
 # Every configuration in signoff/ runs whole; the limits files are included by them.
-test: netlists
+test: netlists layout
 	@start=$$(date +%s); status=0; \
 	python3 tests/run.py || status=1; \
 	for config in signoff/*.toml; do \
