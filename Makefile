@@ -31,11 +31,11 @@ build/layout/gd_tnet.gds: layout/gd_tnet.tcl
 	  < /dev/null > gd_tnet.log 2>&1
 	@test -s $@ || { echo "no GDS from layout/gd_tnet.tcl, see build/layout/gd_tnet.log"; exit 1; }
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/goalder.toml dc --corner tt
 
 # Block benches with figures but no row; signoff run leaves them out.
-blocks: netlists
+blocks: netlists layout
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/goalder.toml tnet fvf --corner $$corner --out build/blocks/$$corner || exit 1; \
 	done
