@@ -1,6 +1,3 @@
-# Run from the output folder:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc gd_tnet.tcl
-
 drc off
 load gd_tnet
 units microns
