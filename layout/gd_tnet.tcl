@@ -127,8 +127,8 @@ foreach {side tracks} [list top $top_tracks bottom $bottom_tracks] {
 # KELVIN NODES
 # VC, B and C each have a force strap and a sense strap leaving one head pad separately. The
 # sense strap sits on the side of the pad away from the current that the other heads bring in.
-# The second shunt's VC head and the B heads of the first arm's neighbours join that pad at
-# head level in Metal1 and Metal2.
+# RU14's VC head joins RU13's pad, and the B heads of RU14 and RU9 join RU8's pad, at head
+# level in Metal1 and Metal2.
 proc bridge {k1 k2 m1_span m2_span} {
     global pitch pad_left pad_right
     rect m1 [expr {$k1 * $pitch + 0.02}] [lindex $m1_span 0] [expr {$k2 * $pitch + 1.98}] [lindex $m1_span 1]
