@@ -19,11 +19,23 @@ build/netlists/%.spice: schematics/%.sch
 	  -o $(CURDIR)/build/netlists -N $*.spice $*.sch > $(CURDIR)/build/netlists/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
-sim: netlists
+# LAYOUTS FROM MAGIC SCRIPTS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/gd_tnet.gds
+
+build/layout/gd_tnet.gds: layout/gd_tnet.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/gd_tnet.mag build/layout/gd_tnet.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gd_tnet.tcl \
+	  < /dev/null > gd_tnet.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/gd_tnet.tcl, see build/layout/gd_tnet.log"; exit 1; }
+
+sim: netlists layout
 	signoff sim signoff/goalder.toml dc --corner tt
 
 # Block benches with figures but no row; signoff run leaves them out.
-blocks: netlists
+blocks: netlists layout
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/goalder.toml tnet fvf --corner $$corner --out build/blocks/$$corner || exit 1; \
 	done
@@ -50,7 +62,7 @@ mismatch: netlists
 	  > build/mismatch/match.log 2>&1; status=$$?; cat build/mismatch/match.log; exit $$status
 
 # Every configuration in signoff/ runs whole; the limits files are included by them.
-test: netlists
+test: netlists layout
 	@start=$$(date +%s); status=0; \
 	python3 tests/run.py || status=1; \
 	for config in signoff/*.toml; do \
