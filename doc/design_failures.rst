@@ -124,3 +124,21 @@ stepping fail on the four self-biased copies and leave NaN in the bias block, an
 transient fallback then starts from that state. The bench now skips the stepping and takes
 the operating point from a 20 us transient start (``optran 0 0 0 50n 20u 0``). Its output
 currents then agree with the dc bench to 0.02% at ss_cold.
+
+Drawn network and rule measurement (gd_tnet, tools/rules.py)
+------------------------------------------------------------
+
+- Shielded edges. The first rule script paired whole metal regions and measured the space
+  between them. Lines that share an edge merge into one region, so two wide straps beside each
+  other gave no pair at all and a margin of zero. The script now measures edge pairs of each
+  wide line against the rest of its layer, and a known-answer case puts a wide line closer
+  than the rule to its neighbour.
+- Supply reason. The first tnet row had no supply reason, and signoff rejected it because the
+  deck has no ``{vdd}``. The network is passive, so the row now says that the corners set only
+  its process, resistor corner and temperature.
+- Corners of a layout measurement. The rules rows first ran at every corner, which repeated the
+  same GDS measurement three times. They now run at tt with the reason that the GDS is the same
+  at every corner.
+- Port order. xschem writes the subcircuit's ports in the order of the pin lines in the file,
+  not in the order of the symbol. The redrawn gd_tnet came out with its ports out of order
+  until the pin lines were put in the order D, VC, B, C that the levels above use.
