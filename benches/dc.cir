@@ -36,6 +36,8 @@ xll4 ol4 vddl lane
 .control
 save vddh vddl v(xhi.xcore.b) v(xhi.vc) v(xlo.xcore.c) v(xlo.vc)
 + v(xhi.xcore.g) v(xlo.xcore.g) i(vddh)
++ v(xhi.xcore.xpass.pass) v(xlo.xcore.xpass.pass) v(xhi.xcore.xpass.copya) v(xlo.xcore.xpass.copya)
++ v(xhi.xcore.xpass.bias) v(xlo.xcore.xpass.bias) v(xhi.icopy) v(xlo.icopy) v(xhi.ibias) v(xlo.ibias)
 + i(v.xlh1.vsense) i(v.xlh2.vsense) i(v.xlh3.vsense) i(v.xlh4.vsense)
 + i(v.xll1.vsense) i(v.xll2.vsense) i(v.xll3.vsense) i(v.xll4.vsense)
 tran 5n 5u 0 10n
@@ -59,6 +61,20 @@ meas tran gh avg head_h from=4.5u to=5u
 meas tran gl avg head_l from=4.5u to=5u
 meas tran iddh avg i(vddh) from=4.5u to=5u
 
+* COPY HEADROOM
+let copy_cas_h = v(xhi.xcore.xpass.copya) - v(xhi.icopy)
+let copy_cas_l = v(xlo.xcore.xpass.copya) - v(xlo.icopy)
+let bias_cas_h = v(xhi.xcore.xpass.bias) - v(xhi.ibias)
+let bias_cas_l = v(xlo.xcore.xpass.bias) - v(xlo.ibias)
+let copy_pass_h = v(xhi.xcore.xpass.pass) - v(xhi.xcore.xpass.copya)
+let copy_pass_l = v(xlo.xcore.xpass.pass) - v(xlo.xcore.xpass.copya)
+meas tran cch avg copy_cas_h from=4.5u to=5u
+meas tran ccl avg copy_cas_l from=4.5u to=5u
+meas tran bch avg bias_cas_h from=4.5u to=5u
+meas tran bcl avg bias_cas_l from=4.5u to=5u
+meas tran cph avg copy_pass_h from=4.5u to=5u
+meas tran cpl avg copy_pass_l from=4.5u to=5u
+
 * FIGURES
 let iout_hi = (ih1 + ih2 + ih3 + ih4) / 4 * 1e6
 let iout_lo = (il1 + il2 + il3 + il4) / 4 * 1e6
@@ -68,6 +84,8 @@ let verr_lo = abs(el) * 1e3
 let idd_hi = -iddh * 1e6
 let ghead_hi = gh * 1e3
 let ghead_lo = gl * 1e3
+let dvsd_copy_hi = cph * 1e3
+let dvsd_copy_lo = cpl * 1e3
 echo iout_hi_ua = $&iout_hi
 echo iout_lo_ua = $&iout_lo
 echo ratio = $&ratio
@@ -76,5 +94,11 @@ echo verr_lo_mv = $&verr_lo
 echo idd_hi_ua = $&idd_hi
 echo ghead_hi_mv = $&ghead_hi
 echo ghead_lo_mv = $&ghead_lo
+echo vsd_copy_cas_hi = $&cch
+echo vsd_copy_cas_lo = $&ccl
+echo vsd_bias_cas_hi = $&bch
+echo vsd_bias_cas_lo = $&bcl
+echo dvsd_copy_hi_mv = $&dvsd_copy_hi
+echo dvsd_copy_lo_mv = $&dvsd_copy_lo
 .endc
 .end

@@ -9,10 +9,10 @@ Goalder loop: loop gain of the error-amplifier loop and of the VC buffer loop in
 xbias VDD VSS EN pb nb pcas biasok gd_bias
 xfvf VDD VSS EN VREF VX VY pb nb gd_fvf
 xea VDD VSS biasok sns VX GX pb gd_ea
-xpass VDD GY pcas drv icopy gd_pass
+xpass VDD GY pcas drv icopy ibias gd_pass
 xrsw VDD VSS EN RANGE sns drv b b c c gd_rsw
 xtnet VSS VX b c gd_tnet
-xmirror VDD VSS EN icopy IOUT1 IOUT2 IOUT3 IOUT4 gd_mirror
+xmirror VDD VSS EN icopy ibias IOUT1 IOUT2 IOUT3 IOUT4 gd_mirror
 xcwg GY VDD cparasitic C=30f
 xcwsns sns VSS cparasitic C=20f
 xcwdrv drv VSS cparasitic C=20f

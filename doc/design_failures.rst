@@ -13,13 +13,54 @@ an ideal 4.12 uA input it gave 8% more output than input at tt and 17% at ff_hot
 bottom devices sit at only 0.22 V (0.14 V at ff_hot) of gate voltage in low range, so the input
 cascode fell into triode and the input devices ran at a lower drain voltage than the outputs.
 No fixed NCAS works in both ranges, because the gate voltage moves 0.13 V between them. The
-mirror now uses stacked diodes on its input (bottom diode plus a 26u/2u cascode diode), so
-every bottom device's drain sits at the input's own gate voltage in both ranges, and the bottom
-devices are 9.2u/9.2u (W/L of 1 in the same 85 um2) to keep low range out of deep weak
-inversion. With an ideal input current the output errors in high and low range became +0.03%
-and +0.32% at tt, -0.13% and +0.01% at ss_cold, and +0.19% and +1.29% at ff_hot. In the whole
-circuit the range_ratio row is met at every corner (see the next notes), but this mirror error
-is part of why the ratio sits 0.6% to 1.2% below 35/6.
+first cut then used stacked diodes on its input (bottom diode plus a 26u/2u cascode diode), so
+every bottom device's drain sat at the input's own gate voltage in both ranges. With an ideal
+input current the output errors in high and low range were +0.03% and +0.32% at tt, -0.13% and
++0.01% at ss_cold, and +0.19% and +1.29% at ff_hot. That input put the copy cascode in triode
+at low supply, and the next notes replace it.
+
+Copy headroom at low supply (gd_pass, gd_mirror)
+------------------------------------------------
+
+The stacked-diode input put ICOPY two gate voltages above ground, 0.82 V at ss transistors with
+bcs passives, 1.08 V and -40 C, where the copy cascode kept only 64 mV. The range ratio there was
+5.699 and line_hi 1.88%. The mirror input now sits at one gate voltage (0.50 V in high range at
+ss_cold). The copy current reaches the bottom devices through an 8.9 kohm rppd resistor, so
+their drains sit 0.21 V below their gates in high range and 37 mV below in low range, where the
+gate voltage is small. A third copy unit in gd_pass (MP2 with its own cascode) feeds a cascode
+diode whose source returns to the same bottom node, so the output cascodes hold every output
+bottom at the input bottom's drain voltage in both ranges. The copy cascode now has 0.35 V in
+high range at that crossing (dc bench, ``signoff sim signoff/crossings/crossings.toml dc
+--corner x_ss_bcs_cold``, schematic), the ratio is 5.804 and line_hi 0.23%.
+
+- Input cascode window. A wide-swing input with its own cascode on the cascode gate line was
+  tried first, with an ideal cascode bias swept in 50 mV steps (own deck outside CI). In low
+  range the input bottom's gate voltage is only 0.26 V at tt and 0.19 V at ff_hot, which cannot
+  hold both the bottom device and the input cascode in saturation. At tt the low-range error
+  was +1.2% or more for every bias that kept the high-range error below 0.7%. The resistor
+  needs no such window.
+- Drain-voltage sensitivity. The kit's devices change their current by 0.2% to 0.4% per
+  100 mV of drain voltage even at 9.2 um length, and a 26u/2u cascode moves its gate voltage by
+  26 to 30 mV per volt of drain voltage. The replica cascode diode sits at its own gate voltage
+  (0.07 V to 0.35 V) while the output cascodes see 0.1 V to 0.9 V with the lane loads, and this
+  mismatch made the +1.29% low-range error at ff_hot. Four devices in series cut it. The
+  cascodes are now 4 x 20u/1u (12 mV per volt) and every bottom device 4 x 9.2u/2.3u, which has
+  about half the sensitivity of one 9.2u/9.2u device at 0.5 V. With ideal copy currents the
+  mirror bench gives +0.08% and +0.04% at tt, -0.02% and -0.01% at ss_cold, and +0.76% and
+  +0.56% at ff_hot in high and low range (schematic). The ff_hot residue is still the cascode
+  shift at 1.1 V of output voltage.
+- Clamp leakage. The first 1u/0.5u gate clamps leaked 28 nA each at ff_hot (0.45 V of drain),
+  which took about 0.6% from the low-range input and hid part of the error above. The clamps
+  are now 0.3u/0.13u, whose short channel has a high threshold (about 1 nA).
+- Bias copy headroom. With a 7.9 kohm resistor the cascode diode put IBIAS at 0.75 V at the
+  same crossing, and the bias copy ran 0.69% low in high range because its cascode had about
+  0.1 V left. The outputs carry a third of the sum of the three copies, so this cost 0.23% of
+  range ratio. The 8.9 kohm resistor leaves that cascode 0.14 V (vsd_bias_cas_hi), and the
+  three copies together run 0.25% low in high range there.
+- Compliance. The wide-swing bottoms moved the compliance deviation at ss_cold from 2.12% to
+  0.06% (compliance bench, schematic), so the stretch goal is met.
+
+The third copy adds 12 uA of supply current in high range (224 uA at tt) and one more gate on G.
 
 Overlap delay with an odd inversion count (gd_rsw)
 --------------------------------------------------

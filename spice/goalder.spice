@@ -3,8 +3,8 @@
 .subckt goalder VDD VSS VREF EN RANGE IOUT1 IOUT2 IOUT3 IOUT4
 xbias VDD VSS EN pb nb pcas biasok gd_bias
 xfvf VDD VSS EN VREF vc vc pb nb gd_fvf
-xcore VDD VSS biasok EN RANGE pb pcas vc icopy goalder_core
-xmirror VDD VSS EN icopy IOUT1 IOUT2 IOUT3 IOUT4 gd_mirror
+xcore VDD VSS biasok EN RANGE pb pcas vc icopy ibias goalder_core
+xmirror VDD VSS EN icopy ibias IOUT1 IOUT2 IOUT3 IOUT4 gd_mirror
 
 * WIRE LOADS
 xcwpb pb VDD cparasitic C=50f

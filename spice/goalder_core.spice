@@ -1,8 +1,8 @@
 * goalder_core: error amplifier, T-network, range switches and pass pair
 
-.subckt goalder_core VDD VSS BIASOK EN RANGE PB PCAS VC ICOPY
+.subckt goalder_core VDD VSS BIASOK EN RANGE PB PCAS VC ICOPY IBIAS
 xea VDD VSS BIASOK sns VC g PB gd_ea
-xpass VDD g PCAS drv ICOPY gd_pass
+xpass VDD g PCAS drv ICOPY IBIAS gd_pass
 xrsw VDD VSS EN RANGE sns drv b b c c gd_rsw
 xtnet VSS VC b c gd_tnet
 

@@ -23,7 +23,8 @@ SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n" + "".join(
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # Stand-in defaults: settled outputs of 12 uA, no excursion, no step.
-DEFAULTS = dict(tnr=0.5e-6, vnr=0.4, vb=0.4, vcn=0.4, vvc=0.4, vgh=0.6, rown=1e6, tstep=30e-6)
+DEFAULTS = dict(tnr=0.5e-6, vnr=0.4, vb=0.4, vcn=0.4, vvc=0.4, vgh=0.6, rown=1e6, tstep=30e-6,
+                vpass=0.9, vcopy=0.9, vbiasp=0.9, vicopy=0.45, vibias=0.65)
 for k in range(1, 5):
     DEFAULTS.update({f"i{k}a": 12e-6, f"i{k}b": 12e-6, f"i{k}c": 12e-6, f"t{k}": 0.2e-6})
 
@@ -38,7 +39,7 @@ def run_bench(bench, drop=None, stub=STUB, **params):
                       flags=re.M | re.S)
         body = re.sub(r"^\.nodeset .*\n", "", body, flags=re.M)
     body = re.sub(r"^\.include \.\./spice/goalder_core\.spice\n", "", body, flags=re.M)
-    body = body.replace(".include ../spice/goalder.spice", f".include {STUB}")
+    body = body.replace(".include ../spice/goalder.spice", f".include {STUB if bench == 'loop' else stub}")
     body = body.replace(".include lanes.inc", f".include {ROOT / 'benches' / 'lanes.inc'}")
     if drop:
         body = re.sub(drop, "", body, flags=re.M)
@@ -98,6 +99,25 @@ class Dc(unittest.TestCase):
     def test_missing_output_fails(self):
         figures, errors = run_bench("dc", drop=r"^xlh3 .*\n")
         self.assertNotIn("iout_hi_ua", figures)
+        self.assertNotEqual(errors, [])
+
+    def test_copy_headroom(self):
+        figures, errors = run_bench("dc", vpass=0.905, vcopy=0.893, vbiasp=0.887, vicopy=0.46,
+                                    vibias=0.7)
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["vsd_copy_cas_hi"], 0.433, delta=0.001)
+        self.assertAlmostEqual(figures["vsd_copy_cas_lo"], 0.433, delta=0.001)
+        self.assertAlmostEqual(figures["vsd_bias_cas_hi"], 0.187, delta=0.001)
+        self.assertAlmostEqual(figures["dvsd_copy_hi_mv"], 12.0, delta=0.1)
+        self.assertAlmostEqual(figures["dvsd_copy_lo_mv"], 12.0, delta=0.1)
+
+    def test_missing_copy_node_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            stub = Path(folder, "stub.spice")
+            stub.write_text(re.sub(r"^vcopy .*\n", "", STUB.read_text(), flags=re.M))
+            figures, errors = run_bench("dc", stub=stub)
+        self.assertNotIn("vsd_copy_cas_hi", figures)
+        self.assertNotIn("dvsd_copy_hi_mv", figures)
         self.assertNotEqual(errors, [])
 
 

@@ -5,16 +5,25 @@
 vnr nr 0 pwl(0 0 {tnr} 0 {tnr+1n} {vnr})
 .ends stub_bias
 
+.subckt stub_pass
+vpass pass 0 {vpass}
+vcopy copya 0 {vcopy}
+vbias bias 0 {vbiasp}
+.ends stub_pass
+
 .subckt stub_core VDD
 vb b 0 {vb}
 vc c 0 {vcn}
 vg g VDD {-vgh}
+xpass stub_pass
 .ends stub_core
 
 .subckt goalder VDD VSS VREF EN RANGE IOUT1 IOUT2 IOUT3 IOUT4
 xbias stub_bias
 xcore VDD stub_core
 vvc vc 0 {vvc}
+vicopy icopy 0 {vicopy}
+vibias ibias 0 {vibias}
 rown VDD VSS {rown}
 i1 IOUT1 VSS pwl(0 0 0.1u 0 0.1001u {i1a} {t1} {i1a} {t1+1n} {i1b} {tstep} {i1b} {tstep+1n} {i1c})
 i2 IOUT2 VSS pwl(0 0 0.1u 0 0.1001u {i2a} {t2} {i2a} {t2+1n} {i2b} {tstep} {i2b} {tstep+1n} {i2c})
