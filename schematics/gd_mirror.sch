@@ -279,10 +279,9 @@ T {every output: cascode MCk1 to MCk4,
 4 x 20u/1u in series, low Vgs for the
 swing, and the stack cuts the cascode's
 drain-voltage shift 2.5 times against
-one 26u/2u device (DIBL of the kit's
-halo devices). Bottom MOk1 to MOk4,
+one 26u/2u device. Bottom MOk1 to MOk4,
 4 x 9.2u/2.3u in series, 85 um2 for
-0.6% output sigma.} 2000 -470 0 0 0.15 0.15 {}
+an output sigma under 0.6%.} 2000 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -200 0 0 {name=MEP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 100 0 0 {name=MEN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {EN inverter} 2300 -290 0 0 0.15 0.15 {}
