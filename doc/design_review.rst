@@ -31,10 +31,9 @@ Findings on the plan
      - VC carries 48 to 58 uA, so 1 ohm between the amplifier's INN tap and the shunt junction
        moves the output by 0.35%. One via fails iout_hi_typ.
      - blocks iout and ratio rows
-     - Separate force and sense ports on VC, B and C, joined at the unit terminals
-       (``gd_tnet``); the schematic carries 0.5 ohm link estimates on each.
-     - ``dc`` rows on the schematic now; on the extracted core and LVS with Kelvin ports once
-       the core is drawn (pending ``core-layout``).
+     - Separate force and sense straps on VC, B and C, leaving the unit terminals apart
+       (``gd_tnet`` as drawn, see FR7).
+     - ``dc`` rows with the extracted network; LVS of ``gd_tnet`` in its own configuration.
    * - DR3
      - A decoupling capacitor on G large enough to hold 2 mV of supply ripple puts the G pole
        at 4 MHz or below.
