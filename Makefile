@@ -41,9 +41,9 @@ blocks: netlists layout
 	done
 
 # CROSSINGS AND MISMATCH, OUTSIDE CI
-# Each leaf's block bench and the dc and line benches between and beyond the three corners.
+# Each leaf's block bench, the dc and line benches and the loop bench between and beyond the three corners.
 CROSSINGS := x_slow_cold x_fast_hot_low x_ss_bcs_cold x_ff_wcs_hot
-CROSSING_BENCHES := tnet fvf ea dc line
+CROSSING_BENCHES := tnet fvf ea mirror dc line loop
 JOBS ?= 4
 
 crossings: netlists
