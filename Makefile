@@ -46,7 +46,7 @@ CROSSINGS := x_slow_cold x_fast_hot_low x_ss_bcs_cold x_ff_wcs_hot
 CROSSING_BENCHES := tnet fvf ea mirror dc line loop
 JOBS ?= 4
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
 	  echo "== signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner"; \
@@ -56,7 +56,7 @@ crossings: netlists
 	done; exit $$status
 
 # The match bench with 300 samples at tt; CI keeps the 30 of the specification.
-mismatch: netlists
+mismatch: netlists layout
 	@mkdir -p build/mismatch
 	signoff sim signoff/goalder.toml match --corner tt --samples 300 -j $(JOBS) --out build/mismatch \
 	  > build/mismatch/match.log 2>&1; status=$$?; cat build/mismatch/match.log; exit $$status
