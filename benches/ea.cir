@@ -28,6 +28,11 @@ let offset = (v(inp) - v(inn)) * 1e3
 let ipass = (v(drv) - v(net)) / 1.15k * 1e6
 echo offset_mv = $&offset
 echo ipass_ua = $&ipass
+* A gain taken away from 12 uA belongs to another operating point.
+if abs(ipass - 12) gt 1.2
+  echo error: the pass pair carries $&ipass uA instead of 12 uA
+  quit 1
+end
 
 ac dec 20 0.1 1g
 let gain = v(out) / (v(inp) - v(inn))

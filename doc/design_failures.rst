@@ -56,8 +56,39 @@ Error amplifier (gd_ea)
   stage and cost 6 dB at ff_hot. An inverter and an NMOS switch that rests at VSS replaced it.
 - Overshoot. With a 10 uA boost and a 1 uA cut-off, the low-range pass current peaked at nine
   times its final value. The boost is now 2.5 uA with a 0.3 uA cut-off.
-- Pair Vsg. Wide single-finger pair devices showed a higher Vsg, so the pair is 16 fingers of
-  5 um to keep the ss_cold headroom.
+- Pair Vsg. Wide single-finger pair devices showed a higher Vsg, so the pair uses 5 um
+  fingers (8 in each source half and 16 in each drain half) to keep the ss_cold headroom.
+- Gain ceiling at ff_hot. The first cut reached 68.4 dB and 67.8 dB (loop bench, schematic).
+  At 125 C the long NMOS gives a gm/gds of only 40 to 80, and doubling L from 8 um to 16 um
+  raised it from 64 to 79. The mirror device's drain sits at its own Vgs and the pair had
+  0.2 V of Vsd, so the plain two-stage circuit tops out near 70 dB there.
+- Folded cascode. A folded first stage with a PMOS cascode mirror gave 81 dB to 90 dB, but its
+  diode-side cascode drain follows VDD while the output sits at the second stage's Vgs. The
+  NMOS cascodes have too little gain at 125 C to hide that difference, and the dc bench gave
+  0.21 mV to 0.43 mV of systematic offset at ff_hot (about 0.19 mV of it from an
+  unmatched power-down leak on the output node). NMOS low-voltage cascode mirrors do not fit
+  at all, because the long-channel threshold falls to about 0.08 V at ff_hot. We dropped it.
+- Self-cascode. Each pair device and each mirror device is now a source half and a drain half
+  of four and twelve times the W/L, with no extra bias. This gave 76 dB at ff_hot with the
+  first-cut second stage and kept the offset at 0.02 mV.
+- Offset from an unmatched second stage. A plain 2.4u/4u second stage against the
+  self-cascode mirror put 0.14 mV of systematic offset on the input at ff_hot (dc bench),
+  because its gate, which is the first stage's output, sat above the mirror's gate. The second
+  stage is now three fingers of the mirror's own two devices, which brought the offset to
+  0.01 mV.
+- Settling after the gain fix. The first self-cascode version settled in 1.86 us at ss_cold
+  (settle_hi), against 1.65 us before, because its crossover fell from 1.3 MHz to 1.0 MHz.
+  Boost sources from 1.5u/2u to 4u/2u only reached 1.76 us to 1.81 us, since the tail after
+  the boost cut-off is the loop's linear response with a time constant near 0.2 us. A smaller
+  Miller capacitor (26u by 26u) reached 1.54 us but left 60 degrees of low-range phase margin
+  at ff_hot, because the three 4.8u/8u second-stage devices put the non-dominant poles near
+  10 MHz. The matched second stage has less than half of that gate area, so the capacitor is
+  now 22u by 22u with 25 kohm, which gives 1.30 us at ss_cold and 78 degrees at ff_hot.
+- Bench load. The first ea bench loaded the pass device with 33.3 kohm to ground. That raised
+  the loop's plant gain 29 times over the network's 1.15 kohm output resistance, the loop did
+  not settle in the operating-point transient, and the bench read -268 mV of offset. The bench
+  now uses the network's Thevenin equivalent at B and stops when the pass current is not
+  within 10% of 12 uA.
 
 Ready signal held part way after a supply ramp (gd_ea with gd_bias)
 -------------------------------------------------------------------
