@@ -8,8 +8,8 @@ xbias vdd 0 en pb nb pcas biasok gd_bias
 
 * AMPLIFIER INTO THE PASS PAIR AT 12 UA
 * The network's high-range Thevenin equivalent at B (1.15 kohm from 0.3862 V) closes the loop, so
-* OUT sits at the pass gate's level for 12 uA with the inputs near 0.4 V and the loop stays as
-* stable as in the circuit. The gain is the amplifier's own output over its own input.
+* OUT sits at the pass gate's level for 12 uA with the inputs near 0.4 V and the loop keeps the
+* plant gain of the circuit. The gain is the amplifier's own output over its own input.
 xea vdd 0 biasok inp inn out pb gd_ea
 xpass vdd out pcas drv copy gd_pass
 vcopy copy 0 0.5
@@ -19,6 +19,7 @@ vinject inp drv dc 0 ac 1
 vinn inn 0 0.4
 
 .nodeset v(pb)={vdd-0.685} v(nb)=0.4
+.options method=gear
 
 .control
 * The operating point comes from a 20 us transient start, as in the loop bench.
