@@ -31,7 +31,8 @@ N 180 -520 510 -520 {}
 C {lab_wire.sym} 400 -520 0 0 {name=l1 lab=common}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -440 0 0 {name=MP2S w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {source half, weak inversion:
-Vsg 0.43 V at ss_cold} -160 -500 0 0 0.15 0.15 {}
+Vsg 0.45 V at ss_cold leaves
+the tail 0.23 V} -160 -500 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=MP2D w=80u l=0.5u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {drain half, four times the W/L:
 raises the pair's output resistance} -160 -290 0 0 0.15 0.15 {}
@@ -111,7 +112,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN3D w=28.8u l=1u ng=3 m=1 mode
 T {three MN1D fingers} 1030 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 340 0 0 {name=MN3S w=7.2u l=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {three MN1S fingers: 15 uA,
-Vov above 0.2 V} 1030 350 0 0 0.15 0.15 {}
+Vov 0.2 V at tt} 1030 350 0 0 0.15 0.15 {}
 N 980 230 980 310 {}
 C {lab_wire.sym} 980 270 0 0 {name=l26 lab=n3}
 N 980 370 980 800 {}
