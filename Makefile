@@ -22,14 +22,16 @@ build/netlists/%.spice: schematics/%.sch
 # LAYOUTS FROM MAGIC SCRIPTS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
-layout: build/layout/gd_tnet.gds
+LAYOUTS := gd_tnet gd_ea
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/gd_tnet.gds: layout/gd_tnet.tcl
+# Magic would load a stale top cell from the folder and paint over it, so it goes first.
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/gd_tnet.mag build/layout/gd_tnet.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gd_tnet.tcl \
-	  < /dev/null > gd_tnet.log 2>&1
-	@test -s $@ || { echo "no GDS from layout/gd_tnet.tcl, see build/layout/gd_tnet.log"; exit 1; }
+	rm -f build/layout/$*.mag build/layout/$*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	  < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/$*.tcl, see build/layout/$*.log"; exit 1; }
 
 sim: netlists layout
 	signoff sim signoff/goalder.toml dc --corner tt
