@@ -124,3 +124,24 @@ stepping fail on the four self-biased copies and leave NaN in the bias block, an
 transient fallback then starts from that state. The bench now skips the stepping and takes
 the operating point from a 20 us transient start (``optran 0 0 0 50n 20u 0``). Its output
 currents then agree with the dc bench to 0.02% at ss_cold.
+
+Amplifier layout (gd_ea)
+------------------------
+
+The layout script places the kit's Magic device cells in rows and wires them by hand. Every row
+has a band of gate tracks above it and a band of strip tracks below it, with Metal2 stubs down
+from the strips and up from the gates, Metal3 tracks and Metal4 risers between the bands. These
+are the failures met on the way to a clean KLayout DRC and LVS.
+
+- Gate vias of short devices. On the 0.13 um switches the kit cell's via on the gate contact
+  left its Metal2 0.12 um from the Metal2 of the strips (M2.b, 0.21 um). These gates are drawn
+  without the cell's via, and the via sits 0.3 um above the contact on a Metal1 extension.
+- Via1 endcap. That via had its Metal2 stub starting at the via's edge (M2.c1). The stub now
+  starts 0.05 um below it.
+- Small Metal1. The 0.3 um wide MK has strips whose Metal1 covers 0.06 um2 (M1.d, 0.09 um2).
+  Narrow devices get a 0.3 by 0.35 um Metal1 patch on each strip.
+- Small stacks. Riser via stacks on the ties were 0.38 by 0.3 um, below the Metal2 and Metal3
+  area rule (M2.d, M3.d, 0.144 um2). They are 0.38 by 0.4 um.
+- Latch-up in the load row. With one n-well tie below the row, the top of the 18 um tall load
+  lay more than 20 um from a tie (LU.a). The row has a second tie between its gate pads and its
+  gate band.

@@ -104,7 +104,6 @@ lappend stacks pair_top pmos $pair_left pair_bottom pmos $pair_right
 set size(pair_top) $size(pair)
 set size(pair_bottom) $size(pair)
 foreach {name type run} $stacks {
-    set kind($name) $type
     set runs($name) $run
 }
 
