@@ -5,25 +5,25 @@ units microns
 # DEVICE SIZES
 # Finger width and length in um of each stack. The finger count of a stack is the number of gates in
 # its run below, and a device split over several fingers keeps the schematic's total width.
-set size(load)    {18 4}
-set size(tail)    {2 2}
-set size(mh)      {1 2}
-set size(mq)      {4 1}
-set size(mj1)     {0.5 0.5}
-set size(mu3)     {1 0.13}
-set size(mi1)     {1 0.13}
-set size(mu2)     {2 0.13}
-set size(pair)    {5 1}
-set size(mirror)  {2.4 8}
-set size(mk)      {0.3 8}
-set size(out)     {4.8 8}
-set size(mr1)     {4.8 8}
-set size(md_a)    {0.5 1}
-set size(md_b)    {0.5 1}
-set size(mi2)     {0.5 0.13}
-set size(mj2)     {0.5 0.5}
-set size(mw)      {1 0.5}
-set pair_fingers 8
+set size(load) {18 4}       ;# ML1 to ML3, MR2
+set size(tail) {2 2}        ;# MT1, MT2
+set size(mh) {1 2}          ;# MH
+set size(mq) {4 1}          ;# MQ
+set size(mj1) {0.5 0.5}     ;# MJ1
+set size(mu3) {1 0.13}      ;# MU3
+set size(mi1) {1 0.13}      ;# MI1
+set size(mu2) {2 0.13}      ;# MU2
+set size(pair) {5 1}        ;# MP1, MP2, in quarters
+set size(mirror) {2.4 8}    ;# MN1, MN2
+set size(mk) {0.3 8}        ;# MK
+set size(out) {4.8 8}       ;# MN3 to MN5
+set size(mr1) {4.8 8}       ;# MR1
+set size(md_a) {0.5 1}      ;# MD1, MD2
+set size(md_b) {0.5 1}      ;# MD3, MD4
+set size(mi2) {0.5 0.13}    ;# MI2
+set size(mj2) {0.5 0.5}     ;# MJ2
+set size(mw) {1 0.5}        ;# MW
+set pair_fingers 8          ;# fingers of each quarter
 set rz_segments 7
 set rz_length 115.0
 set rz_width 2.0
@@ -119,6 +119,15 @@ set rows {
     {o_row  {mr1 md_a md_b mi2 mj2 mw out}     {first mirror enb EN sense boosten}  {OUT pload first mirror common sense enb boosten boost}  VSS}
 }
 
+# KIT CELL GEOMETRY
+# Read off the kit's MOS cells with the top gate contact only: the finger pitch is L plus 0.38 um,
+# the cell's origin sits 0.095 um above the diffusion's centre, and the gate contact's centre and
+# the top of its Metal2 sit 0.22 um and 0.51 um above the diffusion's edge.
+set finger_extra 0.38
+set origin_rise 0.095
+set pad_rise 0.22
+set pad_top_gap 0.51
+
 set track_width 0.38
 set track_pitch 0.8
 set pad_gap 0.4
@@ -129,8 +138,8 @@ set tie_height 0.8
 set tie_landing 0.5
 
 proc pitch {name} {
-    global size
-    return [expr {[lindex $size($name) 1] + 0.38}]
+    global size finger_extra
+    return [expr {[lindex $size($name) 1] + $finger_extra}]
 }
 
 proc run_width {name} {
@@ -151,7 +160,6 @@ foreach row $rows {
     foreach name $members {
         set tallest [expr {max($tallest, [lindex $size($name) 0])}]
     }
-    set pad_top_gap 0.51
     set gap $pad_gap
     if {$top_tie ne ""} {
         set gap [expr {$pad_gap + 0.3 + $tie_height + $tie_landing}]
@@ -219,7 +227,7 @@ foreach {name type run} $stacks {
     if {$l < 0.42} {
         lappend options viagate 0
     }
-    place sg13_lv_$type $name $x [expr {$y + 0.095}] \
+    place sg13_lv_$type $name $x [expr {$y + $origin_rise}] \
         [dict merge [sg13g2::sg13_lv_${type}_defaults] $options]
 }
 
@@ -268,7 +276,7 @@ for {set r 0} {$r < $row_count} {incr r} {
             extend $r,strip,$net [expr {$x - $half}] [expr {$x + $half}]
         }
 
-        set pad [expr {$yc + $w / 2.0 + 0.22}]
+        set pad [expr {$yc + $w / 2.0 + $pad_rise}]
         set k 0
         while {$k < $nf} {
             set net [lindex $run [expr {2 * $k + 1}]]
