@@ -19,6 +19,13 @@ build/netlists/%.spice: schematics/%.sch
 	  -o $(CURDIR)/build/netlists -N $*.spice $*.sch > $(CURDIR)/build/netlists/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+# The amplifier's own sign-off loads it with the schematic bias block and pass pair. Its
+# configuration includes them from one file, with the subcircuit lines that xschem comments out.
+netlists: build/netlists/ea_neighbours.spice
+
+build/netlists/ea_neighbours.spice: build/netlists/gd_bias.spice build/netlists/gd_pass.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $^ > $@
+
 # LAYOUTS FROM MAGIC SCRIPTS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
