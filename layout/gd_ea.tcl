@@ -119,6 +119,11 @@ set rows {
     {o_row  {mr1 md_a md_b mi2 mj2 mw out}     {first mirror enb EN sense boosten}  {OUT pload first mirror common sense enb boosten boost}  VSS}
 }
 
+# Nets that cross rows, and the rows beside which RZ stands.
+set left_risers {common first mirror pload sense EN enb boost boosten VSS VDD}
+set inner_risers {INP 6.0 INN 12.0}
+set rz_rows {1 2}
+
 # KIT CELL GEOMETRY
 # Read off the kit's MOS cells with the top gate contact only: the finger pitch is L plus 0.38 um,
 # the cell's origin sits 0.095 um above the diffusion's centre, and the gate contact's centre and
@@ -312,21 +317,13 @@ for {set r 0} {$r < $row_count} {incr r} {
 }
 
 # RISERS
-# Metal4 verticals join a net's tracks and ties across the rows.
-set risers {
-    common  -1.0
-    first   -1.8
-    mirror  -2.6
-    pload   -3.4
-    sense   -4.2
-    EN      -5.0
-    enb     -5.8
-    boost   -6.6
-    boosten -7.4
-    VSS     -8.2
-    VDD     -9.0
-    INP     6.0
-    INN     12.0
+# Metal4 verticals join a net's tracks and ties across the rows. The left bank runs outside the
+# rows, one net a column; OUT rises beside the load, next to the Miller capacitor.
+set risers $inner_risers
+set x -1.0
+foreach net $left_risers {
+    lappend risers $net $x
+    set x [expr {$x - 0.8}]
 }
 set out_riser [expr {$row_right(0) + 1.0}]
 lappend risers OUT $out_riser
@@ -364,9 +361,16 @@ foreach {net x} $risers {
 # RZ is a string of equal rppd segments beside the pair, joined head to head in Metal1. Its first
 # head drops to the lower pair row's track on first; its last head rises to the Miller capacitor.
 set segment [expr {$rz_length / $rz_segments}]
-set rz_left [expr {$row_right(1) + 3.5}]
-set rz_top_limit [expr {[lindex [lindex $ties 1] 3] - 2.0 - 2.4}]
-set rz_bottom_limit [expr {[lindex $track(2,strip,mirror) 1] + 1.0}]
+set rz_first [lindex $rz_rows 0]
+set rz_last [lindex $rz_rows end]
+set rz_left -1e9
+foreach r $rz_rows {
+    set rz_left [expr {max($rz_left, $row_right($r) + 3.5)}]
+}
+set above [expr {$rz_first - 1}]
+set rz_top_limit [expr {[lindex [bottom_tie $above [lindex [lindex $rows $above] 4]] 3] - 2.0 - 2.4}]
+set nearest [lindex [lindex $rows $rz_last] 3 0]
+set rz_bottom_limit [expr {[lindex $track($rz_last,strip,$nearest) 1] + 1.0}]
 set rz_y [expr {($rz_top_limit + $rz_bottom_limit) / 2.0}]
 if {$rz_top_limit - $rz_bottom_limit < $segment + 0.9} {
     error "RZ segments of $segment um do not fit beside the pair"
@@ -389,10 +393,10 @@ for {set k 0} {$k < $rz_segments} {incr k} {
 property MASKHINTS_EXTBLOCK $hints
 
 set x [expr {$rz_left + 1.0}]
-lassign $track(2,strip,first) y1 y2
+lassign $track($rz_last,strip,first) y1 y2
 rect m2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$rz_y - [lindex $head_m2 0]}]
 rect via2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-extend 2,strip,first [expr {$x - 0.3}] [expr {$x + 0.3}]
+extend $rz_last,strip,first [expr {$x - 0.3}] [expr {$x + 0.3}]
 
 # Last head up to TopMetal1: a via stack on a landing above the head.
 set last_side [expr {$rz_segments % 2 == 1 ? 1 : -1}]
