@@ -119,10 +119,9 @@ set rows {
     {o_row  {mr1 md_a md_b mi2 mj2 mw out}     {first mirror enb EN sense boosten}  {OUT pload first mirror common sense enb boosten boost}  VSS}
 }
 
-# Nets that cross rows, and the rows beside which RZ stands.
+# Nets that cross rows.
 set left_risers {common first mirror pload sense EN enb boost boosten VSS VDD}
 set inner_risers {INP 6.0 INN 12.0}
-set rz_rows {1 2}
 
 # KIT CELL GEOMETRY
 # Read off the kit's MOS cells with the top gate contact only: the finger pitch is L plus 0.38 um,
@@ -295,22 +294,33 @@ for {set r 0} {$r < $row_count} {incr r} {
                 rect m1 [expr {$first_x - $l / 2.0 + 0.06}] [expr {$pad - 0.105}] \
                     [expr {$last_x + $l / 2.0 - 0.06}] [expr {$pad + 0.105}]
             }
-            set x [expr {$xc + (($k + $last) / 2 - ($nf - 1) / 2.0) * $p}]
-            set gate_half [expr {$l < 0.5 ? 0.1 : 0.15}]
-            set stub_bottom $pad
-            if {$l < 0.42} {
-                set stub_bottom [expr {$pad + 0.3}]
-                rect m1 [expr {$x - 0.15}] [expr {$pad - 0.1}] [expr {$x + 0.15}] $stub_bottom
-                via1 [expr {$x - 0.1}] $stub_bottom [expr {$x + 0.1}] [expr {$stub_bottom + 0.2}]
-                set stub_bottom [expr {$stub_bottom - 0.05}]
+            # Gate pads shorter than 0.72 um carry too little Metal2 alone (M2.d), so each gets a stub.
+            if {$l < 0.72} {
+                set stubbed {}
+                for {set g $k} {$g <= $last} {incr g} {
+                    lappend stubbed $g
+                }
+            } else {
+                set stubbed [list [expr {($k + $last) / 2}]]
             }
             if {![info exists track($r,gate,$net)]} {
                 error "row $row_name has no gate track for $net"
             }
             lassign $track($r,gate,$net) y1 y2
-            rect m2 [expr {$x - $gate_half}] $stub_bottom [expr {$x + $gate_half}] $y2
-            rect via2 [expr {$x - $gate_half}] $y1 [expr {$x + $gate_half}] $y2
-            extend $r,gate,$net [expr {$x - $gate_half}] [expr {$x + $gate_half}]
+            set gate_half [expr {$l < 0.5 ? 0.1 : 0.15}]
+            foreach g $stubbed {
+                set x [expr {$xc + ($g - ($nf - 1) / 2.0) * $p}]
+                set stub_bottom $pad
+                if {$l < 0.42} {
+                    set stub_bottom [expr {$pad + 0.3}]
+                    rect m1 [expr {$x - 0.15}] [expr {$pad - 0.1}] [expr {$x + 0.15}] $stub_bottom
+                    via1 [expr {$x - 0.1}] $stub_bottom [expr {$x + 0.1}] [expr {$stub_bottom + 0.2}]
+                    set stub_bottom [expr {$stub_bottom - 0.05}]
+                }
+                rect m2 [expr {$x - $gate_half}] $stub_bottom [expr {$x + $gate_half}] $y2
+                rect via2 [expr {$x - $gate_half}] $y1 [expr {$x + $gate_half}] $y2
+                extend $r,gate,$net [expr {$x - $gate_half}] [expr {$x + $gate_half}]
+            }
             set k [expr {$last + 1}]
         }
     }
@@ -357,29 +367,36 @@ foreach {net x} $risers {
     set riser_span($net) [list $x $low $high]
 }
 
-# NULLING RESISTOR
-# RZ is a string of equal rppd segments beside the pair, joined head to head in Metal1. Its first
-# head drops to the lower pair row's track on first; its last head rises to the Miller capacitor.
-set segment [expr {$rz_length / $rz_segments}]
-set rz_first [lindex $rz_rows 0]
-set rz_last [lindex $rz_rows end]
-set rz_left -1e9
-foreach r $rz_rows {
-    set rz_left [expr {max($rz_left, $row_right($r) + 3.5)}]
+# MILLER CAPACITOR AND NULLING RESISTOR
+# Both stand in a column right of the OUT riser, CC level with the load and RZ under it. CC's
+# Metal5 bottom plate is OUT through a tab to the riser. RZ is a string of equal rppd segments
+# joined head to head in Metal1. Its last head rises through a via stack to a TopMetal1 strap
+# into CC's top plate, and its first head drops to the nearest track on first below it.
+set column [expr {$out_riser + 2.0}]
+for {set r 0} {$r < $row_count} {incr r} {
+    set column [expr {max($column, $row_right($r) + 2.0)}]
 }
-set above [expr {$rz_first - 1}]
-set rz_top_limit [expr {[lindex [bottom_tie $above [lindex [lindex $rows $above] 4]] 3] - 2.0 - 2.4}]
-set nearest [lindex [lindex $rows $rz_last] 3 0]
-set rz_bottom_limit [expr {[lindex $track($rz_last,strip,$nearest) 1] + 1.0}]
-set rz_y [expr {($rz_top_limit + $rz_bottom_limit) / 2.0}]
-if {$rz_top_limit - $rz_bottom_limit < $segment + 0.9} {
-    error "RZ segments of $segment um do not fit beside the pair"
+set cc_half [expr {$cc_side / 2.0 + 0.6}]
+set cc_x [expr {$column + $cc_half}]
+set cc_y [expr {$row_line(0) + [lindex $size(load) 0] / 2.0 + 0.5 - $cc_half}]
+place cap_cmim CC $cc_x $cc_y [dict merge [sg13g2::cap_cmim_defaults] [list w $cc_side l $cc_side]]
+rect m5 [expr {$out_riser - 0.3}] [expr {$cc_y - 0.4}] [expr {$column + 0.1}] [expr {$cc_y + 0.4}]
+rect via4 [expr {$out_riser - 0.19}] [expr {$cc_y - 0.3}] [expr {$out_riser + 0.19}] [expr {$cc_y + 0.3}]
+
+set segment [expr {$rz_length / $rz_segments}]
+if {$rz_segments % 2 == 0} {
+    error "an even count of RZ segments puts its last head at the bottom"
 }
 set head_m1 [list [expr {$segment / 2.0 + 0.095}] [expr {$segment / 2.0 + 0.385}]]
 set head_m2 [list [expr {$segment / 2.0 + 0.055}] [expr {$segment / 2.0 + 0.425}]]
+set zero_x [expr {$column + 1.0 + 3.0 * ($rz_segments - 1)}]
+
+# Metal5 of the landing keeps 1 um from the plate, which is wide (Mn.f).
+set landing [expr {$cc_y - $cc_half - 1.0 - 1.6}]
+set rz_y [expr {$landing - 0.6 - [lindex $head_m2 1]}]
 set hints {}
 for {set k 0} {$k < $rz_segments} {incr k} {
-    set x [expr {$rz_left + 1.0 + 3.0 * $k}]
+    set x [expr {$column + 1.0 + 3.0 * $k}]
     place rppd RZ$k $x $rz_y [dict merge [sg13g2::rppd_defaults] [list w $rz_width l $segment bar 0 guard 0]]
     lappend hints [expr {$x - 1.18}] [expr {$rz_y - $segment / 2.0 - 0.61}] \
         [expr {$x + 1.18}] [expr {$rz_y + $segment / 2.0 + 0.61}]
@@ -392,35 +409,32 @@ for {set k 0} {$k < $rz_segments} {incr k} {
 # Magic writes no EXTBlock over rppd, so it is given as a mask hint over each segment.
 property MASKHINTS_EXTBLOCK $hints
 
-set x [expr {$rz_left + 1.0}]
-lassign $track($rz_last,strip,first) y1 y2
-rect m2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$rz_y - [lindex $head_m2 0]}]
-rect via2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-extend $rz_last,strip,first [expr {$x - 0.3}] [expr {$x + 0.3}]
-
-# Last head up to TopMetal1: a via stack on a landing above the head.
-set last_side [expr {$rz_segments % 2 == 1 ? 1 : -1}]
-if {$last_side < 0} {
-    error "an even count of RZ segments puts its last head at the bottom"
-}
-set zero_x [expr {$rz_left + 1.0 + 3.0 * ($rz_segments - 1)}]
-set landing [expr {$rz_y + [lindex $head_m2 1] + 0.6}]
 rect m2 [expr {$zero_x - 0.8}] [expr {$rz_y + [lindex $head_m2 0]}] [expr {$zero_x + 0.8}] [expr {$landing + 1.6}]
 foreach via {via2 via3 via4} {
     rect $via [expr {$zero_x - 0.6}] [expr {$landing + 0.2}] [expr {$zero_x + 0.6}] [expr {$landing + 1.4}]
 }
 rect m5 [expr {$zero_x - 0.8}] $landing [expr {$zero_x + 0.8}] [expr {$landing + 1.6}]
 rect via5 [expr {$zero_x - 0.4}] [expr {$landing + 0.4}] [expr {$zero_x + 0.4}] [expr {$landing + 1.2}]
+rect metal6 [expr {$zero_x - 1.0}] [expr {$landing - 0.2}] [expr {$zero_x + 1.0}] [expr {$cc_y - $cc_side / 2.0 + 1.5}]
 
-# MILLER CAPACITOR
-# CC sits right of the load. Its top plate is zero through a TopMetal1 strap, its Metal5 bottom
-# plate is OUT through a tab to the OUT riser.
-set cc_x [expr {$out_riser + 2.0 + $cc_side / 2.0 + 0.6}]
-set cc_y [expr {$landing + 1.8 - 1.0 + $cc_side / 2.0 - 0.2}]
-place cap_cmim CC $cc_x $cc_y [dict merge [sg13g2::cap_cmim_defaults] [list w $cc_side l $cc_side]]
-rect metal6 [expr {$zero_x - 1.0}] [expr {$landing - 0.2}] [expr {$cc_x - $cc_side / 2.0 + 2.0}] [expr {$landing + 1.8}]
-rect m5 [expr {$out_riser - 0.3}] [expr {$cc_y - 0.4}] [expr {$cc_x - $cc_side / 2.0}] [expr {$cc_y + 0.4}]
-rect via4 [expr {$out_riser - 0.19}] [expr {$cc_y - 0.3}] [expr {$out_riser + 0.19}] [expr {$cc_y + 0.3}]
+set rz_bottom [expr {$rz_y - [lindex $head_m2 1]}]
+set below ""
+foreach key [array names track] {
+    lassign [split $key ,] r band net
+    if {$net eq "first" && [lindex $track($key) 1] < $rz_bottom - 0.5} {
+        if {$below eq "" || [lindex $track($key) 1] > [lindex $track($below) 1]} {
+            set below $key
+        }
+    }
+}
+if {$below eq ""} {
+    error "no track on first below RZ"
+}
+set x [expr {$column + 1.0}]
+lassign $track($below) y1 y2
+rect m2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$rz_y - [lindex $head_m2 0]}]
+rect via2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+extend $below [expr {$x - 0.3}] [expr {$x + 0.3}]
 
 # TRACKS
 foreach key [array names reach] {
