@@ -5,29 +5,34 @@ units microns
 # DEVICE SIZES
 # Finger width and length in um of each stack. The finger count of a stack is the number of gates in
 # its run below, and a device split over several fingers keeps the schematic's total width.
-set size(load) {18 4}       ;# ML1 to ML3, MR2
-set size(tail) {2 2}        ;# MT1, MT2
+set size(load) {18 4}       ;# ML, MR2
+set size(tail) {2 2}        ;# MT
 set size(mh) {1 2}          ;# MH
 set size(mq) {4 1}          ;# MQ
 set size(mj1) {0.5 0.5}     ;# MJ1
 set size(mu3) {1 0.13}      ;# MU3
 set size(mi1) {1 0.13}      ;# MI1
 set size(mu2) {2 0.13}      ;# MU2
-set size(pair) {5 1}        ;# MP1, MP2, in quarters
-set size(mirror) {2.4 8}    ;# MN1, MN2
+set size(pair_s) {5 1}      ;# MP1S, MP2S, in quarters
+set size(pair_d) {5 0.5}    ;# MP1D, MP2D, in quarters
+set size(mirror_s) {1.2 3}  ;# MN1S, MN2S, in halves
+set size(r1s) {2.4 3}       ;# MR1S
+set size(n3s) {2.4 3}       ;# MN3S
+set size(mirror_d) {2.4 1}  ;# MN1D, MN2D, in quarters
+set size(r1d) {2.4 1}       ;# MR1D
+set size(n3d) {2.4 1}       ;# MN3D
 set size(mk) {0.3 8}        ;# MK
-set size(out) {4.8 8}       ;# MN3 to MN5
-set size(mr1) {4.8 8}       ;# MR1
 set size(md_a) {0.5 1}      ;# MD1, MD2
 set size(md_b) {0.5 1}      ;# MD3, MD4
 set size(mi2) {0.5 0.13}    ;# MI2
 set size(mj2) {0.5 0.5}     ;# MJ2
 set size(mw) {1 0.5}        ;# MW
-set pair_fingers 8          ;# fingers of each quarter
+set pair_s_fingers 4        ;# fingers of each source-half quarter
+set pair_d_fingers 8        ;# fingers of each drain-half quarter
 set rz_segments 7
-set rz_length 115.0
+set rz_length 190.0
 set rz_width 2.0
-set cc_side 30.0
+set cc_side 22.0
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -75,34 +80,55 @@ proc chain {args} {
     return $run
 }
 
+# Each input device is a self-cascode: a source half on common and a drain half above it, each
+# half drawn as its own common-centroid quad. The source halves share their common strips across
+# the quad. The drain halves have no net in common, so each quarter is a run of its own between
+# dummies on its source net.
 set dummy {common common common}
-set pair_left [chain $dummy [fingers $pair_fingers INP first common] [fingers $pair_fingers INN mirror common] $dummy]
-set pair_right [chain $dummy [fingers $pair_fingers INN mirror common] [fingers $pair_fingers INP first common] $dummy]
+set pair_s_top [chain $dummy [fingers $pair_s_fingers INP p1 common] [fingers $pair_s_fingers INN p2 common] $dummy]
+set pair_s_bottom [chain $dummy [fingers $pair_s_fingers INN p2 common] [fingers $pair_s_fingers INP p1 common] $dummy]
+set pair_d1 [chain {p1 p1 p1} [fingers $pair_d_fingers INP first p1] {p1 p1 p1}]
+set pair_d2 [chain {p2 p2 p2} [fingers $pair_d_fingers INN mirror p2] {p2 p2 p2}]
 
-# Stack: name, type, run. MN1 and MN2 take the mirror's four inner fingers as ABBA between two
-# dummies on the diode's own net; MR2 takes the load's two middle fingers.
+# Stack: name, type, run. The mirror's source halves MN1S and MN2S are ABBA between dummies on n1.
+# Its drain halves MN1D and MN2D share no net, so each is two runs of two fingers, placed ABBA.
+# The second stage and MR1 repeat the mirror's unit, and MR2 takes the load's two middle fingers.
 set stacks {
-    tail    pmos {common PB VDD PB common}
-    mh      pmos {VDD PB boost}
-    mq      pmos {VDD OUT sense}
-    mj1     pmos {VDD sense boosten}
-    mu3     pmos {VDD EN pload}
-    mi1     pmos {VDD EN enb}
-    mu2     pmos {VDD EN OUT}
-    load    pmos {OUT pload VDD pload OUT pload VDD pload pload pload VDD pload OUT pload VDD pload OUT}
-    mirror  nmos {mirror mirror mirror mirror VSS mirror first mirror VSS mirror mirror mirror mirror}
-    mk      nmos {sense mirror VSS}
-    out     nmos {OUT first VSS first OUT first VSS}
-    mr1     nmos {pload mirror VSS}
-    md_a    nmos {first enb VSS enb mirror}
-    md_b    nmos {common enb VSS enb sense}
-    mi2     nmos {enb EN VSS}
-    mj2     nmos {boosten sense VSS}
-    mw      nmos {boost boosten first}
+    tail     pmos {common PB VDD PB common}
+    mh       pmos {VDD PB boost}
+    mq       pmos {VDD OUT sense}
+    mj1      pmos {VDD sense boosten}
+    mu3      pmos {VDD EN pload}
+    mi1      pmos {VDD EN enb}
+    mu2      pmos {VDD EN OUT}
+    load     pmos {OUT pload VDD pload OUT pload VDD pload pload pload VDD pload OUT pload VDD pload OUT}
+    mirror_s nmos {n1 n1 n1 mirror VSS mirror n2 mirror VSS mirror n1 n1 n1}
+    r1s      nmos {r1 mirror VSS}
+    n3s      nmos {n3 first VSS first n3 first VSS}
+    mk       nmos {sense mirror VSS}
+    nd1a     nmos {mirror mirror n1 mirror mirror}
+    nd2a     nmos {first mirror n2 mirror first}
+    nd2b     nmos {first mirror n2 mirror first}
+    nd1b     nmos {mirror mirror n1 mirror mirror}
+    r1d      nmos {pload mirror r1 mirror pload mirror r1 mirror pload}
+    md_a     nmos {first enb VSS enb mirror}
+    md_b     nmos {common enb VSS enb sense}
+    mi2      nmos {enb EN VSS}
+    mj2      nmos {boosten sense VSS}
+    mw       nmos {boost boosten first}
 }
-lappend stacks pair_top pmos $pair_left pair_bottom pmos $pair_right
-set size(pair_top) $size(pair)
-set size(pair_bottom) $size(pair)
+lappend stacks n3d nmos [fingers 12 first n3 OUT]
+lappend stacks ps_top pmos $pair_s_top ps_bottom pmos $pair_s_bottom
+lappend stacks pd1_top pmos $pair_d1 pd2_top pmos $pair_d2 pd2_bottom pmos $pair_d2 pd1_bottom pmos $pair_d1
+foreach name {ps_top ps_bottom} {
+    set size($name) $size(pair_s)
+}
+foreach name {pd1_top pd2_top pd2_bottom pd1_bottom} {
+    set size($name) $size(pair_d)
+}
+foreach name {nd1a nd2a nd2b nd1b} {
+    set size($name) $size(mirror_d)
+}
 foreach {name type run} $stacks {
     set runs($name) $run
 }
@@ -113,15 +139,16 @@ foreach {name type run} $stacks {
 # between its gate pads and gate band where the row is too tall for one tie to reach (LU.a).
 set rows {
     {p_row  {tail mh mq mj1 mu3 mi1 mu2 load}  {pload EN PB OUT sense}  {OUT pload common boost sense boosten enb}  VDD VDD}
-    {pair_1 {pair_top}                         {INP INN common}         {first mirror}                               common}
-    {pair_2 {pair_bottom}                      {INN INP common}         {mirror first}                               common}
-    {n_row  {mirror mk}                        {mirror}                 {first mirror sense}                         VSS}
-    {o_row  {mr1 md_a md_b mi2 mj2 mw out}     {first mirror enb EN sense boosten}  {OUT pload first mirror common sense enb boosten boost}  VSS}
+    {pair_1 {ps_top pd1_top pd2_top}           {INP INN common p1 p2}   {p1 p2 first mirror}                         common}
+    {pair_2 {ps_bottom pd2_bottom pd1_bottom}  {INN INP common p2 p1}   {p2 p1 mirror first}                         common}
+    {s_row  {mirror_s r1s n3s mk}              {mirror n1 first}        {n1 n2 r1 n3 sense}                          VSS}
+    {d_row  {nd1a nd2a nd2b nd1b r1d n3d}      {mirror first}           {mirror first n1 n2 pload r1 OUT n3}         VSS}
+    {o_row  {md_a md_b mi2 mj2 mw}             {enb EN sense boosten}   {first mirror common sense enb boosten boost}  VSS}
 }
 
 # Nets that cross rows.
-set left_risers {common first mirror pload sense EN enb boost boosten VSS VDD}
-set inner_risers {INP 6.0 INN 12.0}
+set left_risers {common first mirror pload sense EN enb boost boosten VSS VDD n1 n2 r1 n3}
+set inner_risers {INP 6.0 INN 12.0 p1 17.5 p2 27.0}
 
 # KIT CELL GEOMETRY
 # Read off the kit's MOS cells with the top gate contact only: the finger pitch is L plus 0.38 um,
