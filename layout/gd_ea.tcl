@@ -4,7 +4,9 @@ units microns
 
 # DEVICE SIZES
 # Finger width and length in um of each stack. The finger count of a stack is the number of gates in
-# its run below, and a device split over several fingers keeps the schematic's total width.
+# its run below, and a device split over several fingers keeps the schematic's total width. The
+# mirror family's drain halves keep the schematic's 9.6 um finger, because 2.4 um fingers cost
+# 3 dB of DC gain at ff_hot.
 set size(load) {18 4}       ;# ML, MR2
 set size(tail) {2 2}        ;# MT
 set size(mh) {1 2}          ;# MH
@@ -16,11 +18,11 @@ set size(mu2) {2 0.13}      ;# MU2
 set size(pair_s) {5 1}      ;# MP1S, MP2S, in quarters
 set size(pair_d) {5 0.5}    ;# MP1D, MP2D, in quarters
 set size(mirror_s) {1.2 3}  ;# MN1S, MN2S, in halves
-set size(r1s) {2.4 3}       ;# MR1S
-set size(n3s) {2.4 3}       ;# MN3S
-set size(mirror_d) {2.4 1}  ;# MN1D, MN2D, in quarters
-set size(r1d) {2.4 1}       ;# MR1D
-set size(n3d) {2.4 1}       ;# MN3D
+set size(r1s) {1.2 3}       ;# MR1S, in halves
+set size(n3s) {1.2 3}       ;# MN3S, in sixths
+set size(mirror_d) {9.6 1}  ;# MN1D, MN2D
+set size(r1d) {9.6 1}       ;# MR1D
+set size(n3d) {9.6 1}       ;# MN3D, in thirds
 set size(mk) {0.3 8}        ;# MK
 set size(md_a) {0.5 1}      ;# MD1, MD2
 set size(md_b) {0.5 1}      ;# MD3, MD4
@@ -90,9 +92,10 @@ set pair_s_bottom [chain $dummy [fingers $pair_s_fingers INN p2 common] [fingers
 set pair_d1 [chain {p1 p1 p1} [fingers $pair_d_fingers INP first p1] {p1 p1 p1}]
 set pair_d2 [chain {p2 p2 p2} [fingers $pair_d_fingers INN mirror p2] {p2 p2 p2}]
 
-# Stack: name, type, run. The mirror's source halves MN1S and MN2S are ABBA between dummies on n1.
-# Its drain halves MN1D and MN2D share no net, so each is two runs of two fingers, placed ABBA.
-# The second stage and MR1 repeat the mirror's unit, and MR2 takes the load's two middle fingers.
+# Stack: name, type, run. Every unit of the mirror family (MN1, MN2, MR1 and the three of MN3) is
+# drawn alike, as two source-half fingers and one drain-half finger. The source halves of MN1 and
+# MN2 are ABBA between dummies on n1; their drain halves share no net and stand side by side. MR2
+# takes the load's two middle fingers.
 set stacks {
     tail     pmos {common PB VDD PB common}
     mh       pmos {VDD PB boost}
@@ -103,21 +106,18 @@ set stacks {
     mu2      pmos {VDD EN OUT}
     load     pmos {OUT pload VDD pload OUT pload VDD pload pload pload VDD pload OUT pload VDD pload OUT}
     mirror_s nmos {n1 n1 n1 mirror VSS mirror n2 mirror VSS mirror n1 n1 n1}
-    r1s      nmos {r1 mirror VSS}
-    n3s      nmos {n3 first VSS first n3 first VSS}
+    r1s      nmos {r1 mirror VSS mirror r1}
     mk       nmos {sense mirror VSS}
-    nd1a     nmos {mirror mirror n1 mirror mirror}
-    nd2a     nmos {first mirror n2 mirror first}
-    nd2b     nmos {first mirror n2 mirror first}
-    nd1b     nmos {mirror mirror n1 mirror mirror}
-    r1d      nmos {pload mirror r1 mirror pload mirror r1 mirror pload}
+    nd1      nmos {mirror mirror n1}
+    nd2      nmos {n2 mirror first}
+    r1d      nmos {pload mirror r1}
     md_a     nmos {first enb VSS enb mirror}
     md_b     nmos {common enb VSS enb sense}
     mi2      nmos {enb EN VSS}
     mj2      nmos {boosten sense VSS}
     mw       nmos {boost boosten first}
 }
-lappend stacks n3d nmos [fingers 12 first n3 OUT]
+lappend stacks n3d nmos [fingers 3 first n3 OUT] n3s nmos [fingers 6 first n3 VSS]
 lappend stacks ps_top pmos $pair_s_top ps_bottom pmos $pair_s_bottom
 lappend stacks pd1_top pmos $pair_d1 pd2_top pmos $pair_d2 pd2_bottom pmos $pair_d2 pd1_bottom pmos $pair_d1
 foreach name {ps_top ps_bottom} {
@@ -126,7 +126,7 @@ foreach name {ps_top ps_bottom} {
 foreach name {pd1_top pd2_top pd2_bottom pd1_bottom} {
     set size($name) $size(pair_d)
 }
-foreach name {nd1a nd2a nd2b nd1b} {
+foreach name {nd1 nd2} {
     set size($name) $size(mirror_d)
 }
 foreach {name type run} $stacks {
@@ -142,8 +142,7 @@ set rows {
     {pair_1 {ps_top pd1_top pd2_top}           {INP INN common p1 p2}   {p1 p2 first mirror}                         common}
     {pair_2 {ps_bottom pd2_bottom pd1_bottom}  {INN INP common p2 p1}   {p2 p1 mirror first}                         common}
     {s_row  {mirror_s r1s n3s mk}              {mirror n1 first}        {n1 n2 r1 n3 sense}                          VSS}
-    {d_row  {nd1a nd2a nd2b nd1b r1d n3d}      {mirror first}           {mirror first n1 n2 pload r1 OUT n3}         VSS}
-    {o_row  {md_a md_b mi2 mj2 mw}             {enb EN sense boosten}   {first mirror common sense enb boosten boost}  VSS}
+    {d_row  {nd1 nd2 r1d n3d md_a md_b mi2 mj2 mw}  {mirror first enb EN sense boosten}  {mirror first n1 n2 pload r1 OUT n3 common sense enb boosten boost}  VSS}
 }
 
 # Nets that cross rows.
