@@ -131,17 +131,26 @@ Amplifier layout (gd_ea)
 The layout script places the kit's Magic device cells in rows and wires them by hand. Every row
 has a band of gate tracks above it and a band of strip tracks below it, with Metal2 stubs down
 from the strips and up from the gates, Metal3 tracks and Metal4 risers between the bands. These
-are the failures met on the way to a clean KLayout DRC and LVS.
+are the failures met on the way to a clean KLayout DRC and LVS and to the extracted figures.
 
 - Gate vias of short devices. On the 0.13 um switches the kit cell's via on the gate contact
   left its Metal2 0.12 um from the Metal2 of the strips (M2.b, 0.21 um). These gates are drawn
-  without the cell's via, and the via sits 0.3 um above the contact on a Metal1 extension.
-- Via1 endcap. That via had its Metal2 stub starting at the via's edge (M2.c1). The stub now
-  starts 0.05 um below it.
-- Small Metal1. The 0.3 um wide MK has strips whose Metal1 covers 0.06 um2 (M1.d, 0.09 um2).
-  Narrow devices get a 0.3 by 0.35 um Metal1 patch on each strip.
-- Small stacks. Riser via stacks on the ties were 0.38 by 0.3 um, below the Metal2 and Metal3
-  area rule (M2.d, M3.d, 0.144 um2). They are 0.38 by 0.4 um.
+  without the cell's via, and the via sits 0.3 um above the contact on a Metal1 extension. Its
+  Metal2 stub first started at the via's edge (M2.c1) and now starts 0.05 um below it.
+- Small Metal. The 0.3 um wide MK has strips whose Metal1 covers 0.06 um2 (M1.d, 0.09 um2), so
+  narrow devices get a Metal1 patch on each strip. The gate pads of the 0.5 um drain halves of
+  the pair hold 0.08 um2 of Metal2 (M2.d, 0.144 um2), so every gate shorter than 0.72 um gets its
+  own stub. Riser via stacks on the ties grew from 0.38 by 0.3 um to 0.38 by 0.4 um for the same
+  rule on Metal2 and Metal3.
 - Latch-up in the load row. With one n-well tie below the row, the top of the 18 um tall load
   lay more than 20 um from a tie (LU.a). The row has a second tie between its gate pads and its
   gate band.
+- Shorts at the resistor. Beside the wider self-cascode pair, RZ's last head and its via stack
+  landed on the OUT riser, so LVS found no Miller capacitor (both plates on one net). In the
+  next floorplan the stub from RZ's first head crossed MK's gate pad and joined first to
+  mirror. RZ now stands under CC in a column right of every row.
+- Narrow drain halves. Drawing the mirror family's 9.6 um drain halves as 2.4 um fingers, to
+  place MN1D and MN2D as ABBA, gave 78.2 dB of DC gain at ff_hot in the extracted ea bench
+  against 81.0 dB on the schematic. With the schematic's single 9.6 um finger the extracted
+  gain is 81.2 dB. Only the source halves are split, into 1.2 um fingers, and every unit of the
+  mirror family is drawn alike so that the second stage still repeats the mirror's unit.
