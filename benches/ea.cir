@@ -11,8 +11,9 @@ xbias vdd 0 en pb nb pcas biasok gd_bias
 * OUT sits at the pass gate's level for 12 uA with the inputs near 0.4 V and the loop keeps the
 * plant gain of the circuit. The gain is the amplifier's own output over its own input.
 xea vdd 0 biasok inp inn out pb gd_ea
-xpass vdd out pcas drv copy gd_pass
+xpass vdd out pcas drv copy cbias gd_pass
 vcopy copy 0 0.5
+vcbias cbias 0 0.5
 rnet drv net 1.15k
 vnet net 0 0.3862
 vinject inp drv dc 0 ac 1

@@ -61,6 +61,7 @@ iifl 0 vfl_x dc 0 ac 0
 .nodeset v(xel.xdut.pb)={vdd-0.685} v(xel.xdut.nb)=0.4
 .nodeset v(xfh.xdut.pb)={vdd-0.685} v(xfh.xdut.nb)=0.4
 .nodeset v(xfl.xdut.pb)={vdd-0.685} v(xfl.xdut.nb)=0.4
+.options method=gear
 
 .control
 * The operating point comes from a 20 us transient start, as in the startup bench, without the gmin and

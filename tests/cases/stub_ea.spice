@@ -14,7 +14,8 @@ cpole slow VSS {1/(6.283185307*1k*fpea)}
 eout OUT VSS value={0.6+v(slow)}
 .ends gd_ea
 
-.subckt gd_pass VDD G PCAS DRV ICOPY
+.subckt gd_pass VDD G PCAS DRV ICOPY IBIAS
 gpass VDD DRV value={gpass*(v(VDD)-v(G)-0.48)}
 rcopy ICOPY VDD 1meg
+rbias IBIAS VDD 1meg
 .ends gd_pass
