@@ -67,7 +67,7 @@ crossings: netlists layout
 # The match bench with 300 samples at tt; CI keeps the 30 of the specification.
 mismatch: netlists layout
 	@mkdir -p build/mismatch
-	signoff sim signoff/goalder.toml match --corner tt --samples 300 -j $(JOBS) --out build/mismatch \
+	signoff sim signoff/goalder.toml match --corner tt --samples 300 -j $(JOBS) --out build/mismatch/run \
 	  > build/mismatch/match.log 2>&1; status=$$?; cat build/mismatch/match.log; exit $$status
 
 # Every configuration in signoff/ runs whole; the limits files are included by them.

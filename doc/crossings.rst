@@ -1,0 +1,246 @@
+Crossings and mismatch
+======================
+
+The locked corners pair slow transistors with cold, low supply and slow passives, and fast
+transistors with hot, high supply and fast passives. We also run the circuit between and beyond
+them, where the transistors and the passives or the supply pull the other way. These runs are
+outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - transistors
+     - resistors, capacitors
+     - temperature
+     - supply
+   * - x_slow_cold
+     - ss
+     - typical
+     - -40 C
+     - 1.08 V
+   * - x_fast_hot_low
+     - ff
+     - bcs
+     - 125 C
+     - 1.08 V
+   * - x_ss_bcs_cold
+     - ss
+     - bcs
+     - -40 C
+     - 1.08 V
+   * - x_ff_wcs_hot
+     - ff
+     - wcs
+     - 125 C
+     - 1.32 V
+
+``make crossings`` runs, at each crossing,
+``signoff sim signoff/crossings/crossings.toml tnet fvf ea mirror dc line loop --corner CROSSING -j 4``.
+gd_bias and gd_rsw have no block bench of their own and are judged inside the dc, line and
+loop benches. The rows iout_hi_typ, iout_lo_typ and idd_hi_typ belong to the typical corner
+and are judged at tt alone in the sign-off, but ``signoff sim`` judges them at every corner it
+is given. iout_hi_typ and iout_lo_typ read "missed" at the three crossings that move the
+resistors or the transistors away from typical, which is why the target exits non-zero. No
+other row is missed at any crossing.
+
+First circuit
+-------------
+
+The first circuit was run with all blocks from their schematics by
+``signoff sim signoff/crossings/crossings.toml tnet fvf dc line --corner CROSSING -j 2``, and
+its amplifier gain by the loop bench at two crossings. It missed two rows at the passives
+crossing and two at slow and cold (FR1 in doc/design_review.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - x_slow_cold
+     - x_fast_hot_low
+     - x_ss_bcs_cold
+     - x_ff_wcs_hot
+   * - range_ratio (5.7459 to 5.9205)
+     - 5.7441 (missed)
+     - 5.765
+     - 5.6987 (missed)
+     - 5.802
+   * - line_hi, % (at most 1)
+     - 1.094 (missed)
+     - 0.385
+     - 1.883 (missed)
+     - 0.11
+   * - iout_hi, iout_lo, uA
+     - 11.93, 2.077
+     - 12.98, 2.252
+     - 13.11, 2.300
+     - 10.72, 1.847
+   * - amplifier gain hi, lo, dB
+     -
+     - 66.99, 67.29
+     -
+     - 70.4, 69.6
+
+Repaired circuit
+----------------
+
+The figures below come from one ``make crossings`` run of the repaired circuit. The whole-circuit
+benches (dc, line, loop) simulate gd_tnet and gd_ea extracted and the other blocks from their
+schematics. The block benches tnet and ea simulate the extracted cell. fvf and mirror are
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - x_slow_cold
+     - x_fast_hot_low
+     - x_ss_bcs_cold
+     - x_ff_wcs_hot
+   * - iout_hi, uA
+     - dc
+     - 12.068
+     - 13.130
+     - 13.363
+     - 10.847
+   * - iout_lo, uA
+     - dc
+     - 2.0740
+     - 2.2537
+     - 2.2974
+     - 1.8488
+   * - range_ratio (35/6 = 5.8333)
+     - dc
+     - 5.8186 (-0.25%)
+     - 5.8259 (-0.13%)
+     - 5.8167 (-0.28%)
+     - 5.8670 (+0.58%)
+   * - amplifier input error hi, lo, mV
+     - dc
+     - 0.0049, 0.0005
+     - 0.0195, 0.0029
+     - 0.0055, 0.0005
+     - 0.0146, 0.0009
+   * - copy cascode Vsd hi, lo, V
+     - dc
+     - 0.374, 0.449
+     - 0.187, 0.333
+     - 0.351, 0.429
+     - 0.473, 0.614
+   * - bias-leg cascode Vsd hi, lo, V
+     - dc
+     - 0.173, 0.145
+     - 0.133, 0.235
+     - 0.143, 0.122
+     - 0.438, 0.527
+   * - copy Vsd less pass Vsd hi, lo, mV
+     - dc
+     - -0.99, +0.18
+     - -1.63, +1.86
+     - -1.20, +0.17
+     - -0.23, +0.70
+   * - supply current, high range, uA
+     - dc
+     - 203.6
+     - 265.3
+     - 226.5
+     - 218.4
+   * - line_hi, line_lo, %
+     - line
+     - 0.175, 0.031
+     - 0.242, 0.278
+     - 0.200, 0.035
+     - 0.285, 0.270
+   * - amplifier gain hi, lo, dB
+     - loop
+     - 90.8, 91.5
+     - 79.7, 78.7
+     - 90.1, 90.9
+     - 82.9, 80.7
+   * - amplifier phase margin hi, lo, deg
+     - loop
+     - 89.5, 77.0
+     - 86.3, 74.2
+     - 87.2, 72.8
+     - 90.8, 82.8
+   * - buffer phase margin hi, lo, deg
+     - loop
+     - 80.4, 82.3
+     - 103.7, 100.9
+     - 82.6, 83.6
+     - 94.7, 93.9
+   * - amplifier DC gain into the pass pair, dB
+     - ea
+     - 90.8
+     - 79.8
+     - 90.2
+     - 82.9
+   * - amplifier offset, mV
+     - ea
+     - -0.0048
+     - -0.0167
+     - -0.0049
+     - -0.0132
+   * - VC - VREF hi, lo, mV
+     - fvf
+     - 0.025, 0.013
+     - 0.450, 0.425
+     - 0.025, 0.013
+     - 0.104, 0.063
+   * - mirror error with ideal input hi, lo, %
+     - mirror
+     - -0.025, -0.010
+     - +0.466, +0.478
+     - -0.028, -0.010
+     - +1.149, +0.662
+   * - network ratio error, %
+     - tnet
+     - -6e-7
+     - -6e-7
+     - -5e-7
+     - -6e-7
+
+Every range_ratio lies within 0.75% of 35/6, and every amplifier gain is at least 78 dB. The
+passives crossing x_ss_bcs_cold is kept as rows of our own in signoff/passives.toml
+(range_ratio_bcs and line_hi_bcs, at that corner alone), because a corner in
+signoff/goalder.toml would run every locked row there. The copy's cascode keeps 0.19 V of Vsd
+at its worst, fast and hot at low supply in high range, where the copy's own Vsd is 1.6 mV from
+the pass device's. The widest ratio error, +0.58% at x_ff_wcs_hot, is mostly the mirror's own.
+With an ideal input the mirror bench reads +1.15% in high range and +0.66% in low range there,
+a ratio error of +0.48%.
+
+Mismatch
+--------
+
+``make mismatch`` runs
+``signoff sim signoff/goalder.toml match --corner tt --samples 300 -j 6`` at tt, with the drawn
+core extracted and the other blocks from their schematics. CI keeps the specification's 30
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - limit
+     - sigma, 300 samples
+     - range over the samples
+     - sigma, 30 samples in CI
+   * - IOUT1 - IOUT2 over their mean, high range
+     - out_match
+     - 1%
+     - 0.440%
+     - -1.115% to +1.388%
+     - OUT_MATCH_30
+   * - range-ratio error from 35/6
+     - ratio_sigma
+     - 3% (stretch)
+     - 1.057%
+     - -2.520% to +2.749%
+     - RATIO_SIGMA_30
+
+Mismatch also moves the absolute current. The four high-range outputs together read 38.2 uA to
+57.3 uA over the 300 samples (sigma 3.35 uA, 7.0% of 48 uA), mostly from the amplifier's and
+buffer's input offsets, which the network multiplies by 29. No row bounds it, because the
+specification leaves the absolute current untrimmed.

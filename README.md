@@ -10,27 +10,40 @@ The network's driven end is grounded and its shunt arms return to VC, which a fo
 follower holds at VREF. A two-stage Miller amplifier drives the gate G of a PMOS pass device so
 that the network's output node (B in high range, C in low range) equals VC, and the pass device
 then carries 0.4 V / R_T. The range switches move the sense tap and the pass device's drain
-between B and C, so no switch carries network current and neither on-resistance enters R_T. A
-cascoded copy of the pass device at twice its current feeds a four-output NMOS mirror.
+between B and C, so no switch carries network current and neither on-resistance enters R_T.
+Three cascoded copies of the pass device share G. Two feed the mirror input (ICOPY) and one
+feeds the cascode bias leg (IBIAS), so the output cascodes' bias follows the range. The mirror's
+input sits one gate voltage above ground, through a level-shift resistor, and every output
+carries one copy's current.
 
 ```
- VREF --[10k bench]--+--> gd_fvf (VC buffer) ------ VCF/VCS ------------+
-                                   |                                     |
- EN ---> gd_bias (beta multiplier + start-up) -- PB, NB, PCAS, BIASOK     |
-                                   |                                     |
-                    gd_ea (two-stage Miller) <--- INN = VCS               |
-                      |        ^ INP                                     |
-                      |   gd_rsw sense mux: BS or CS                     |
-                      v                                                  |
-  VDD -- gd_pass: P0 + cascode ----> gd_rsw drive mux ----> BF or CF of gd_tnet (D = VSS)
+ VREF --[10k bench]--+--> gd_fvf (VC buffer) ------------ VC --------------+
+                                   |                                       |
+ EN ---> gd_bias (beta multiplier + start-up) -- PB, NB, PCAS, BIASOK       |
+                                   |                                       |
+                    gd_ea (two-stage Miller) <--- INN = VC                  |
+                      |        ^ INP                                       |
+                      |   gd_rsw sense mux: B or C                          |
+                      v                                                    |
+  VDD -- gd_pass: P0 + cascode ----> gd_rsw drive mux ----> B or C of gd_tnet (D = VSS)
             |  G shared
-            +-- P1 (2 units) + cascode --> gd_mirror (2:1:1:1:1) --> IOUT1 .. IOUT4
+            +-- P1A, P1B + cascodes --> ICOPY --+
+            +-- P2 + cascode ---------> IBIAS --+--> gd_mirror (wide-swing, 3:1:1:1:1) --> IOUT1 .. IOUT4
 ```
 
 | range | RANGE | sensed node | R_T | output current |
 |---|---|---|---|---|
 | high | 0 | B | 24 R_u = 33.3 kohm | 12.01 uA |
 | low | 1 | C | 140 R_u = 194.25 kohm | 2.059 uA |
+
+The network and the amplifier are drawn (layout/gd_tnet.tcl, layout/gd_ea.tcl). Each of VC, B
+and C leaves gd_tnet as one port, with a force strap and a separate sense strap from one unit's
+head, so the amplifier's sense taps carry no network current. The levels above pass the same
+net to the force and sense pins of gd_fvf and gd_rsw.
+
+| gd_tnet | gd_ea |
+|---|---|
+| ![gd_tnet layout](layout/gd_tnet.png) | ![gd_ea layout](layout/gd_ea.png) |
 
 ## Pins
 
@@ -104,30 +117,32 @@ at every corner; the bench does not separate the cause.
 
 ## Commands
 
-`make sim` builds the netlists and runs the whole circuit at the typical corner, printing the
-output currents of both ranges (the dc bench). `make test` runs the project's own tests and
-then `signoff run` on every configuration in signoff/, and prints the open items and the wall
-time. CI runs `make test` through `.ci/run`. `make blocks` runs the two block benches (tnet,
-fvf) at the three corners.
+`make sim` builds the netlists and the drawn core and runs the whole circuit at the typical
+corner, printing the output currents of both ranges (the dc bench). `make test` runs the
+project's own tests and then `signoff run` on every configuration in signoff/, and prints the
+open items and the wall time. CI runs `make test` through `.ci/run`. `make blocks` runs the
+block benches (tnet, fvf, mirror) at the three corners. `make crossings` and `make mismatch`
+run outside CI, between and beyond the corners and with 300 mismatch samples (doc/crossings.rst).
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-xschem, ngspice and the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is
-SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`.
+xschem, ngspice, Magic, Netgen, the klayout Python module in `$PYTHON_EXE` and the IHP SG13G2
+PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| schematics/ | leaf cells: device lists (`.cell`) and the xschem schematics written from them by tools/mksch.py |
+| schematics/ | leaf cells, hand-drawn xschem schematics with a size note beside each device |
+| layout/ | Magic Tcl scripts of the drawn core (gd_tnet, gd_ea) and pictures of their layout |
 | spice/ | goalder_core and goalder, hand-written SPICE |
 | benches/ | ngspice decks, one per bench |
-| signoff/ | the sign-off configuration, its locked limits and the open items |
-| tests/ | known-answer tests of the bench measurements and of the schematic writer; planted faults |
-| doc/ | design review table and design-failure notes |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| tools/ | the loop-copy comparison, the drawn-core rule measurement, the layout pictures and the results tables |
+| tests/ | known-answer tests of the bench measurements and tools; planted faults |
+| doc/ | design review, design-failure notes, crossing and mismatch results |
 
-Wire loads are estimates in the schematics (kit `cparasitic` capacitors, and 0.5 ohm links on
-the network's Kelvin ports). The links are plain SPICE resistors rather than the kit's
-`Rparasitic`, because signoff cannot resolve that subcircuit; this stands in `signoff/pending`
-and a test holds the plain resistors to those six links. The layout of the drawn core (gd_ea and gd_tnet) is the next step
-and is listed as open.
+Wire loads between blocks are kit `cparasitic` estimates in the schematics and in the
+hand-written levels. The whole-circuit benches simulate gd_tnet and gd_ea as extracted by
+signoff (capacitance only, so strap and wire resistance is not simulated) and every other block
+from its schematic.
