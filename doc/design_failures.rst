@@ -211,6 +211,9 @@ Drawn network and rule measurement (gd_tnet, tools/rules.py)
 - Corners of a layout measurement. The rules rows first ran at every corner, which repeated the
   same GDS measurement three times. They now run at tt with the reason that the GDS is the same
   at every corner.
+- Resistor block layer. Magic writes rppd without the EXTBlock layer, and signoff does not
+  add it, although the kit notes say that it does. Both layout scripts give the layer as a mask
+  hint over each resistor body.
 - Port order. xschem writes the subcircuit's ports in the order of the pin lines in the file,
   not in the order of the symbol. The redrawn gd_tnet came out with its ports out of order
   until the pin lines were put in the order D, VC, B, C that the levels above use.
