@@ -46,7 +46,7 @@ sim: netlists layout
 # Block benches with figures but no row; signoff run leaves them out.
 blocks: netlists layout
 	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/goalder.toml tnet fvf mirror --corner $$corner --out build/blocks/$$corner || exit 1; \
+	  signoff sim signoff/goalder.toml tnet fvf mirror ea --corner $$corner --out build/blocks/$$corner || exit 1; \
 	done
 
 # CROSSINGS AND MISMATCH, OUTSIDE CI

@@ -84,7 +84,9 @@ crossing and two at slow and cold (FR1 in doc/design_review.rst).
 Repaired circuit
 ----------------
 
-The figures below come from one ``make crossings`` run of the repaired circuit. The whole-circuit
+The figures below come from one ``make crossings`` run of the repaired circuit (commit 07d8382,
+whose circuit, benches and configurations are those of the CI run that the README's tables come
+from). The whole-circuit
 benches (dc, line, loop) simulate gd_tnet and gd_ea extracted and the other blocks from their
 schematics. The block benches tnet and ea simulate the extracted cell. fvf and mirror are
 schematic.
@@ -216,7 +218,8 @@ Mismatch
 ``make mismatch`` runs
 ``signoff sim signoff/goalder.toml match --corner tt --samples 300 -j 6`` at tt, with the drawn
 core extracted and the other blocks from their schematics. CI keeps the specification's 30
-samples.
+samples, whose sigmas are in the last column (the CI run of the README). The 300 samples took
+6.7 minutes on 6 jobs.
 
 .. list-table::
    :header-rows: 1
@@ -232,13 +235,13 @@ samples.
      - 1%
      - 0.440%
      - -1.115% to +1.388%
-     - OUT_MATCH_30
+     - 0.417%
    * - range-ratio error from 35/6
      - ratio_sigma
      - 3% (stretch)
      - 1.057%
      - -2.520% to +2.749%
-     - RATIO_SIGMA_30
+     - 0.803%
 
 Mismatch also moves the absolute current. The four high-range outputs together read 38.2 uA to
 57.3 uA over the 300 samples (sigma 3.35 uA, 7.0% of 48 uA), mostly from the amplifier's and

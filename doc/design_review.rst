@@ -120,3 +120,102 @@ Second review
        count and the model's settling time are to be set from the worst result.
      - ``rangestep`` bench; the controller and model steps (pending ``ctrl-bench``,
        ``model-bench``).
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every row at the three corners, and was then reviewed in the same way
+with its simulated failing cases. The figures in the last column come from the CI run of the
+README (lock corners, gd_tnet and gd_ea extracted, the other blocks schematic) and from the
+``make crossings`` and ``make mismatch`` runs recorded in doc/crossings.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FR1
+     - The stacked-diode mirror input put ICOPY two gate voltages above ground. At ss with bcs
+       passives, -40 C and 1.08 V the copy cascode kept 64 mV of Vsd, range_ratio read 5.699
+       and line_hi 1.9%.
+     - blocks range_ratio and line at a crossing
+     - Wide-swing mirror. Three bottom units take the copy current through an 8.9 kohm rppd
+       level shift, so the input sits one gate voltage above ground. A third pass copy (IBIAS)
+       feeds the cascode diode, whose source returns to the bottom node, so the cascode bias
+       follows the range. The dc bench prints the copy cascode's Vsd in each range.
+     - dc: copy cascode Vsd in high and low range 0.42 V and 0.52 V at tt, 0.39 V and 0.47 V
+       at ss_cold, 0.39 V and 0.54 V at ff_hot, 0.35 V and 0.43 V at the passives crossing, and
+       0.19 V at worst (fast, hot, 1.08 V, high range). Rows range_ratio_bcs (5.8167)
+       and line_hi_bcs (0.200%) in signoff/passives.toml.
+   * - FR2
+     - gain_ea_lo 67.8 dB at ff_hot against the 75 dB target on which the line and ratio
+       budgets rest.
+     - thin margin on the gain rows
+     - Self-cascode input pair and mirror load, and a second stage made of the mirror's own
+       unit, so its systematic offset stays small. The folded cascode that was tried gave the
+       gain but 0.2 mV to 0.4 mV of offset at ff_hot.
+     - loop: at least 79.1 dB at every corner (ff_hot low range) and 78.7 dB at every crossing
+       (fast, hot, 1.08 V). gd_ea alone, extracted, into the pass pair: 81.2 dB at ff_hot
+       (signoff/gd_ea.toml).
+   * - FR3
+     - range_ratio -1.2% at ss_cold, and the mirror alone +1.29% in low range at ff_hot with
+       an ideal input.
+     - thin margin on range_ratio
+     - The FR1 mirror, with its cascodes and bottoms as series stacks of four (the kit's
+       devices move their current with drain voltage even at 9.2 um), and gate clamps of
+       0.3u/0.13u in place of 1u/0.5u devices that leaked 28 nA at ff_hot. The mirror's own
+       low-range error at ff_hot is +0.56%, not zero. The rest is the drain-voltage difference
+       between the outputs and the input units at ff_hot, and the bias copy's cascode has no
+       room at ss_cold to narrow it.
+     - range_ratio 5.8321, 5.8199 and 5.8562 at tt, ss_cold and ff_hot (-0.02%, -0.23%,
+       +0.39%) and -0.28% to +0.58% at the crossings. Mirror bench, ideal input: ratio error
+       +0.20% at ff_hot.
+   * - FR4
+     - settle_hi 1.65 us at ss_cold on the schematic, before the drawn core adds capacitance.
+     - thin margin on the settle rows
+     - Miller capacitor 0.73 pF (was 1.35 pF) with 25 kohm, made possible by the smaller second
+       stage, whose higher second pole keeps the margin.
+     - startup with the core extracted: settle_hi 0.94, 1.26 and 0.85 us, settle_lo 0.89, 1.20
+       and 0.81 us at tt, ss_cold and ff_hot.
+   * - FR5
+     - gd_ea.sch was a grid of devices joined by labels, written by tools/mksch.py from a
+       device list.
+     - schematics cannot be read at a design review
+     - Every leaf's .sch is drawn by hand in signal flow with a size note beside each device.
+       tools/mksch.py and the .cell files are gone, and the faults patch the .sch.
+     - Netlists of gd_rsw, gd_fvf and gd_bias built from the last written schematics and from
+       the drawings, sorted, are identical (run once, recorded in the commit message). gd_tnet,
+       gd_ea, gd_pass and gd_mirror were redesigned by FR1 to FR4 and FR7.
+   * - FR6
+     - goalder_open in the loop bench repeated goalder and goalder_core line by line, so the
+       stability rows could judge a stale circuit.
+     - stability rows can judge a stale copy
+     - tools/loop_copy.py compares goalder_open with goalder and the inlined goalder_core
+       instance for instance, the opened pairs GX/GY and VX/VY each mapping to one net.
+     - tests/test_loop_copy.py (a matching copy, a changed value, swapped pins, opened nets,
+       missing and extra instances, missing or garbled input) and the project files in the same
+       test run: 0 differences.
+   * - FR7
+     - The six 0.5 ohm Kelvin-link estimates were plain resistors, which a drawn cell's
+       schematic cannot hold, and the extraction is capacitance only.
+     - blocks drawing gd_tnet
+     - One port per node (D, VC, B, C). Each Kelvin node has a force strap and a separate
+       sense strap leaving one unit's head, both labelled with the node's name, so LVS sees
+       one net per node and no ideal element. The split into force and sense users is made by
+       routing at the level above, where the same net goes to the force and sense pins of
+       gd_fvf and gd_rsw. The strap resistance is not simulated, because the extraction is
+       capacitance only. The 'tool:' row on Rparasitic went with the link resistors.
+     - LVS of gd_tnet in signoff/gd_tnet.toml (16 devices, 4 ports), and its shunt-tap fault
+       caught by LVS and by the rt_ratio row.
+   * - FR8
+     - Compliance 2.12% at ss_cold against the 2% stretch goal, because the output cascodes'
+       gate sat two gate voltages above ground.
+     - stretch goal missed
+     - The FR1 wide-swing output cascodes.
+     - compliance 0.056% at ss_cold (met). The same bench reads 0.76% at tt and 4.69% at
+       ff_hot (``signoff sim signoff/goalder.toml compliance --corner CORNER``), where the
+       specification sets no limit.

@@ -57,63 +57,101 @@ net to the force and sense pins of gd_fvf and gd_rsw.
 
 ## Results
 
-All figures below come from one `signoff run signoff/goalder.toml` on the schematic netlists
-(no layout is drawn yet), run on 2026-12-25. Each row names the bench that made it. The match
-bench runs 30 mismatch samples at tt with a fixed seed and gives a sigma. Every row that
-gates is met at every corner it runs at. The specification judges range_ratio and the ripple
-rows on the extracted core, so these two rows will be run again once the core is drawn.
+The tables below are printed by `tools/results_table.py` from the values of one CI run
+(`.ci/run` on a fresh clone of commit f8c0ad1, 2026-12-25, with an empty HOME), which ended in
+SIGNOFF OPEN with only the rows of `signoff/pending` open and took 250 s. Each row names the
+bench that made it. In the view column, "core extracted" means that the whole-circuit bench
+simulated gd_tnet and gd_ea as extracted by signoff and the other blocks from their
+schematics (signoff labels these rows "met on the schematic" because five blocks have no
+layout). The match bench runs 30 mismatch samples at tt with a fixed seed and gives a sigma;
+doc/crossings.rst has the 300-sample run and the crossings between the corners.
 
 | row | bench | limit | tt | ss_cold | ff_hot | unit | view |
 |---|---|---|---|---|---|---|---|
-| iout_hi_typ | dc | ≥ 11.76 and ≤ 12.24 | 11.99 |  |  | uA | schematic |
-| iout_lo_typ | dc | ≥ 2.0188 and ≤ 2.1012 | 2.068 |  |  | uA | schematic |
-| iout_hi | dc | ≥ 10.2 and ≤ 13.8 | 11.99 | 10.91 | 13.03 | uA | schematic |
-| iout_lo | dc | ≥ 1.751 and ≤ 2.369 | 2.068 | 1.893 | 2.247 | uA | schematic |
-| range_ratio | dc | ≥ 5.7459 and ≤ 5.9205 | 5.795 | 5.762 | 5.800 |  | schematic |
-| ea_gain_hi | loop | ≥ 66 | 72.9 | 73.36 | 68.44 | dB | schematic |
-| ea_gain_lo | loop | ≥ 66 | 73.48 | 74.34 | 67.84 | dB | schematic |
-| ea_offset_hi | dc | ≤ 0.25 | 0.02051 | 0.01929 | 0.03591 | mV | schematic |
-| ea_offset_lo | dc | ≤ 0.25 | 0.01812 | 0.01195 | 0.04473 | mV | schematic |
-| ripple_hi | ripple | ≤ 2 | 0.03156 | 0.1872 | 0.002935 | % | schematic |
-| ripple_lo | ripple | ≤ 2 | 0.1506 | 0.3477 | 0.06508 | % | schematic |
-| out_match | match | ≤ 1, sigma | 0.3757 |  |  | % | schematic |
-| pm_ea_hi | loop | ≥ 55 | 88.36 | 90.14 | 85.9 | deg | schematic |
-| pm_ea_lo | loop | ≥ 55 | 71.77 | 73.62 | 69.31 | deg | schematic |
-| pm_fvf_hi | loop | ≥ 55 | 87.22 | 82.44 | 98.59 | deg | schematic |
-| pm_fvf_lo | loop | ≥ 55 | 86.92 | 82.53 | 96.84 | deg | schematic |
-| settle_hi | startup | ≤ 2 | 1.293 | 1.652 | 1.189 | us | schematic |
-| settle_lo | startup | ≤ 2 | 1.098 | 1.397 | 0.9391 | us | schematic |
-| bias_start_en | startup | ≤ 2 | 0.183 | 0.2666 | 0.1454 | us | schematic |
-| ramp_settle | startup | ≤ 2 | 0.3225 | 0.3675 | 0.3175 | us | schematic |
-| line_hi | line | ≤ 1 | 0.4298 | 0.7893 | 0.3836 | % | schematic |
-| line_lo | line | ≤ 1 | 0.1 | 0.1829 | 0.2185 | % | schematic |
-| idd_hi_typ | dc | ≤ 300 | 211.6 |  |  | uA | schematic |
-| compliance | compliance | ≤ 2 (stretch) |  | 2.124 |  | % | schematic |
-| ratio_sigma | match | ≤ 3 (stretch), sigma | 0.9477 |  |  | % | schematic |
-| range_settle_down | rangestep | ≤ 2 | 0.5168 | 0.5353 | 0.5583 | us | schematic |
-| range_settle_up | rangestep | ≤ 2 | 0.7072 | 0.7693 | 0.7264 | us | schematic |
-| model_hi, model_lo | model | ≤ 2 | not built yet | | | % | |
-| ctrl_bench, ctrl_reset, flow_* | ctrl, flow | see the limits | not built yet | | | | |
+| iout_hi_typ | dc | ≥ 11.76 and ≤ 12.24 | 12.01 |  |  | uA | core extracted |
+| iout_lo_typ | dc | ≥ 2.0188 and ≤ 2.1012 | 2.0593 |  |  | uA | core extracted |
+| iout_hi | dc | ≥ 10.2 and ≤ 13.8 | 12.01 | 11.001 | 13.162 | uA | core extracted |
+| iout_lo | dc | ≥ 1.751 and ≤ 2.369 | 2.0593 | 1.8901 | 2.2474 | uA | core extracted |
+| range_ratio | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8321 | 5.8199 | 5.8562 |  | core extracted |
+| ea_gain_hi | loop | ≥ 66 | 88.304 | 91.385 | 81.176 | dB | core extracted |
+| ea_gain_lo | loop | ≥ 66 | 88.207 | 92.034 | 79.148 | dB | core extracted |
+| ea_offset_hi | dc | ≤ 0.25 | 0.006761 | 0.0044484 | 0.017976 | mV | core extracted |
+| ea_offset_lo | dc | ≤ 0.25 | 1.7516e-05 | 0.00046384 | 0.0020464 | mV | core extracted |
+| ripple_hi | ripple | ≤ 2 | 0.04359 | 0.15881 | 0.003818 | % | core extracted |
+| ripple_lo | ripple | ≤ 2 | 0.14292 | 0.34739 | 0.068055 | % | core extracted |
+| out_match | match | ≤ 1, sigma | 0.41701 |  |  | % | core extracted |
+| pm_ea_hi | loop | ≥ 55 | 90.111 | 91.441 | 87.145 | deg | core extracted |
+| pm_ea_lo | loop | ≥ 55 | 78.873 | 80.903 | 75.013 | deg | core extracted |
+| pm_fvf_hi | loop | ≥ 55 | 83.098 | 78.499 | 95.626 | deg | core extracted |
+| pm_fvf_lo | loop | ≥ 55 | 84.99 | 81.081 | 94.217 | deg | core extracted |
+| settle_hi | startup | ≤ 2 | 0.9401 | 1.2605 | 0.84842 | us | core extracted |
+| settle_lo | startup | ≤ 2 | 0.8851 | 1.1955 | 0.81342 | us | core extracted |
+| bias_start_en | startup | ≤ 2 | 0.18099 | 0.26805 | 0.14697 | us | core extracted |
+| ramp_settle | startup | ≤ 2 | 0.1925 | 0.2125 | 0.1975 | us | core extracted |
+| line_hi | line | ≤ 1 | 0.12557 | 0.15827 | 0.24101 | % | core extracted |
+| line_lo | line | ≤ 1 | 0.020493 | 0.028887 | 0.27854 | % | core extracted |
+| idd_hi_typ | dc | ≤ 300 | 223.18 |  |  | uA | core extracted |
+| model_hi | model | ≤ 2 | open (signoff/pending) |  |  | % | |
+| model_lo | model | ≤ 2 | open (signoff/pending) |  |  | % | |
+| ctrl_bench | ctrl | ≤ 0 | open (signoff/pending) |  |  |  | |
+| ctrl_reset | ctrl | ≤ 0 | open (signoff/pending) |  |  |  | |
+| flow_drc | flow | ≤ 0 | open (signoff/pending) |  |  |  | |
+| flow_setup_slow | flow | ≥ 0 | open (signoff/pending) |  |  | ns | |
+| flow_hold_slow | flow | ≥ 0 | open (signoff/pending) |  |  | ns | |
+| flow_setup_fast | flow | ≥ 0 | open (signoff/pending) |  |  | ns | |
+| flow_hold_fast | flow | ≥ 0 | open (signoff/pending) |  |  | ns | |
+| compliance | compliance | ≤ 2 (stretch) |  | 0.055538 |  | % | core extracted |
+| ratio_sigma | match | ≤ 3 (stretch), sigma | 0.80277 |  |  | % | core extracted |
+| range_settle_down | rangestep | ≤ 2 | 0.38387 | 0.38908 | 0.43959 | us | core extracted |
+| range_settle_up | rangestep | ≤ 2 | 0.48305 | 0.53043 | 0.50001 | us | core extracted |
+| lu_b_tnet | rules | ≤ 20 | 0 |  |  | um | layout (GDS) |
+| wide_space_tnet | rules | ≥ 0 | 0.12 |  |  | um | layout (GDS) |
+| lu_b_ea | rules | ≤ 20 | 13.85 |  |  | um | layout (GDS) |
+| wide_space_ea | rules | ≥ 0 | 0.265 |  |  | um | layout (GDS) |
 
 range_settle_down and range_settle_up are our own rows (RANGE stepped with the outputs
-settled). The compliance stretch goal is missed by 0.12% at ss_cold, where the deviation passes
-2% only below 0.33 V of output voltage (a copy of the compliance deck, outside CI), and it
-stands in `signoff/pending`.
+settled), as are the four rules rows, which tools/rules.py measures on the drawn GDS (LU.b
+distance and wide-metal spacing margin). The model, controller and flow rows belong to the next
+step and stand in `signoff/pending`.
 
-The block benches print figures without a row (`make blocks`):
+The passives crossing (slow transistors with bcs resistors and capacitors, -40 C, 1.08 V) has
+its own configuration, signoff/passives.toml, because a corner in signoff/goalder.toml would run
+every locked row there:
 
-| figure | bench | tt | ss_cold | ff_hot | node analysis at tt |
+| row | bench | limit | ss_bcs_cold | unit | view |
 |---|---|---|---|---|---|
-| R_T high range (kohm) | tnet | 33.28 | 36.24 | 30.55 | 33.30 |
-| R_T low range (kohm) | tnet | 194.06 | 211.31 | 178.16 | 194.25 |
-| R_out at B, high range (kohm) | tnet | 1.149 | 1.251 | 1.055 | 1.148 |
-| R_out at C, low range (kohm) | tnet | 6.699 | 7.293 | 6.150 | 6.698 |
-| VC - VREF, high range (mV) | fvf | 0.089 | 0.026 | 0.122 | |
-| VC - VREF, low range (mV) | fvf | 0.074 | 0.012 | 0.089 | |
+| range_ratio_bcs | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8167 |  | core extracted |
+| line_hi_bcs | line | ≤ 1 | 0.20047 | % | core extracted |
+
+The two drawn cells are signed off alone, each with DRC, LVS and extraction, in
+signoff/gd_tnet.toml and signoff/gd_ea.toml (both SIGNOFF PASS in that run):
+
+| row | bench | limit | tt | ss_cold | ff_hot | unit | view |
+|---|---|---|---|---|---|---|---|
+| rt_ratio | tnet | ≥ -1.5 and ≤ 1.5 | -5.5808e-07 | -5.5925e-07 | -5.5878e-07 | % | extracted |
+
+| row | bench | limit | tt | ss_cold | ff_hot | unit | view |
+|---|---|---|---|---|---|---|---|
+| ea_gain | ea | ≥ 66 | 88.301 | 91.293 | 81.153 | dB | extracted |
+
+gd_tnet is 1291.4 um2 with 92.1 fF of extracted wiring, and gd_ea 10064 um2 with 552.3 fF. The
+ea bench loads the amplifier with the pass pair at 12 uA.
+
+The block benches print figures without a row (`make blocks`, run on the same commit):
+
+| figure | bench | view | tt | ss_cold | ff_hot | node analysis at tt |
+|---|---|---|---|---|---|---|
+| R_T high range (kohm) | tnet | extracted | 33.312 | 36.270 | 30.585 | 33.299 |
+| R_T low range (kohm) | tnet | extracted | 194.32 | 211.57 | 178.41 | 194.25 |
+| R_out at B, high range (kohm) | tnet | extracted | 1.1487 | 1.2507 | 1.0547 | 1.1482 |
+| R_out at C, low range (kohm) | tnet | extracted | 6.7006 | 7.2956 | 6.1522 | 6.6981 |
+| VC - VREF, high range (mV) | fvf | schematic | 0.089 | 0.026 | 0.122 | |
+| VC - VREF, low range (mV) | fvf | schematic | 0.075 | 0.013 | 0.089 | |
+| mirror error, high range, ideal input (%) | mirror | schematic | +0.078 | -0.022 | +0.761 | |
+| mirror error, low range, ideal input (%) | mirror | schematic | +0.043 | -0.009 | +0.561 | |
 
 The node-analysis column uses the unit resistance that the bench measures at that corner
-(1.3875 kohm at tt). The simulated R_T lies 0.06% (high range) and 0.1% (low range) below it
-at every corner; the bench does not separate the cause.
+(1.3875 kohm at tt). The extracted R_T lies 0.04% above it in both ranges.
 
 ## Commands
 
@@ -121,7 +159,7 @@ at every corner; the bench does not separate the cause.
 corner, printing the output currents of both ranges (the dc bench). `make test` runs the
 project's own tests and then `signoff run` on every configuration in signoff/, and prints the
 open items and the wall time. CI runs `make test` through `.ci/run`. `make blocks` runs the
-block benches (tnet, fvf, mirror) at the three corners. `make crossings` and `make mismatch`
+block benches (tnet, fvf, mirror, ea) at the three corners. `make crossings` and `make mismatch`
 run outside CI, between and beyond the corners and with 300 mismatch samples (doc/crossings.rst).
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
