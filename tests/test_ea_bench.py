@@ -2,12 +2,9 @@
 
 import math
 import re
-import subprocess
-import tempfile
 import unittest
-from pathlib import Path
 
-from test_measures import FIGURE, HEADER, ROOT, SPICEINIT
+from test_measures import HEADER, ROOT, run_deck
 
 STUB = ROOT / "tests" / "cases" / "stub_ea.spice"
 DEFAULTS = dict(aea=1000, fpea=10e3, vosea=0.5e-3, gpass=100e-6)
@@ -19,22 +16,7 @@ def run_ea(drop=None, **params):
     if drop:
         body = re.sub(drop, "", body, flags=re.M)
     param = ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
-    with tempfile.TemporaryDirectory() as folder:
-        Path(folder, ".spiceinit").write_text(SPICEINIT)
-        Path(folder, "deck.cir").write_text("\n".join([title, HEADER, param, f".include {STUB}", body]))
-        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True,
-                                text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*error\b", line, re.I) or "error:" in line.lower()]
-    return figures, errors
+    return run_deck("\n".join([title, HEADER, param, f".include {STUB}", body]))
 
 
 def operating_point(aea, vosea, gpass, vdd=1.2):

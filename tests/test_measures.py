@@ -44,9 +44,14 @@ def run_bench(bench, drop=None, stub=STUB, **params):
     if drop:
         body = re.sub(drop, "", body, flags=re.M)
     param = ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
+    return run_deck("\n".join([title, HEADER, param, body]))
+
+
+def run_deck(deck):
+    """Run one deck in ngspice and return its printed figures and error lines."""
     with tempfile.TemporaryDirectory() as folder:
         Path(folder, ".spiceinit").write_text(SPICEINIT)
-        Path(folder, "deck.cir").write_text("\n".join([title, HEADER, param, body]))
+        Path(folder, "deck.cir").write_text(deck)
         result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True,
                                 text=True, timeout=600)
     figures = {}
