@@ -46,7 +46,8 @@ Findings on the plan
      - risk to ripple rows
      - Second stage in strong inversion. The first cut reached 0.22 V of overdrive at tt and
        0.16 V at ss_cold (amplifier block deck on the schematic, outside CI). The FR2 amplifier
-       has 0.20 V at tt and 0.14 V at ss_cold.
+       has 0.20 V at tt and 0.14 V at ss_cold (Vgs - Vth of MN3S at the ea bench's operating
+       point, schematic).
      - ``ripple`` rows at ss_cold (0.16% and 0.35% with the core extracted).
    * - DR5
      - G moves 240 mV over the supply range. At 66 dB the input error changes by 60 to 120 uV,
@@ -158,8 +159,9 @@ README (lock corners, gd_tnet and gd_ea extracted, the other blocks schematic) a
      - thin margin on the gain rows
      - Self-cascode input pair and mirror load, and a second stage made of the mirror's own
        unit, so its systematic offset stays small. The folded cascode that was tried gave the
-       gain but 0.2 mV to 0.4 mV of offset at ff_hot. At ss_cold the tail keeps only 14 mV of
-       Vds above saturation, and the gain there is still 91 dB.
+       gain but 0.2 mV to 0.4 mV of offset at ff_hot. At ss_cold the tail keeps only 15 mV of
+       Vds above saturation (ea bench operating point, schematic), and the gain there is still
+       91 dB.
      - loop: at least 79.1 dB at every corner (ff_hot low range) and 78.7 dB at every crossing
        (fast, hot, 1.08 V). gd_ea alone, extracted, into the pass pair: 81.2 dB at ff_hot
        (signoff/gd_ea.toml).
