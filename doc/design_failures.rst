@@ -197,6 +197,25 @@ transient fallback then starts from that state. The bench now skips the stepping
 the operating point from a 20 us transient start (``optran 0 0 0 50n 20u 0``). Its output
 currents then agree with the dc bench to 0.02% at ss_cold.
 
+With the self-cascode amplifier the same transient start stopped with "timestep too small" at
+the passives crossing (ss transistors, bcs passives, -40 C, 1.08 V), and every loop figure
+became NaN, while the same circuit with its instances in another order ran. The bench now
+integrates with Gear, as the startup bench does, and gives 72.8 degrees of amplifier phase
+margin there in low range.
+
+Merging the repaired blocks (benches, signoff/goalder.toml)
+-----------------------------------------------------------
+
+- Pass pair ports. The ea bench was written against the two-copy gd_pass and lost its operating
+  point once the bias copy added IBIAS. The bench now ends that copy in a 0.5 V source, and the
+  stand-in pass pair of its tests carries the port too.
+- Input error below a nanovolt. With the new amplifier the dc bench printed ea_offset_lo as
+  1.75e-05 mV at tt, and signoff took the figure for one that lacks its unit's prefix, so the row
+  read "not measured". The dc bench's entry lists verr_hi_mv and verr_lo_mv in as_printed.
+- Output folder of the mismatch run. ``make mismatch`` first wrote its log inside the folder
+  that it gave signoff as --out, and signoff refused a folder that held a file of another
+  writer. The run now goes to build/mismatch/run with its log beside it.
+
 Drawn network and rule measurement (gd_tnet, tools/rules.py)
 ------------------------------------------------------------
 
@@ -212,8 +231,7 @@ Drawn network and rule measurement (gd_tnet, tools/rules.py)
   same GDS measurement three times. They now run at tt with the reason that the GDS is the same
   at every corner.
 - Resistor block layer. Magic writes rppd without the EXTBlock layer, and signoff does not
-  add it, although the kit notes say that it does. Both layout scripts give the layer as a mask
-  hint over each resistor body.
+  add it. Both layout scripts give the layer as a mask hint over each resistor body.
 - Port order. xschem writes the subcircuit's ports in the order of the pin lines in the file,
   not in the order of the symbol. The redrawn gd_tnet came out with its ports out of order
   until the pin lines were put in the order D, VC, B, C that the levels above use.

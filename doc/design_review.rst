@@ -54,8 +54,9 @@ Findings on the plan
        0.44% to 0.87% of output current.
      - risk to line rows at ff_hot
      - Amplifier target 75 dB at ff_hot; buffer at least 48 dB to its gate node. The first cut
-       amplifier gives 68.4 dB (high range) and 67.8 dB (low range) at ff_hot in the loop bench
-       of the sign-off run, short of the target; line_hi is 0.38% there.
+       amplifier gave 68.4 dB (high range) and 67.8 dB (low range) at ff_hot, short of the target.
+       The FR2 amplifier gives 81.2 dB and 79.1 dB there, and line_hi reads 0.24% (loop and
+       line benches of the CI run).
      - ``line`` and ``loop`` gain rows at ff_hot.
    * - DR6
      - A weak-inversion pass device at ff_hot puts G within 80 mV of VDD in low range, the
@@ -81,7 +82,8 @@ Findings on the plan
      - Output devices sized for matching put 2 to 5 pF on the mirror gate, which 2.06 uA
        charges slowly.
      - risk to settle_lo at ss_cold
-     - Copy branch at k = 2 into a two-unit mirror input.
+     - Copy branch at k = 2 into the mirror input. Since FR1 the bias-leg copy returns to the
+       same bottom node, so three units carry three copies' current.
      - ``startup`` settle_lo at ss_cold; ``match`` dout.
    * - DR10
      - A lane load that sets 0.5 V at tt gives 0.30 V at ss_cold and 1.08 V, below the mirror's
