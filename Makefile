@@ -50,9 +50,9 @@ blocks: netlists layout
 	done
 
 # CROSSINGS AND MISMATCH, OUTSIDE CI
-# Each leaf's block bench, the dc and line benches and the loop bench between and beyond the three corners.
+# Each leaf's block bench and every whole-circuit bench but match, between and beyond the three corners.
 CROSSINGS := x_slow_cold x_fast_hot_low x_ss_bcs_cold x_ff_wcs_hot
-CROSSING_BENCHES := tnet fvf ea mirror dc line loop
+CROSSING_BENCHES := tnet fvf ea mirror dc line loop startup rangestep ripple compliance
 JOBS ?= 4
 
 crossings: netlists layout

@@ -36,13 +36,15 @@ outside CI.
      - 1.32 V
 
 ``make crossings`` runs, at each crossing,
-``signoff sim signoff/crossings/crossings.toml tnet fvf ea mirror dc line loop --corner CROSSING -j 4``.
+``signoff sim signoff/crossings/crossings.toml tnet fvf ea mirror dc line loop startup rangestep ripple compliance --corner CROSSING -j 4``.
+The figures below came from two passes of the same benches, named where they are given.
 gd_bias and gd_rsw have no block bench of their own and are judged inside the dc, line and
 loop benches. The rows iout_hi_typ, iout_lo_typ and idd_hi_typ belong to the typical corner
 and are judged at tt alone in the sign-off, but ``signoff sim`` judges them at every corner it
 is given. iout_hi_typ and iout_lo_typ read "missed" at the three crossings that move the
-resistors or the transistors away from typical, which is why the target exits non-zero. No
-other row is missed at any crossing.
+resistors or the transistors away from typical, which is why the target exits non-zero. The
+compliance stretch row, which the specification sets at ss_cold, reads "missed" at the two hot
+crossings. No other row is missed at any crossing.
 
 First circuit
 -------------
@@ -84,11 +86,10 @@ crossing and two at slow and cold (FR1 in doc/design_review.rst).
 Repaired circuit
 ----------------
 
-The figures below come from one ``make crossings`` run of the repaired circuit (commit 07d8382,
-whose circuit, benches and configurations are those of the CI run that the README's tables come
-from). The whole-circuit
-benches (dc, line, loop) simulate gd_tnet and gd_ea extracted and the other blocks from their
-schematics. The block benches tnet and ea simulate the extracted cell. fvf and mirror are
+The figures below come from a first pass with the block benches and the dc, line and loop
+benches of the repaired circuit (commit 07d8382, whose circuit, benches and configurations are
+those of the CI run that the README's tables come from). The whole-circuit benches simulate
+gd_tnet and gd_ea extracted and the other blocks from their schematics. The block benches tnet and ea simulate the extracted cell. fvf and mirror are
 schematic.
 
 .. list-table::
@@ -203,6 +204,53 @@ schematic.
      - -5e-7
      - -6e-7
 
+The time-domain benches ran at each crossing in a second pass,
+``signoff sim signoff/crossings/crossings.toml startup rangestep ripple compliance --corner CROSSING -j 2``,
+on the same circuit (commit 109a9fe, whose circuit files and benches are those of 07d8382).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - x_slow_cold
+     - x_fast_hot_low
+     - x_ss_bcs_cold
+     - x_ff_wcs_hot
+   * - settle_hi, settle_lo, us
+     - startup
+     - 1.149, 1.104
+     - 0.889, 0.844
+     - 1.043, 1.058
+     - 1.097, 0.972
+   * - bias_start_en, ramp_settle, us
+     - startup
+     - 0.268, 0.163
+     - 0.148, 0.173
+     - 0.265, 0.118
+     - 0.171, 0.318
+   * - range_settle_down, range_settle_up, us
+     - rangestep
+     - 0.346, 0.463
+     - 0.450, 0.520
+     - 0.306, 0.398
+     - 0.543, 0.672
+   * - ripple_hi, ripple_lo, %
+     - ripple
+     - 0.127, 0.370
+     - 0.046, 0.177
+     - 0.098, 0.400
+     - 0.018, 0.052
+   * - compliance, %
+     - compliance
+     - 0.056
+     - 4.70
+     - 0.144
+     - 3.01
+
+Compliance is specified at ss_cold alone, as a stretch goal. The wide-swing outputs lose it when
+hot: 4.70% fast and hot at 1.08 V, and 4.69% at ff_hot itself.
+
 Every range_ratio lies within 0.75% of 35/6, and every amplifier gain is at least 78 dB. The
 passives crossing x_ss_bcs_cold is kept as rows of our own in signoff/passives.toml
 (range_ratio_bcs and line_hi_bcs, at that corner alone), because a corner in
@@ -247,3 +295,107 @@ Mismatch also moves the absolute current. The four high-range outputs together r
 57.3 uA over the 300 samples (sigma 3.35 uA, 7.0% of 48 uA), mostly from the amplifier's and
 buffer's input offsets, which the network multiplies by 29. No row bounds it, because the
 specification leaves the absolute current untrimmed.
+
+Margins
+-------
+
+The worst figure of each gating row over the three corners of the CI run and the four
+crossings, and its distance from the limit. Rows of the typical corner are judged at tt alone,
+and the match rows at tt with 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst
+     - where
+     - limit
+     - margin
+   * - iout_hi_typ, iout_lo_typ
+     - 12.01, 2.059 uA
+     - tt
+     - 12 uA and 2.06 uA within 2%
+     - 0.23 uA and 0.040 uA to the nearer limit
+   * - iout_hi
+     - 13.36 uA, 10.85 uA
+     - x_ss_bcs_cold, x_ff_wcs_hot
+     - 10.2 uA to 13.8 uA
+     - 0.44 uA, 0.65 uA
+   * - iout_lo
+     - 2.297 uA, 1.849 uA
+     - x_ss_bcs_cold, x_ff_wcs_hot
+     - 1.751 uA to 2.369 uA
+     - 0.072 uA, 0.098 uA
+   * - range_ratio
+     - 5.8670, 5.8167
+     - x_ff_wcs_hot, x_ss_bcs_cold
+     - 5.7459 to 5.9205
+     - 0.054, 0.071 (0.9% and 1.2% of 35/6)
+   * - ea_gain_hi, ea_gain_lo
+     - 79.7 dB, 78.7 dB
+     - x_fast_hot_low
+     - 66 dB
+     - 13.7 dB, 12.7 dB
+   * - ea_offset_hi, ea_offset_lo
+     - 0.019 mV, 0.003 mV
+     - x_fast_hot_low
+     - 0.25 mV
+     - 0.23 mV
+   * - ripple_hi, ripple_lo
+     - 0.16%, 0.40%
+     - ss_cold, x_ss_bcs_cold
+     - 2%
+     - 1.84%, 1.60%
+   * - out_match
+     - 0.42% (0.44% with 300 samples)
+     - tt
+     - 1%
+     - 0.58%
+   * - pm_ea_hi, pm_ea_lo
+     - 86.3, 72.8 deg
+     - x_fast_hot_low, x_ss_bcs_cold
+     - 55 deg
+     - 31 deg, 18 deg
+   * - pm_fvf_hi, pm_fvf_lo
+     - 78.5, 81.1 deg
+     - ss_cold
+     - 55 deg
+     - 23 deg, 26 deg
+   * - settle_hi, settle_lo
+     - 1.26 us, 1.20 us
+     - ss_cold
+     - 2 us
+     - 0.74 us, 0.80 us
+   * - bias_start_en, ramp_settle
+     - 0.27 us, 0.32 us
+     - x_slow_cold, x_ff_wcs_hot
+     - 2 us
+     - 1.73 us, 1.68 us
+   * - line_hi, line_lo
+     - 0.285%, 0.279%
+     - x_ff_wcs_hot, ff_hot
+     - 1%
+     - 0.72%
+   * - idd_hi_typ
+     - 223 uA
+     - tt
+     - 300 uA
+     - 77 uA
+   * - range_settle_down, range_settle_up
+     - 0.54 us, 0.67 us
+     - x_ff_wcs_hot
+     - 2 us
+     - 1.46 us, 1.33 us
+   * - lu_b_tnet, lu_b_ea
+     - 0 um, 13.85 um
+     - layout
+     - 20 um
+     - 20 um, 6.15 um
+   * - wide_space_tnet, wide_space_ea
+     - 0.12 um, 0.265 um
+     - layout
+     - no negative margin
+     - 0.12 um, 0.265 um
+
+The untrimmed current rows are the nearest to their limits, because the rppd sheet resistance
+moves about 10% at its corners. The range ratio uses at most 0.58% of its 1.5% band.
