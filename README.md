@@ -58,8 +58,8 @@ net to the force and sense pins of gd_fvf and gd_rsw.
 ## Results
 
 The tables below are printed by `tools/results_table.py` from the values of one CI run
-(`.ci/run` on a fresh clone of commit f8c0ad1, 2026-12-25, with an empty HOME), which ended in
-SIGNOFF OPEN with only the rows of `signoff/pending` open and took 250 s. Each row names the
+(`.ci/run` on a fresh clone of commit c3d02eb, 2026-12-25, with an empty HOME), which ended in
+SIGNOFF OPEN with only the rows of `signoff/pending` open and took 251 s. Each row names the
 bench that made it. In the view column, "core extracted" means that the whole-circuit bench
 simulated gd_tnet and gd_ea as extracted by signoff and the other blocks from their
 schematics (signoff labels these rows "met on the schematic" because five blocks have no
@@ -137,7 +137,8 @@ signoff/gd_tnet.toml and signoff/gd_ea.toml (both SIGNOFF PASS in that run):
 gd_tnet is 1291.4 um2 with 92.1 fF of extracted wiring, and gd_ea 10064 um2 with 552.3 fF. The
 ea bench loads the amplifier with the pass pair at 12 uA.
 
-The block benches print figures without a row (`make blocks`, run on the same commit):
+The block benches print figures without a row (`make blocks`, run on commit f8c0ad1, whose
+circuit is that of c3d02eb):
 
 | figure | bench | view | tt | ss_cold | ff_hot | node analysis at tt |
 |---|---|---|---|---|---|---|
