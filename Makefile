@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard schematics/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists sim blocks crossings mismatch test clean
+.PHONY: all netlists cosim sim blocks crossings mismatch test clean
 
-all: netlists
+all: netlists cosim
 
 netlists: $(NETLISTS)
 
@@ -40,7 +40,15 @@ build/layout/%.gds: layout/%.tcl
 	  < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "no GDS from layout/$*.tcl, see build/layout/$*.log"; exit 1; }
 
-sim: netlists layout
+# CONTROLLER CO-SIMULATION
+# The dc bench runs both controllers under Icarus through d_cosim, from this compiled file.
+cosim: build/gd_ctrl_cosim.vvp
+
+build/gd_ctrl_cosim.vvp: benches/gd_ctrl_cosim.sv rtl/gd_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+sim: netlists layout cosim
 	signoff sim signoff/goalder.toml dc --corner tt
 
 # Block benches with figures but no row; signoff run leaves them out.
@@ -55,7 +63,7 @@ CROSSINGS := x_slow_cold x_fast_hot_low x_ss_bcs_cold x_ff_wcs_hot
 CROSSING_BENCHES := tnet fvf ea mirror dc line loop startup rangestep ripple compliance
 JOBS ?= 4
 
-crossings: netlists layout
+crossings: netlists layout cosim
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
 	  echo "== signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner"; \
@@ -71,7 +79,7 @@ mismatch: netlists layout
 	  > build/mismatch/match.log 2>&1; status=$$?; cat build/mismatch/match.log; exit $$status
 
 # Every configuration in signoff/ runs whole; the limits files are included by them.
-test: netlists layout
+test: netlists layout cosim
 	@start=$$(date +%s); status=0; \
 	python3 tests/run.py || status=1; \
 	for config in signoff/*.toml; do \

@@ -1,4 +1,4 @@
-Goalder dc: settled output currents, loop error and supply current in both ranges
+Goalder dc: settled output currents, loop error and supply current in both ranges, with the controller in the loop
 
 .include ../spice/goalder_core.spice
 .include ../spice/goalder.spice
@@ -9,9 +9,11 @@ vddh vddh 0 {vdd}
 vrefh refh 0 0.4
 rrefh refh vrefh 10k
 venh enh 0 pulse(0 1.2 0.1u 100p 100p 1 2)
-renh enh en_h 1k
+renh enh pin_en_h 1k
 vrgh rgh 0 0
-rrgh rgh range_h 1k
+rrgh rgh pin_range_h 1k
+rah ctrl_en_h en_h 1k
+rarh ctrl_range_h range_h 1k
 xhi vddh 0 vrefh en_h range_h oh1 oh2 oh3 oh4 goalder
 xlh1 oh1 vddh lane
 xlh2 oh2 vddh lane
@@ -23,14 +25,33 @@ vddl vddl 0 {vdd}
 vrefl refl 0 0.4
 rrefl refl vrefl 10k
 venl enl 0 pulse(0 1.2 0.1u 100p 100p 1 2)
-renl enl en_l 1k
+renl enl pin_en_l 1k
 vrgl rgl 0 1.2
-rrgl rgl range_l 1k
+rrgl rgl pin_range_l 1k
+ral ctrl_en_l en_l 1k
+rarl ctrl_range_l range_l 1k
 xlo vddl 0 vrefl en_l range_l ol1 ol2 ol3 ol4 goalder
 xll1 ol1 vddl lane
 xll2 ol2 vddl lane
 xll3 ol3 vddl lane
 xll4 ol4 vddl lane
+
+* CONTROLLER
+* One co-simulation holds the controllers of both instances, because a compiled Icarus
+* simulation can serve only one d_cosim instance.
+vclk clks 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+rclk clks clk 100
+vrst rsts 0 pwl(0 0 50n 0 50.1n {vdd})
+rrst rsts rst_n 1k
+actrlin [clk rst_n pin_en_h pin_range_h pin_en_l pin_range_l]
++ [d_clk d_rst_n d_en_h d_range_h d_en_l d_range_l] ctrl_in
+actrl [d_clk d_rst_n d_en_h d_range_h d_en_l d_range_l]
++ [d_en_a_h d_range_a_h d_ready_h d_en_a_l d_range_a_l d_ready_l] null ctrl
+actrlout [d_en_a_h d_range_a_h d_ready_h d_en_a_l d_range_a_l d_ready_l]
++ [ctrl_en_h ctrl_range_h ready_h ctrl_en_l ctrl_range_l ready_l] ctrl_out
+.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/gd_ctrl_cosim.vvp"]
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 .options method=gear
 .control
@@ -39,7 +60,7 @@ save vddh vddl v(xhi.xcore.b) v(xhi.vc) v(xlo.xcore.c) v(xlo.vc)
 + v(xhi.xcore.xpass.pass) v(xlo.xcore.xpass.pass) v(xhi.xcore.xpass.copya) v(xlo.xcore.xpass.copya)
 + v(xhi.xcore.xpass.bias) v(xlo.xcore.xpass.bias) v(xhi.icopy) v(xlo.icopy) v(xhi.ibias) v(xlo.ibias)
 + i(v.xlh1.vsense) i(v.xlh2.vsense) i(v.xlh3.vsense) i(v.xlh4.vsense)
-+ i(v.xll1.vsense) i(v.xll2.vsense) i(v.xll3.vsense) i(v.xll4.vsense)
++ i(v.xll1.vsense) i(v.xll2.vsense) i(v.xll3.vsense) i(v.xll4.vsense) v(ready_h) v(ready_l)
 tran 5n 5u 0 10n
 
 * SETTLED WINDOW
@@ -60,6 +81,15 @@ meas tran el avg err_l from=4.5u to=5u
 meas tran gh avg head_h from=4.5u to=5u
 meas tran gl avg head_l from=4.5u to=5u
 meas tran iddh avg i(vddh) from=4.5u to=5u
+
+* READY AGAINST THE LAST TIME OUTSIDE 1% OF THE SETTLED VALUE
+* The first rise counts. A co-simulation that sees no ports leaves READY low, so its measure fails.
+let bad_h = (abs(i(v.xlh1.vsense) - ih1) gt 0.01 * abs(ih1)) or (abs(i(v.xlh2.vsense) - ih2) gt 0.01 * abs(ih2)) or (abs(i(v.xlh3.vsense) - ih3) gt 0.01 * abs(ih3)) or (abs(i(v.xlh4.vsense) - ih4) gt 0.01 * abs(ih4))
+let bad_l = (abs(i(v.xll1.vsense) - il1) gt 0.01 * abs(il1)) or (abs(i(v.xll2.vsense) - il2) gt 0.01 * abs(il2)) or (abs(i(v.xll3.vsense) - il3) gt 0.01 * abs(il3)) or (abs(i(v.xll4.vsense) - il4) gt 0.01 * abs(il4))
+let last_bad_h = vecmax(time * bad_h)
+let last_bad_l = vecmax(time * bad_l)
+meas tran ready_rise_h when v(ready_h)=0.6 rise=1
+meas tran ready_rise_l when v(ready_l)=0.6 rise=1
 
 * COPY HEADROOM
 let copy_cas_h = v(xhi.xcore.xpass.copya) - v(xhi.icopy)
@@ -86,6 +116,10 @@ let ghead_hi = gh * 1e3
 let ghead_lo = gl * 1e3
 let dvsd_copy_hi = cph * 1e3
 let dvsd_copy_lo = cpl * 1e3
+let ready_margin_hi = (ready_rise_h - last_bad_h) * 1e6
+let ready_margin_lo = (ready_rise_l - last_bad_l) * 1e6
+let ready_hi = (ready_rise_h - 0.1u) * 1e6
+let ready_lo = (ready_rise_l - 0.1u) * 1e6
 echo iout_hi_ua = $&iout_hi
 echo iout_lo_ua = $&iout_lo
 echo ratio = $&ratio
@@ -100,5 +134,9 @@ echo vsd_bias_cas_hi = $&bch
 echo vsd_bias_cas_lo = $&bcl
 echo dvsd_copy_hi_mv = $&dvsd_copy_hi
 echo dvsd_copy_lo_mv = $&dvsd_copy_lo
+echo ready_margin_hi_us = $&ready_margin_hi
+echo ready_margin_lo_us = $&ready_margin_lo
+echo ready_hi_us = $&ready_hi
+echo ready_lo_us = $&ready_lo
 .endc
 .end

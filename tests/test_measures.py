@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import tempfile
 import unittest
@@ -21,6 +22,8 @@ HEADER = f"""
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n" + "".join(
     f"osdi '{MODELS}/osdi/{name}.osdi'\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+COSIM_PATH = "$ROOT/build/gd_ctrl_cosim.vvp"
+COSIM_SOURCES = [ROOT / "benches" / "gd_ctrl_cosim.sv", ROOT / "rtl" / "gd_ctrl.sv"]
 
 # Stand-in defaults: settled outputs of 12 uA, no excursion, no step.
 DEFAULTS = dict(tnr=0.5e-6, vnr=0.4, vb=0.4, vcn=0.4, vvc=0.4, vgh=0.6, rown=1e6, tstep=30e-6,
@@ -29,10 +32,27 @@ for k in range(1, 5):
     DEFAULTS.update({f"i{k}a": 12e-6, f"i{k}b": 12e-6, f"i{k}c": 12e-6, f"t{k}": 0.2e-6})
 
 
-def run_bench(bench, drop=None, stub=STUB, **params):
+def compile_cosim(folder, sources=COSIM_SOURCES):
+    """Compile the controller co-simulation into folder and return the file."""
+    target = Path(folder, "gd_ctrl_cosim.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)], check=True,
+                   capture_output=True, text=True, timeout=120)
+    return target
+
+
+def run_bench(bench, drop=None, stub=STUB, cosim_sources=COSIM_SOURCES, **params):
     """Run a bench deck's measurements on the stand-in and return its printed figures."""
     values = dict(DEFAULTS, **params)
     text = (ROOT / "benches" / f"{bench}.cir").read_text()
+    if COSIM_PATH in text:
+        with tempfile.TemporaryDirectory() as folder:
+            cosim = compile_cosim(folder, cosim_sources)
+            text = text.replace(COSIM_PATH, cosim.name)
+            return _run_bench_text(bench, text, drop, stub, values, [cosim])
+    return _run_bench_text(bench, text, drop, stub, values, [])
+
+
+def _run_bench_text(bench, text, drop, stub, values, files):
     title, _, body = text.partition("\n")
     if bench == "loop":
         body = re.sub(r"^\.subckt goalder_open .*?^\.ends bench\n", f".include {stub}\n", body,
@@ -44,13 +64,15 @@ def run_bench(bench, drop=None, stub=STUB, **params):
     if drop:
         body = re.sub(drop, "", body, flags=re.M)
     param = ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
-    return run_deck("\n".join([title, HEADER, param, body]))
+    return run_deck("\n".join([title, HEADER, param, body]), files)
 
 
-def run_deck(deck):
-    """Run one deck in ngspice and return its printed figures and error lines."""
+def run_deck(deck, files=()):
+    """Run one deck in ngspice, beside copies of files, and return its printed figures and error lines."""
     with tempfile.TemporaryDirectory() as folder:
         Path(folder, ".spiceinit").write_text(SPICEINIT)
+        for path in files:
+            shutil.copy2(path, folder)
         Path(folder, "deck.cir").write_text(deck)
         result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True,
                                 text=True, timeout=600)
@@ -123,6 +145,40 @@ class Dc(unittest.TestCase):
             figures, errors = run_bench("dc", stub=stub)
         self.assertNotIn("vsd_copy_cas_hi", figures)
         self.assertNotIn("dvsd_copy_hi_mv", figures)
+        self.assertNotEqual(errors, [])
+
+
+class DcReady(unittest.TestCase):
+    # Reset ends at 50 ns and EN rises at 0.1 us, so the controllers move en_a on the clock
+    # edge at 150 ns and raise READY 97 edges later, 2.09 us into the run.
+    READY_US = 2.09
+
+    def test_margin_from_the_latest_output(self):
+        for late, early in ((2, 4), (4, 2)):
+            steps = {f"i{late}a": 13e-6, f"t{late}": 1.5e-6, f"i{early}a": 11e-6, f"t{early}": 0.9e-6}
+            figures, errors = run_bench("dc", **steps)
+            self.assertEqual(errors, [])
+            self.assertAlmostEqual(figures["ready_margin_hi_us"], self.READY_US - 1.5, delta=0.02)
+            self.assertAlmostEqual(figures["ready_margin_lo_us"], self.READY_US - 1.5, delta=0.02)
+            self.assertAlmostEqual(figures["ready_hi_us"], self.READY_US - 0.1, delta=0.02)
+
+    def test_output_settling_after_ready_is_negative(self):
+        figures, errors = run_bench("dc", i3a=12.2e-6, t3=2.6e-6)
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["ready_margin_hi_us"], self.READY_US - 2.6, delta=0.02)
+
+    def test_excursion_inside_the_band_is_settled(self):
+        figures, _ = run_bench("dc", i1a=12.1e-6, t1=2.6e-6)
+        self.assertAlmostEqual(figures["ready_margin_hi_us"], self.READY_US - 0.1, delta=0.02)
+
+    def test_cosimulation_without_timescale_fails(self):
+        # Without a timescale the co-simulator sees no ports and READY stays low.
+        with tempfile.TemporaryDirectory() as folder:
+            wrapper = Path(folder, "gd_ctrl_cosim.sv")
+            wrapper.write_text(re.sub(r"(?m)^`timescale .*\n", "", COSIM_SOURCES[0].read_text()))
+            figures, errors = run_bench("dc", cosim_sources=[wrapper, COSIM_SOURCES[1]])
+        self.assertNotIn("ready_margin_hi_us", figures)
+        self.assertNotIn("ready_margin_lo_us", figures)
         self.assertNotEqual(errors, [])
 
 
