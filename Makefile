@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard schematics/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists sim blocks crossings mismatch test clean
+.PHONY: all netlists sim blocks crossings mismatch model-params test clean
 
 all: netlists
 
@@ -69,6 +69,13 @@ mismatch: netlists layout
 	@mkdir -p build/mismatch
 	signoff sim signoff/goalder.toml match --corner tt --samples 300 -j $(JOBS) --out build/mismatch/run \
 	  > build/mismatch/match.log 2>&1; status=$$?; cat build/mismatch/match.log; exit $$status
+
+# MODEL PARAMETERS FOR THE CONTROLLER BENCH
+# The controller bench runs once, with no corner, so it reads the model's parameters of the slowest
+# corner from a committed copy that this target writes from the model bench.
+model-params: netlists layout
+	signoff sim signoff/goalder.toml model --corner ss_cold --out build/model-params
+	cp build/model-params/spec/model/ss_cold/goalder_model.params model/params/ss_cold.params
 
 # Every configuration in signoff/ runs whole; the limits files are included by them.
 test: netlists layout
