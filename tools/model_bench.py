@@ -236,9 +236,15 @@ def main():
     print(f"settle_range_model_us = {max(model['settle_down_s'], model['settle_up_s']) * 1e6:.6g}")
 
 
-if __name__ == "__main__":
+def run():
+    """main() with every failure as a message and exit code 1."""
     try:
         main()
     except (BenchError, KeyError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run())

@@ -19,20 +19,18 @@ vbiasl bias_lo 0 {ibias_lo_v}
 
 .control
 dc vov 0.2 0.9 0.2m
-let ipass_hi = i(vdrv)
-let ipass_lo = i(vdrvl)
-let copy_hi = i(vcopyh) / ipass_hi
-let bias_hi = i(vbiash) / ipass_hi
-let copy_lo = i(vcopyl) / ipass_lo
-let bias_lo = i(vbiasl) / ipass_lo
-let miss_hi = ipass_hi - v(unit_hi)
-let miss_lo = ipass_lo - v(unit_lo)
+let miss_hi = i(vdrv) - v(unit_hi)
+let miss_lo = i(vdrvl) - v(unit_lo)
 meas dc g_hi find v(g) when miss_hi=0
 meas dc g_lo find v(g) when miss_lo=0
-meas dc k_copy_hi find copy_hi when miss_hi=0
-meas dc k_copy_lo find copy_lo when miss_lo=0
-meas dc k_bias_hi find bias_hi when miss_hi=0
-meas dc k_bias_lo find bias_lo when miss_lo=0
+meas dc icopy_hi find i(vcopyh) when miss_hi=0
+meas dc icopy_lo find i(vcopyl) when miss_lo=0
+meas dc ibias_hi find i(vbiash) when miss_hi=0
+meas dc ibias_lo find i(vbiasl) when miss_lo=0
+let k_copy_hi = icopy_hi / v(unit_hi)[0]
+let k_copy_lo = icopy_lo / v(unit_lo)[0]
+let k_bias_hi = ibias_hi / v(unit_hi)[0]
+let k_bias_lo = ibias_lo / v(unit_lo)[0]
 echo g_hi_v = $&g_hi
 echo g_lo_v = $&g_lo
 echo copy_hi = $&k_copy_hi

@@ -1,0 +1,50 @@
+* Test stand-in for the blocks of the model bench: linear blocks with set values.
+* Its parameters are written by the test that uses it.
+
+* NETWORK: R_T = ra, output resistance ra || rs; likewise C
+.subckt gd_tnet D VC B C
+rb B D {ra}
+rbs VC B {rs}
+rc C D {rc}
+rcs VC C {rcs}
+.ends gd_tnet
+
+.subckt gd_bias VDD VSS EN PB NB PCAS BIASOK
+vpb PB VSS 0.5
+vnb NB VSS 0.4
+vpcas PCAS VSS {pcas_stub}
+vok BIASOK VSS 1.2
+.ends gd_bias
+
+* BUFFER: VC = VREF + fvf_os
+.subckt gd_fvf VDD VSS EN VREF VCF VCS PB NB
+vos shifted VREF {fvf_os}
+efvf VCF VSS shifted VSS 1
+.ends gd_fvf
+
+* AMPLIFIER: OUT = gain (INP - INN - ea_os)
+.subckt gd_ea VDD VSS EN INP INN OUT PB
+vos inp_shifted INP {-ea_os}
+eea OUT VSS inp_shifted INN {ea_a}
+.ends gd_ea
+
+* PASS PAIR: square-law-free copies of a set ratio
+.subckt gd_pass VDD G PCAS DRV ICOPY IBIAS
+bpass VDD DRV I = {gm} * max(V(VDD) - V(G) - 0.3, 0)
+bcopy VDD ICOPY I = {copy} * {gm} * max(V(VDD) - V(G) - 0.3, 0)
+bbias VDD IBIAS I = {bias} * {gm} * max(V(VDD) - V(G) - 0.3, 0)
+.ends gd_pass
+
+* MIRROR: each output a set share of one copy unit
+.subckt gd_mirror VDD VSS EN ICOPY IBIAS IOUT1 IOUT2 IOUT3 IOUT4
+vin ICOPY sink 0
+rin sink VSS 10k
+rbias IBIAS VSS 20k
+f1 IOUT1 VSS vin {s1 / 2}
+f2 IOUT2 VSS vin {s2 / 2}
+f3 IOUT3 VSS vin {s3 / 2}
+f4 IOUT4 VSS vin {s4 / 2}
+.ends gd_mirror
+
+.subckt gd_rsw VDD VSS EN RANGE SNS DRV BF BS CF CS
+.ends gd_rsw
