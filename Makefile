@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard schematics/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists sim blocks crossings mismatch model-params test clean
+.PHONY: all netlists sim blocks crossings mismatch model model-params test clean
 
 all: netlists
 
@@ -69,6 +69,12 @@ mismatch: netlists layout
 	@mkdir -p build/mismatch
 	signoff sim signoff/goalder.toml match --corner tt --samples 300 -j $(JOBS) --out build/mismatch/run \
 	  > build/mismatch/match.log 2>&1; status=$$?; cat build/mismatch/match.log; exit $$status
+
+# REAL-NUMBER MODEL ALONE
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/model.vvp model/goalder_model.sv benches/model_tb.sv
+	vvp -n build/model/model.vvp +goalder_params=model/params/ss_cold.params
 
 # MODEL PARAMETERS FOR THE CONTROLLER BENCH
 # The controller bench runs once, with no corner, so it reads the model's parameters of the slowest

@@ -154,6 +154,58 @@ circuit is that of c3d02eb):
 The node-analysis column uses the unit resistance that the bench measures at that corner
 (1.3875 kohm at tt). The extracted R_T lies 0.04% above it in both ranges.
 
+## Real-number model
+
+model/goalder_model.sv gives the four output currents as reals (amperes), for lane and system
+simulations that cannot carry the transistors. In each range (r is hi or lo) the output k
+settles to
+
+```
+VC     = VREF + e_fvf,r
+e_ea   = e_ea,0 + (V_G,r - V_G,0) / A
+I_pass = VC / R_T,r + e_ea / R_out,r
+I_k    = s_k,r * k_copy,r * I_pass / 2
+```
+
+where e_ea,0 is the amplifier's input error at its own output level V_G,0 and gain A, V_G,r
+the pass gate voltage that carries the range's current, k_copy,r the ratio ICOPY / I_pass and
+s_k,r the share of output k of one copy unit (ICOPY / 2). With EN low every output is zero.
+After EN rises each output approaches its settled value as a first-order response with
+time constant tau_en, and after a RANGE edge with tau_range.
+
+The parameters come from one file, named by the plusarg `+goalder_params=FILE`. The model bench
+(`tools/model_bench.py`, the command bench named model) writes it at each corner from block
+simulations through signoff's header and netlist, so the drawn core enters extracted:
+
+| parameters | deck (benches/model/) | what is simulated |
+|---|---|---|
+| R_T,r, R_out,r | tnet.cir | gd_tnet with B or C and VC held at VREF and 1 mV above |
+| e_fvf,r | fvf.cir | gd_bias and gd_fvf into gd_tnet fed with VREF / R_T,r |
+| A, e_ea,0, V_G,0 | ea.cir | gd_ea into gd_pass and the network's Thevenin equivalent at B |
+| s_k,r | mirror.cir | gd_mirror fed with 2 VREF / R_T,r and VREF / R_T,r, into the lanes |
+| V_G,r, k_copy,r | pass.cir | gd_pass swept in gate voltage, drains at VC and at the mirror's input levels |
+| tau_en, tau_range | circuit.cir | the whole circuit through enable and both range changes |
+
+tau_en is the enable settling time over ln(100). tau_range is fitted so that the step down,
+the slower of the two in the model, settles to 1% at the worse of the two range-change times
+of the whole circuit. The same whole-circuit run gives the transistors' output currents. The
+bench then runs the model in Icarus with the deck's stimulus and prints err_hi_pct and
+err_lo_pct, the largest difference of an output's settled current from the transistors', for
+the rows model_hi and model_lo.
+
+To run the model alone, with the committed parameters of the slow corner:
+
+```
+make model
+```
+
+It compiles model/goalder_model.sv with benches/model_tb.sv (`iverilog -g2012`) and prints each
+output's settled current in both ranges and the model's settling times. Parameters of another
+corner come from `signoff sim signoff/goalder.toml model --corner tt --out build/model-tt`,
+which leaves them in build/model-tt/spec/model/tt/goalder_model.params.
+model/params/ss_cold.params is written by `make model-params` from the model bench at ss_cold
+and read by the controller bench.
+
 ## Commands
 
 `make sim` builds the netlists and the drawn core and runs the whole circuit at the typical
@@ -176,6 +228,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | layout/ | Magic Tcl scripts of the drawn core (gd_tnet, gd_ea) and pictures of their layout |
 | spice/ | goalder_core and goalder, hand-written SPICE |
 | benches/ | ngspice decks, one per bench |
+| model/ | the real-number model and its committed slow-corner parameters |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | tools/ | the loop-copy comparison, the drawn-core rule measurement, the layout pictures and the results tables |
 | tests/ | known-answer tests of the bench measurements and tools; planted faults |
