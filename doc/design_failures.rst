@@ -265,3 +265,22 @@ are the failures met on the way to a clean KLayout DRC and LVS and to the extrac
   against 81.0 dB on the schematic. With the schematic's single 9.6 um finger the extracted
   gain is 81.2 dB. Only the source halves are split, into 1.2 um fingers, and every unit of the
   mirror family is drawn alike so that the second stage still repeats the mirror's unit.
+
+Real-number model and its bench (model/goalder_model.sv, tools/model_bench.py)
+------------------------------------------------------------------------------
+
+- Parameter names in Icarus. The first model read each name into a `string` and chose the
+  parameter with a `case` on string literals. Icarus 13 compiles that, then prints
+  "VVP ERROR: %cmp/u operand width mismatch" for every line and goes on, so every output read
+  NaN and vvp still exited with 0. Names are now read into a 128-bit vector, which compares with
+  a literal as Verilog defines. The bench fails on any VVP ERROR line or NaN in the model's
+  output, and tests/test_model_bench.py holds a garbled, an unknown and a missing parameter.
+- Parameters in the control section. The block decks take the chained values (range currents,
+  mirror input levels, Thevenin source) as `.param` lines, which ngspice does not expand inside
+  `.control`. The decks now carry each value that a measure needs as a node voltage (a source
+  such as vunit_hi) and read that node, and the pass deck sweeps VDD - G with a source between
+  the two instead of a sweep range written as an expression.
+- Copy ratio at zero current. The pass deck first formed ICOPY / I_pass over the whole gate
+  sweep, which divides by zero where the linear stand-in of the tests carries no current. The
+  deck now finds each current at the crossing where the pass current equals the range's current
+  and divides there.
