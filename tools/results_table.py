@@ -75,6 +75,12 @@ def view(row, drawn, cells):
     bench = row["figure"].split(".")[0]
     if bench == "rules":
         return "layout (GDS)"
+    if bench == "model":
+        return "model against core extracted"
+    if bench == "ctrl":
+        return "RTL (Icarus)"
+    if bench == "flow":
+        return "routed controller"
     if row.get("cell") in drawn or (cells and set(cells) <= drawn):
         return "extracted"
     return "core extracted"
