@@ -91,7 +91,7 @@ module ctrl_reset_tb;
     #200 check("with the clock stopped");
 
     $display("reset_unknowns = %0d", unknowns);
-    $finish;
+    $finish(0);
   end
 
 endmodule

@@ -27,16 +27,20 @@ module ctrl_tb;
   );
 
   // REFERENCES HELD IN EACH RANGE
+  // Their EN rises just after time 0, so that the model sees an enable edge.
   real high [4];
   real low [4];
+  logic held_enable = 1'b0;
+
+  initial #1 held_enable = 1'b1;
 
   goalder_model held_high (
-    .EN(1'b1), .RANGE(1'b0),
+    .EN(held_enable), .RANGE(1'b0),
     .IOUT1(high[0]), .IOUT2(high[1]), .IOUT3(high[2]), .IOUT4(high[3])
   );
 
   goalder_model held_low (
-    .EN(1'b1), .RANGE(1'b1),
+    .EN(held_enable), .RANGE(1'b1),
     .IOUT1(low[0]), .IOUT2(low[1]), .IOUT3(low[2]), .IOUT4(low[3])
   );
 
