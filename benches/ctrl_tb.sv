@@ -134,20 +134,19 @@ module ctrl_tb;
     enable_expected = RST_N ? enable_pipe[1] : 1'b0;
     range_expected = RST_N ? range_pipe[1] : 1'b0;
     #1;
-    if (learned) begin
-      expect_true(en_a === enable_expected, EN_A_LATENCY,
-                  $sformatf("en_a is %b, EN two edges earlier was %b", en_a, enable_expected));
-      expect_true(range_a === range_expected, RANGE_A_LATENCY,
-                  $sformatf("range_a is %b, RANGE two edges earlier was %b", range_a, range_expected));
-    end
+    expect_true(en_a === enable_expected, EN_A_LATENCY,
+                $sformatf("en_a is %b, EN two edges earlier was %b", en_a, enable_expected));
+    expect_true(range_a === range_expected, RANGE_A_LATENCY,
+                $sformatf("range_a is %b, RANGE two edges earlier was %b", range_a, range_expected));
   end
 
   // CHECKS, ONE SAMPLE EVERY NANOSECOND BETWEEN CLOCK EDGES
+  // Reset is held until the settled values are learned, so READY high before then fails.
   initial begin
     #0.5;
     forever begin
       #1;
-      if (learned) check_sample();
+      check_sample();
     end
   end
 
@@ -163,7 +162,7 @@ module ctrl_tb;
     expect_true(!(RST_N === 1'b0) || (READY === 1'b0 && en_a === 1'b0 && range_a === 1'b0), RESET,
                 $sformatf("READY %b, en_a %b, range_a %b with RST_N low", READY, en_a, range_a));
     expect_true(!(EN === 1'b0 && now - enable_change > FALL_CYCLES * PERIOD) || READY === 1'b0, READY_WHILE_DISABLED,
-                $sformatf("READY high %0.1f ns after EN fell", now - enable_change));
+                $sformatf("READY %b %0.1f ns after EN fell", READY, now - enable_change));
     expect_true(READY !== 1'b1 || now - control_change >= SETTLE_CYCLES * PERIOD, READY_BEFORE_COUNT,
                 $sformatf("READY high %0.1f ns after the controls last moved", now - control_change));
     expect_true(!(RST_N === 1'b1 && enable_moved && in_count(now - enable_change)) || READY === 1'b0,
@@ -176,7 +175,8 @@ module ctrl_tb;
     if (READY === 1'b1) begin
       for (int k = 0; k < 4; k++) begin
         real target = range_a ? settled_low[k] : settled_high[k];
-        if ($abs(iout[k] - target) > TOLERANCE * target) begin
+        // Written so that a NaN output fails too
+        if (!($abs(iout[k] - target) <= TOLERANCE * target)) begin
           outputs_settled = 0;
           worst = $sformatf("IOUT%0d at %g A, settled value %g A in %s range", k + 1, iout[k], target,
                             range_a ? "low" : "high");
@@ -200,7 +200,7 @@ module ctrl_tb;
     EN    = 1'b0;
     RANGE = 1'b0;
 
-    // Power-up, with reset held while the references settle and the pins move
+    // Power-up under reset while the references settle, with the pins moving
     hold(3000);
     EN = 1'b1;
     hold(4000, 7.0);
@@ -208,7 +208,8 @@ module ctrl_tb;
     hold(4000);
     EN = 1'b0;
     RANGE = 1'b0;
-    hold(LEARN_NS - 11100.0, 12.0);
+    wait (learned);
+    hold(500, 12.0);
     RST_N = 1'b1;
     hold(1000);
 

@@ -284,3 +284,17 @@ Real-number model and its bench (model/goalder_model.sv, tools/model_bench.py)
   sweep, which divides by zero where the linear stand-in of the tests carries no current. The
   deck now finds each current at the crossing where the pass current equals the range's current
   and divides there.
+
+Controller in the dc bench (benches/dc.cir, benches/gd_ctrl_cosim.sv)
+---------------------------------------------------------------------
+
+- One co-simulation for both instances. A first deck gave each goalder instance its own d_cosim
+  instance of one compiled Icarus file. ngspice printed "This VVP simulation has already run and
+  can not be reused" for the second instance, whose outputs then never moved. The wrapper
+  gd_ctrl_cosim now holds both controllers behind one input vector and one output vector, and
+  the dc bench has a single d_cosim instance with a shared clock and reset.
+- Vector bit order. d_cosim maps the listed nodes of a vector port from its most significant bit
+  down, which a scratch deck with an asymmetric wrapper showed. The wrapper packs and unpacks
+  both vectors with concatenations in the order of the deck's node lists, so that the two read
+  alike.
+

@@ -22,6 +22,11 @@ run() {
     status=1
   fi
   cat "$out/$name.log"
+  # Icarus reports some run-time faults and carries on with exit status 0
+  if grep -Eq "VVP ERROR|^FATAL|^ERROR|^Error" "$out/$name.log"; then
+    echo "$name: the run reported an error"
+    status=1
+  fi
   if ! grep -Eq "^$figure = [0-9]+$" "$out/$name.log"; then
     echo "$name: no $figure line"
     status=1

@@ -206,6 +206,88 @@ which leaves them in build/model-tt/spec/model/tt/goalder_model.params.
 model/params/ss_cold.params is written by `make model-params` from the model bench at ss_cold
 and read by the controller bench.
 
+## Controller
+
+rtl/gd_ctrl.sv sits between the pins and the analog circuit. EN and RANGE each pass a two-flop
+synchroniser and an output register, so a pin edge reaches en_a and range_a on the third rising
+clock edge after it. READY falls on the edge that moves either control and rises 97 edges later,
+once a count of SETTLE_CYCLES = 96 clock cycles has run out with both controls still. A further
+change during the count restarts it, and READY stays low while EN is low. RST_N clears every
+flip-flop at once, without the clock. A pulse on EN or RANGE shorter than a clock cycle can fall
+between two edges, and then neither the controls nor READY move.
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | configuration clock, 25 MHz (50 MHz maximum) |
+| RST_N | input | asynchronous reset, active low |
+| EN | input | enable pin, asynchronous to CLK |
+| RANGE | input | range pin, asynchronous to CLK (0 = 12 uA, 1 = 2.06 uA) |
+| en_a | output | EN to the analog circuit, synchronised |
+| range_a | output | RANGE to the analog circuit, synchronised |
+| READY | output | 1 once the outputs have settled after the last change of en_a or range_a |
+
+The count is set at the 50 MHz maximum clock, where it is shortest, by the slowest settling over
+every corner and crossing. The count starts on the edge that moves the control the circuit
+sees, so each figure below applies from the start of the count:
+
+| figure | bench | worst | at | cycles at 50 MHz | margin at 50 MHz | margin at 25 MHz |
+|---|---|---|---|---|---|---|
+| settle_hi | startup | 1.261 us | ss_cold | 64 | 0.66 us | 2.58 us |
+| settle_lo | startup | 1.196 us | ss_cold | 60 | 0.72 us | 2.64 us |
+| range_settle_down | rangestep | 0.543 us | x_ff_wcs_hot | 28 | 1.38 us | 3.30 us |
+| range_settle_up | rangestep | 0.672 us | x_ff_wcs_hot | 34 | 1.25 us | 3.17 us |
+| count | | | | 96 | 1.92 us | 3.84 us |
+
+The corner figures are those of the results table and the crossing figures those of
+doc/crossings.rst. The cycles are each figure's worst rounded up to whole cycles, and the margins
+the count's time less the worst figure.
+
+The controller is checked by two benches and a planted fault:
+
+- The ctrl bench (`tools/ctrl_bench.sh`) runs the reset test benches/ctrl_reset_tb.sv and the
+  self-checking bench benches/ctrl_tb.sv under Icarus. The reset test holds RST_N low with the
+  inputs unknown or toggling, with the clock unknown, running and stopped, and prints
+  reset_unknowns, the count of outputs found X or Z. The bench drives the model at 50 MHz with
+  the parameters of model/params/ss_cold.params, the slowest corner, and learns each output's
+  settled value in both ranges from two model instances held in each range for 20 us. It prints
+  a line for every failed check and then failures.
+- The dc bench runs both of its instances with their own gd_ctrl. Both controllers are compiled
+  into build/gd_ctrl_cosim.vvp (`make cosim`) through the wrapper benches/gd_ctrl_cosim.sv,
+  which d_cosim runs under Icarus with a 50 MHz clock. ready_margin_hi_us and
+  ready_margin_lo_us give READY's first rise less the last time any output of that range was
+  outside 1% of its settled value, for the rows ready_after_settle_hi and ready_after_settle_lo.
+- The planted fault tests/faults/ctrl_one_sync_stage.patch takes the controls from the first
+  synchroniser stage, which the bench's latency check catches.
+
+The bench's checks:
+
+| check | what must hold |
+|---|---|
+| RESET | READY, en_a and range_a low while RST_N is low |
+| EN_A_LATENCY, RANGE_A_LATENCY | after each rising edge, each control equals its pin as sampled two edges before |
+| READY_WHILE_DISABLED | READY low once EN has been low for three clock cycles |
+| READY_BEFORE_COUNT | READY high only 96 cycles or more after the controls last moved |
+| READY_AFTER_EN_CHANGE, READY_AFTER_RANGE_CHANGE | READY low from three cycles after a pin edge that leaves the pin unlike its control, until the count can have run out |
+| READY_LIVENESS | READY high 102 cycles after the last pin edge, with EN high and RST_N released |
+| READY_UNSETTLED | while READY is high, every output within 1% of its settled value in the range that range_a selects |
+
+The stimulus powers up under reset, enables, changes the range both ways, pulses EN low for
+6 ns between clock edges, for 8 ns across an edge and for three cycles, toggles RANGE every
+25 cycles and then every 1.5 cycles, resets in mid-count, and enables again in the other range
+after EN was low.
+
+With the controller in the loop the dc bench gives, with the core extracted (`signoff sim
+signoff/goalder.toml dc --corner X` on commit 9904b7e, and signoff/crossings/crossings.toml for
+the crossings):
+
+| figure | tt | ss_cold | ff_hot | x_ss_bcs_cold | x_ff_wcs_hot |
+|---|---|---|---|---|---|
+| ready_margin_hi_us | 0.998 | 0.678 | 1.090 | 0.894 | 0.848 |
+| ready_margin_lo_us | 1.054 | 0.741 | 1.128 | 0.884 | 0.970 |
+
+Every other figure of the dc bench stays within 0.05% of the results table at the three corners,
+and the amplifier offsets within 0.1 uV, which moves the output current by under 0.001%.
+
 ## Commands
 
 `make sim` builds the netlists and the drawn core and runs the whole circuit at the typical
@@ -227,7 +309,8 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | schematics/ | leaf cells, hand-drawn xschem schematics with a size note beside each device |
 | layout/ | Magic Tcl scripts of the drawn core (gd_tnet, gd_ea) and pictures of their layout |
 | spice/ | goalder_core and goalder, hand-written SPICE |
-| benches/ | ngspice decks, one per bench |
+| benches/ | ngspice decks, one per bench, and the controller's testbenches |
+| rtl/ | the controller RTL |
 | model/ | the real-number model and its committed slow-corner parameters |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | tools/ | the loop-copy comparison, the drawn-core rule measurement, the layout pictures and the results tables |
