@@ -280,10 +280,10 @@ With the controller in the loop the dc bench gives, with the core extracted (`si
 signoff/goalder.toml dc --corner X` on commit 9904b7e, and signoff/crossings/crossings.toml for
 the crossings):
 
-| figure | tt | ss_cold | ff_hot | x_ss_bcs_cold | x_ff_wcs_hot |
-|---|---|---|---|---|---|
-| ready_margin_hi_us | 0.998 | 0.678 | 1.090 | 0.894 | 0.848 |
-| ready_margin_lo_us | 1.054 | 0.741 | 1.128 | 0.884 | 0.970 |
+| figure | tt | ss_cold | ff_hot | x_slow_cold | x_fast_hot_low | x_ss_bcs_cold | x_ff_wcs_hot |
+|---|---|---|---|---|---|---|---|
+| ready_margin_hi_us | 0.998 | 0.678 | 1.090 | 0.790 | 1.048 | 0.894 | 0.848 |
+| ready_margin_lo_us | 1.054 | 0.741 | 1.128 | 0.831 | 1.098 | 0.884 | 0.970 |
 
 Every other figure of the dc bench stays within 0.05% of the results table at the three corners,
 and the amplifier offsets within 0.1 uV, which moves the output current by under 0.001%.
@@ -296,11 +296,14 @@ project's own tests and then `signoff run` on every configuration in signoff/, a
 open items and the wall time. CI runs `make test` through `.ci/run`. `make blocks` runs the
 block benches (tnet, fvf, mirror, ea) at the three corners. `make crossings` and `make mismatch`
 run outside CI, between and beyond the corners and with 300 mismatch samples (doc/crossings.rst).
+`tools/ctrl_bench.sh` runs the controller's reset test and bench alone, and `make cosim` compiles
+the co-simulation that the dc bench loads.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-xschem, ngspice, Magic, Netgen, the klayout Python module in `$PYTHON_EXE` and the IHP SG13G2
-PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+xschem, ngspice with its Icarus co-simulation library (ivlng), Icarus Verilog, Magic, Netgen,
+the klayout Python module in `$PYTHON_EXE` and the IHP SG13G2 PDK under `PDK_ROOT`. Only a
+run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 ## Layout of the project
 
