@@ -277,8 +277,8 @@ The stimulus powers up under reset, enables, changes the range both ways, pulses
 after EN was low.
 
 With the controller in the loop the dc bench gives, with the core extracted (`signoff sim
-signoff/goalder.toml dc --corner X` on commit 9904b7e, and signoff/crossings/crossings.toml for
-the crossings):
+signoff/goalder.toml dc --corner X`, and signoff/crossings/crossings.toml for the crossings,
+with the circuit and deck of commit 9904b7e):
 
 | figure | tt | ss_cold | ff_hot | x_slow_cold | x_fast_hot_low | x_ss_bcs_cold | x_ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
