@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard schematics/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists sim blocks crossings mismatch test clean
+.PHONY: all netlists sim blocks crossings mismatch flow test clean
 
 all: netlists
 
@@ -69,6 +69,12 @@ mismatch: netlists layout
 	@mkdir -p build/mismatch
 	signoff sim signoff/goalder.toml match --corner tt --samples 300 -j $(JOBS) --out build/mismatch/run \
 	  > build/mismatch/match.log 2>&1; status=$$?; cat build/mismatch/match.log; exit $$status
+
+# CONTROLLER FLOW
+# The kit's stock OpenROAD flow on gd_ctrl, in build/flow, then its figures.
+flow:
+	flow/run.sh
+	python3 tools/flow_figures.py
 
 # Every configuration in signoff/ runs whole; the limits files are included by them.
 test: netlists layout

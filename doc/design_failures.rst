@@ -265,3 +265,16 @@ are the failures met on the way to a clean KLayout DRC and LVS and to the extrac
   against 81.0 dB on the schematic. With the schematic's single 9.6 um finger the extracted
   gain is 81.2 dB. Only the source halves are split, into 1.2 um fingers, and every unit of the
   mirror family is drawn alike so that the second stage still repeats the mirror's unit.
+
+Controller flow (flow/)
+-----------------------
+
+- Power grid on a small core. The first floorplan took CORE_UTILIZATION = 40, which gave a core
+  of about 49 um for the 983 um2 of synthesised cells. The platform's grid then stopped at
+  PDN-0185, because its TopMetal1 straps (offset 13.6 um, 40 um in all) need a core of about
+  54 um. The die is now set to 100 by 100 um with a 60 um core.
+- Asynchronous ports without a clock. With only set_max_delay on EN, RANGE, en_a and range_a,
+  OpenSTA's check_setup reported two inputs without an input delay, two outputs without an
+  output delay and the two first synchroniser stages as unconstrained endpoints. Each of these
+  ports now has a zero input or output delay on CLK, which the max delay overrides, and
+  check_setup is clean. The figures script fails on any warning from that check.
