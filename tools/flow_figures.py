@@ -36,7 +36,7 @@ def violations(report, metrics):
     for number, line in enumerate(report.splitlines(), 1):
         if not line.strip():
             continue
-        if line.startswith("violation type: ") and line[16:].strip():
+        if re.match(r"^violation type: \S", line):
             if not bbox:
                 raise FlowError(f"DRC report line {number}: violation without a bbox")
             count += 1
