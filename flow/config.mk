@@ -14,7 +14,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# The platform's TopMetal straps need a core of about 55 um; the cells alone would fill 35 um.
+# The platform's TopMetal straps need a core of about 54 um; the cells alone would fill 47 um.
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 
