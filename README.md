@@ -168,6 +168,53 @@ xschem, ngspice, Magic, Netgen, the klayout Python module in `$PYTHON_EXE` and t
 PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
+## Controller flow
+
+The controller gd_ctrl (rtl/gd_ctrl.sv) is taken through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts, platform ihp-sg13g2) from RTL to detailed routing and the final report.
+`make flow` runs it alone. flow/run.sh runs the flow afresh in build/flow (log in
+build/flow/flow.log), and tools/flow_figures.py then prints the figures that the flow bench of
+signoff/goalder.toml hands to the flow rows. The violation count is read from the detailed
+router's final report and checked against the router's metrics. Each slack is the worst over
+every endpoint, with recovery and the max delays counted as setup and removal as hold. It comes
+from one OpenSTA session for each corner on 6_final.odb, with the flow's extracted parasitics,
+the kit's slow (1.08 V, 125 C) or fast (1.32 V, -40 C) Liberty and flow/gd_ctrl.sdc, which
+holds the 5% early and late derate on cells and nets. The script fails where a report is
+missing or cannot be parsed, where the flow recorded an error, and where OpenSTA warns about the
+constraints or finds a net without parasitics.
+
+| port | constraint in flow/gd_ctrl.sdc |
+|---|---|
+| CLK | 20 ns (50 MHz, the maximum), uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| EN, RANGE | asynchronous, max delay 2 ns to the first synchroniser stage, no hold check |
+| RST_N | input delay 4 ns max and 0 min on CLK, for recovery and removal (released on CLK outside) |
+| READY | output delay 4 ns max and 0 min on CLK, for the lane's logic |
+| en_a, range_a | max delay 5 ns from the register to the analog block, no hold check |
+
+Besides the design's name, sources and constraints, flow/config.mk sets only these:
+
+| setting | value | reason |
+|---|---|---|
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow and fast | repair at both extremes, so hold is repaired at the fast corner too |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold stays positive once the routed nets are extracted |
+| DIE_AREA, CORE_AREA | 100 by 100 um, 60 um core | the platform's TopMetal straps need a core of about 54 um |
+| NUM_CORES | 2 | the flow would otherwise start a thread for every core |
+
+`make flow` on commit 4f68e1b (routed and extracted by the flow) gave:
+
+| figure | value |
+|---|---|
+| violations | 0 |
+| setup_slow_ns | 1.7256 |
+| hold_slow_ns | 0.4541 |
+| setup_fast_ns | 1.8881 |
+| hold_fast_ns | 0.1617 |
+| standard cells | 57 (14 flip-flops, 5 hold buffers, 3 clock buffers), 1134 um2 |
+| run time | 89 s on 2 cores (43 s in the flow's stages) |
+
+The worst setup slack is that of the 2 ns bound on EN and RANGE. The worst hold slack is at
+the fast corner, on the settling count's own feedback.
+
 ## Layout of the project
 
 | folder | contents |
