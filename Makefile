@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard schematics/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists cosim sim blocks crossings mismatch model model-params test clean
+.PHONY: all netlists cosim sim blocks crossings mismatch model model-params flow test clean
 
 all: netlists cosim
 
@@ -90,6 +90,12 @@ model:
 model-params: netlists layout
 	signoff sim signoff/goalder.toml model --corner ss_cold --out build/model-params
 	cp build/model-params/spec/model/ss_cold/goalder_model.params model/params/ss_cold.params
+
+# CONTROLLER FLOW
+# The kit's stock OpenROAD flow on gd_ctrl, in build/flow, then its figures.
+flow:
+	flow/run.sh
+	python3 tools/flow_figures.py
 
 # Every configuration in signoff/ runs whole; the limits files are included by them.
 test: netlists layout cosim

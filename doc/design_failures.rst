@@ -298,3 +298,15 @@ Controller in the dc bench (benches/dc.cir, benches/gd_ctrl_cosim.sv)
   both vectors with concatenations in the order of the deck's node lists, so that the two read
   alike.
 
+Controller flow (flow/)
+-----------------------
+
+- Power grid on a small core. The first floorplan took CORE_UTILIZATION = 40, which gave a core
+  of about 49 um for the 983 um2 of synthesised cells. The platform's grid then stopped at
+  PDN-0185, because its TopMetal1 straps (offset 13.6 um, 40 um in all) need a core of about
+  54 um. The die is now set to 100 by 100 um with a 60 um core.
+- Asynchronous ports without a clock. With only set_max_delay on EN, RANGE, en_a and range_a,
+  OpenSTA's check_setup reported two inputs without an input delay, two outputs without an
+  output delay and the two first synchroniser stages as unconstrained endpoints. Each of these
+  ports now has a zero input or output delay on CLK, which the max delay overrides, and
+  check_setup is clean. The figures script fails on any warning from that check.
