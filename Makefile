@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard schematics/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists sim blocks crossings mismatch test clean
+.PHONY: all netlists sim blocks crossings mismatch datasheet test clean
 
 all: netlists
 
@@ -69,6 +69,23 @@ mismatch: netlists layout
 	@mkdir -p build/mismatch
 	signoff sim signoff/goalder.toml match --corner tt --samples 300 -j $(JOBS) --out build/mismatch/run \
 	  > build/mismatch/match.log 2>&1; status=$$?; cat build/mismatch/match.log; exit $$status
+
+# DATASHEET CURVES, OUTSIDE CI
+# The plots need matplotlib, which Debian's python3-matplotlib gives /usr/bin/python3. The mismatch
+# histogram reads the per-sample logs of the last `make mismatch`.
+DATASHEET_BENCHES := startup rangestep loop compliance sweep psrr noise
+DATASHEET_CORNERS := tt ss_cold ff_hot
+PLOT_PYTHON ?= /usr/bin/python3
+MISMATCH_RUN ?= build/mismatch/run
+
+datasheet: netlists layout
+	@for corner in $(DATASHEET_CORNERS); do \
+	  echo "== signoff sim signoff/goalder.toml $(DATASHEET_BENCHES) --corner $$corner"; \
+	  signoff sim signoff/goalder.toml $(DATASHEET_BENCHES) --corner $$corner -j 2 \
+	    --out build/datasheet/$$corner || exit 1; \
+	done
+	$(PLOT_PYTHON) tools/datasheet_plots.py --runs build/datasheet --mismatch $(MISMATCH_RUN)/spec/match \
+	  --out doc/plots
 
 # Every configuration in signoff/ runs whole; the limits files are included by them.
 test: netlists layout

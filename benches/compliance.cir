@@ -28,5 +28,10 @@ meas tran iref avg i(vout) from=3.5u to=4u
 let sweep = time gt 5.5u
 let dev = vecmax(sweep * abs(i(vout) - iref)) / abs(iref) * 100
 echo dev_pct = $&dev
+
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata compliance.data v(o1) i(vout)
 .endc
 .end

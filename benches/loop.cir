@@ -148,5 +148,10 @@ echo fc_ea_hi_mhz = $&fc_ea_hi
 echo fc_ea_lo_mhz = $&fc_ea_lo
 echo fc_fvf_hi_mhz = $&fc_fvf_hi
 echo fc_fvf_lo_mhz = $&fc_fvf_lo
+
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata loop.data db_eh ph_eh db_el ph_el db_fh ph_fh db_fl ph_fl
 .endc
 .end

@@ -41,5 +41,10 @@ let settle_down = (vecmax(time * (down and bad_lo)) - 4u) * 1e6
 let settle_up = (vecmax(time * (up and bad_hi)) - 8u) * 1e6
 echo settle_down_us = $&settle_down
 echo settle_up_us = $&settle_up
+
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata rangestep.data i(v.xl1.vsense) i(v.xl2.vsense) i(v.xl3.vsense) i(v.xl4.vsense)
 .endc
 .end

@@ -86,5 +86,10 @@ echo settle_hi_us = $&settle_hi
 echo settle_lo_us = $&settle_lo
 echo bias_en_us = $&bias_en
 echo ramp_settle_us = $&ramp_settle
+
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata startup.data i(v.xlh1.vsense) i(v.xll1.vsense) i(v.xlr1.vsense) v(xhi.xbias.nr)
 .endc
 .end
