@@ -99,17 +99,21 @@ flow:
 
 # DATASHEET CURVES, OUTSIDE CI
 # The plots need matplotlib, which Debian's python3-matplotlib gives /usr/bin/python3. The mismatch
-# histogram reads the per-sample logs of the last `make mismatch`.
-DATASHEET_BENCHES := startup rangestep loop compliance sweep psrr noise
+# histogram reads the per-sample logs of the last `make mismatch`. signoff sim judges the rows
+# of the typical corner alone at every corner that it is given, so its status is ignored here.
+# The plot and table scripts fail on any curve or figure that a bench did not write.
+DATASHEET_BENCHES := dc line ripple startup rangestep loop compliance model sweep psrr noise off
 DATASHEET_CORNERS := tt ss_cold ff_hot
 PLOT_PYTHON ?= /usr/bin/python3
 MISMATCH_RUN ?= build/mismatch/run
 
-datasheet: netlists layout
+datasheet: netlists layout cosim
+	@mkdir -p build/datasheet
 	@for corner in $(DATASHEET_CORNERS); do \
-	  echo "== signoff sim signoff/datasheet/datasheet.toml $(DATASHEET_BENCHES) --corner $$corner"; \
-	  signoff sim signoff/datasheet/datasheet.toml $(DATASHEET_BENCHES) --corner $$corner -j $(JOBS) \
-	    --out build/datasheet/$$corner || exit 1; \
+	  echo "== signoff sim signoff/datasheet/datasheet.toml $(DATASHEET_BENCHES) --corner $$corner --schematic"; \
+	  signoff sim signoff/datasheet/datasheet.toml $(DATASHEET_BENCHES) --corner $$corner --schematic \
+	    -j $(JOBS) --out build/datasheet/$$corner > build/datasheet/$$corner.log 2>&1; \
+	  grep -E '^(row|Not a sign-off)' build/datasheet/$$corner.log; \
 	done
 	$(PLOT_PYTHON) tools/datasheet_plots.py --runs build/datasheet --mismatch $(MISMATCH_RUN)/spec/match \
 	  --out doc/plots

@@ -310,3 +310,19 @@ Controller flow (flow/)
   output delay and the two first synchroniser stages as unconstrained endpoints. Each of these
   ports now has a zero input or output delay on CLK, which the max delay overrides, and
   check_setup is clean. The figures script fails on any warning from that check.
+
+Datasheet benches and tables (benches/off.cir, Makefile, tools/datasheet_table.py)
+----------------------------------------------------------------------------------
+
+- Vector joins in ngspice. The first off deck joined the four output currents with `&` to take
+  the largest. In ngspice's expressions `&` is a logical and, so every output read 1e9 nA.
+  A loop over the lane names failed too, because `$k.vsense` reads as a variable named
+  k.vsense. The deck now fills a four-element vector element by element and takes its maximum.
+- Schematic column. The first datasheet runs used `signoff sim` as it stands, which simulates
+  the extracted core wherever a layout exists, so their figures equalled CI's. The datasheet
+  runs now pass `--schematic`.
+- Status of a corner run. `signoff sim --corner ss_cold` judges the rows of the typical corner
+  alone (iout_hi_typ, iout_lo_typ) at ss_cold as well, where they miss by design, and exits
+  with 1. `make datasheet` stopped there after its first corner. It now runs every corner and
+  prints the rows of each, and the plot and table scripts fail on any figure or curve that a
+  bench did not write.

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import io
 import math
 import re
 import sys
@@ -184,10 +185,17 @@ def pyplot():
 
 
 def save(plt, figure, out, name):
+    from PIL import Image
+
     figure.tight_layout()
     path = Path(out) / name
-    figure.savefig(path, dpi=DPI)
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI)
     plt.close(figure)
+
+    # A palette of 256 colours keeps the committed PNGs small.
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=256).save(path, optimize=True)
     return path
 
 

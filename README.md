@@ -297,11 +297,17 @@ open items and the wall time. CI runs `make test` through `.ci/run`. `make block
 block benches (tnet, fvf, mirror, ea) at the three corners. `make crossings` and `make mismatch`
 run outside CI, between and beyond the corners and with 300 mismatch samples (doc/crossings.rst).
 `tools/ctrl_bench.sh` runs the controller's reset test and bench alone, and `make cosim` compiles
-the co-simulation that the dc bench loads.
+the co-simulation that the dc bench loads. `make model` runs the real-number model alone and
+`make flow` the controller's OpenROAD flow. `make datasheet` runs the datasheet's benches with
+every block from its schematic at the three corners and draws the plots of doc/datasheet.rst
+(after a `make mismatch`), and `tools/datasheet_table.py` prints the datasheet's tables from
+those runs and a `make test` run.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
 xschem, ngspice with its Icarus co-simulation library (ivlng), Icarus Verilog, Magic, Netgen,
-the klayout Python module in `$PYTHON_EXE` and the IHP SG13G2 PDK under `PDK_ROOT`. Only a
+Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the klayout Python module in
+`$PYTHON_EXE` and the IHP SG13G2 PDK under `PDK_ROOT`. The datasheet's plots need matplotlib
+(Debian's python3-matplotlib), which CI does not use. Only a
 run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
@@ -361,11 +367,12 @@ the fast corner, on the settling count's own feedback.
 | spice/ | goalder_core and goalder, hand-written SPICE |
 | benches/ | ngspice decks, one per bench, and the controller's testbenches |
 | rtl/ | the controller RTL |
+| flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | model/ | the real-number model and its committed slow-corner parameters |
-| signoff/ | the sign-off configurations, the locked limits and the open items |
-| tools/ | the loop-copy comparison, the drawn-core rule measurement, the layout pictures and the results tables |
+| signoff/ | the sign-off configurations, the locked limits and the open items; the crossings and datasheet configurations run outside CI |
+| tools/ | the model and controller benches, the flow figures, the loop-copy comparison, the drawn-core rule measurement, the layout pictures, the results tables and the datasheet's tables and plots |
 | tests/ | known-answer tests of the bench measurements and tools; planted faults |
-| doc/ | design review, design-failure notes, crossing and mismatch results |
+| doc/ | datasheet and its plots, design review, design-failure notes, crossing and mismatch results |
 
 Wire loads between blocks are kit `cparasitic` estimates in the schematics and in the
 hand-written levels. The whole-circuit benches simulate gd_tnet and gd_ea as extracted by
