@@ -124,7 +124,8 @@ SECTIONS = [
     ]),
     ("Range change (EN = 1)", [
         ("Settling, high to low range", "RANGE rises, to within 1%", "us",
-         figure("rangestep", "settle_down_us"), figure("rangestep", "settle_down_us"), None),
+         figure("rangestep", "settle_down_us"), figure("rangestep", "settle_down_us"),
+         figure("model", "settle_range_model_us")),
         ("Settling, low to high range", "RANGE falls, to within 1%", "us",
          figure("rangestep", "settle_up_us"), figure("rangestep", "settle_up_us"),
          figure("model", "settle_range_model_us")),
