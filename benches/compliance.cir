@@ -13,8 +13,8 @@ vrange rgs 0 0
 rrange rgs range 1k
 xdut vdd 0 vref en range o1 o2 o3 o4 goalder
 
-* IOUT1 AT 0.65 V WHILE SETTLING, THEN 0.3 V TO 1.0 V IN 14 US
-vout o1 0 pwl(0 0.65 4u 0.65 5u 0.3 19u 1.0)
+* IOUT1 AT 0.65 V WHILE SETTLING, HELD AT 0.3 V, THEN 0.3 V TO 1.0 V IN 14 US
+vout o1 0 pwl(0 0.65 4u 0.65 5u 0.3 6u 0.3 20u 1.0)
 xl2 o2 vdd lane
 xl3 o3 vdd lane
 xl4 o4 vdd lane
@@ -22,10 +22,10 @@ xl4 o4 vdd lane
 .options method=gear
 .control
 save i(vout) v(o1)
-tran 5n 19u 0 20n
+tran 5n 20u 0 20n
 
 meas tran iref avg i(vout) from=3.5u to=4u
-let sweep = time gt 5.5u
+let sweep = time ge 6u
 let dev = vecmax(sweep * abs(i(vout) - iref)) / abs(iref) * 100
 echo dev_pct = $&dev
 

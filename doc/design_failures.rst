@@ -58,7 +58,8 @@ high range at that crossing (dc bench, ``signoff sim signoff/crossings/crossings
   range ratio. The 8.9 kohm resistor leaves that cascode 0.14 V (vsd_bias_cas_hi), and the
   three copies together run 0.25% low in high range there.
 - Compliance. The wide-swing bottoms moved the compliance deviation at ss_cold from 2.12% to
-  0.06% (compliance bench, schematic), so the stretch goal is met.
+  0.06% (compliance bench, schematic), so the stretch goal is met. Both figures were taken
+  from 0.325 V up (see the compliance window under the datasheet benches below).
 
 The third copy adds 12 uA of supply current in high range (224 uA at tt) and one more gate on G.
 
@@ -326,3 +327,13 @@ Datasheet benches and tables (benches/off.cir, Makefile, tools/datasheet_table.p
   with 1. `make datasheet` stopped there after its first corner. It now runs every corner and
   prints the rows of each, and the plot and table scripts fail on any figure or curve that a
   bench did not write.
+- Compliance window. The compliance deck stepped IOUT1 from 0.65 V to 0.3 V and began its ramp
+  to 1.0 V at once, while its measurement window opened 0.5 us later, at 0.325 V. The bottom
+  25 mV of the range, where the output cascode leaves saturation first, was never measured.
+  The datasheet's compliance curve showed it, as it started at 0.325 V. The deck now holds the
+  pin at 0.3 V for 1 us and measures from the end of the hold. At ss_cold the figure moved from
+  0.056% to 0.48% and the stretch goal is still met (`signoff sim signoff/goalder.toml
+  compliance --corner ss_cold`, core extracted).
+- Table at one corner. The table script read every figure at all three corners, but CI runs
+  the compliance row at ss_cold alone, so the script stopped on a missing tt log. A source now
+  names its corners, and a cell from one corner other than tt names that corner.

@@ -33,12 +33,13 @@ def plain(source):
     return [source] if source[0] == "figure" else []
 
 
-def write_logs(spec_of, names, value_of):
-    """Bench logs that print each figure, in ngspice's echo or meas form."""
+def write_logs(spec_of, names, value_of, corners_of=lambda bench, name: table.CORNERS):
+    """Bench logs that print each figure, in ngspice's echo or meas form, at its corners."""
     logs = {}
     for corner in table.CORNERS:
-        for bench, name in names:
-            logs.setdefault((spec_of(corner), bench, corner), []).append(name)
+        for bench, name in sorted(names):
+            if corner in corners_of(bench, name):
+                logs.setdefault((spec_of(corner), bench, corner), []).append(name)
     for (spec, bench, corner), figure_names in logs.items():
         folder = spec / bench / corner
         folder.mkdir(parents=True, exist_ok=True)
@@ -64,8 +65,15 @@ def build(folder):
             return CORNER_VALUES[corner] / 6
         return CORNER_VALUES[corner]
 
+    # The sign-off run holds each figure only at the corners that its sources read, as CI does.
+    signoff_corners = {}
+    for column, top in sources():
+        if column != "schematic":
+            for source in plain(top):
+                signoff_corners.setdefault((source[1], source[2]), set()).update(source[4])
     write_logs(lambda corner: folder / "datasheet" / corner / "spec", names, value_of)
-    write_logs(lambda corner: folder / "signoff" / "goalder" / "spec", names, value_of)
+    write_logs(lambda corner: folder / "signoff" / "goalder" / "spec", set(signoff_corners), value_of,
+               lambda bench, name: signoff_corners[(bench, name)])
     write_sigma(folder / "signoff" / "goalder" / "spec" / "values.csv", 0.4, 0.8)
     write_sigma(folder / "mismatch" / "spec" / "values.csv", 0.5, 0.9)
     return ["--signoff", str(folder / "signoff"), "--datasheet", str(folder / "datasheet"),
@@ -90,6 +98,13 @@ class Spread(unittest.TestCase):
     def test_tt_alone(self):
         self.assertEqual(table.spread({"tt": 0.41701}), "0.417")
 
+    def test_one_other_corner_is_named(self):
+        self.assertEqual(table.spread({"ss_cold": 0.0555379}), "0.05554 (ss_cold)")
+
+    def test_two_corners_fail(self):
+        with self.assertRaisesRegex(table.DataError, "need one corner or all three"):
+            table.spread({"tt": 1.0, "ff_hot": 2.0})
+
 
 class Sources(unittest.TestCase):
     def test_scale_and_ratio(self):
@@ -104,6 +119,17 @@ class Sources(unittest.TestCase):
             self.assertEqual(quotient, {"tt": 2.0, "ss_cold": 2.0, "ff_hot": 2.0})
             quotient = table.values(runs, table.ratio(table.figure("dc", "b"), table.figure("dc", "a")))
             self.assertEqual(quotient, {"tt": 0.5, "ss_cold": 0.5, "ff_hot": 0.5})
+
+    def test_figure_at_one_corner_reads_that_corner_only(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec = Path(folder)
+            write_logs(lambda corner: spec, [("compliance", "dev_pct")],
+                       lambda name, corner: CORNER_VALUES[corner], lambda bench, name: ("ss_cold",))
+            runs = table.Runs(spec)
+            source = table.figure("compliance", "dev_pct", corners=("ss_cold",))
+            self.assertEqual(table.values(runs, source), {"ss_cold": 11.0})
+            with self.assertRaisesRegex(table.DataError, "no such file"):
+                table.values(runs, table.figure("compliance", "dev_pct"))
 
     def test_meas_line_and_negative_value(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -163,6 +189,9 @@ class WholeTable(unittest.TestCase):
         self.assertEqual(high.count("11 / 12 / 13"), 3)
         ratio = next(line for line in lines if line.startswith("| Range ratio"))
         self.assertIn("6 / 6 / 6", ratio)
+        compliance = next(line for line in lines if line.startswith("| Compliance, high range"))
+        cells = [cell.strip() for cell in compliance.split("|")]
+        self.assertEqual(cells[4:7], ["11 / 12 / 13", "11 (ss_cold)", ""])
         match = next(line for line in lines if line.startswith("| Output-to-output sigma"))
         cells = [cell.strip() for cell in match.split("|")]
         self.assertEqual(cells[4:7], ["", "0.5", ""])

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
-SWEEP_START = {"compliance_hi": 5.5e-6, "compliance_lo": 8e-6}  # s, end of the hold at 0.3 V
+SWEEP_START = {"compliance_hi": 6e-6, "compliance_lo": 8e-6}  # s, end of the hold at 0.3 V
 STYLE = {"tt": ("black", "-"), "ss_cold": ("tab:blue", "--"), "ff_hot": ("tab:red", ":")}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SIZE = (8.0, 5.0)  # inches at 100 dpi

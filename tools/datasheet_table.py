@@ -24,11 +24,12 @@ class DataError(Exception):
 
 
 # ENTRIES
-# Each source is (bench, figure, scale) read from the bench's log at each corner, ("ratio", a, b)
-# for the quotient of two sources, or ("sigma", row) for a statistic that signoff wrote. The
-# columns are schematic, extracted core and model, and None leaves a cell empty.
-def figure(bench, name, scale=1.0):
-    return ("figure", bench, name, scale)
+# Each source is (bench, figure, scale, corners) read from the bench's log at each of its corners
+# (all three unless the sign-off runs the bench at fewer), ("ratio", a, b) for the quotient of two
+# sources, or ("sigma", row) for a statistic that signoff wrote. The columns are schematic,
+# extracted core and model, and None leaves a cell empty.
+def figure(bench, name, scale=1.0, corners=CORNERS):
+    return ("figure", bench, name, scale, tuple(corners))
 
 
 def sigma(row):
@@ -57,7 +58,7 @@ SECTIONS = [
         ("Line regulation, low range", "VDD 1.08 V to 1.32 V, DC", "%",
          figure("line", "line_lo_pct"), figure("line", "line_lo_pct"), None),
         ("Compliance, high range", "V(IOUT) 0.3 V to 1.0 V", "%",
-         figure("compliance", "dev_pct"), figure("compliance", "dev_pct"), None),
+         figure("compliance", "dev_pct"), figure("compliance", "dev_pct", corners=("ss_cold",)), None),
         ("Compliance, low range", "V(IOUT) 0.3 V to 1.0 V", "%",
          figure("sweep", "compliance_lo_pct"), None, None),
         ("Mean shift under supply ripple, high range", "50 mV, 100 MHz square wave", "%",
@@ -203,13 +204,15 @@ def values(runs, source):
     """{corner: value} of one source in one column."""
     kind = source[0]
     if kind == "figure":
-        _, bench, name, scale = source
-        return {corner: runs.figure(bench, name, corner) * scale for corner in CORNERS}
+        _, bench, name, scale, corners = source
+        return {corner: runs.figure(bench, name, corner) * scale for corner in corners}
     if kind == "ratio":
         top, bottom = values(runs, source[1]), values(runs, source[2])
-        if any(bottom[corner] == 0 for corner in CORNERS):
+        if any(value == 0 for value in bottom.values()):
             raise DataError(f"ratio with a zero denominator: {source[2]}")
-        return {corner: top[corner] / bottom[corner] for corner in CORNERS}
+        if set(top) != set(bottom):
+            raise DataError(f"ratio of sources at different corners: {source[1]}, {source[2]}")
+        return {corner: top[corner] / bottom[corner] for corner in top}
     if kind == "sigma":
         return {"tt": runs.sigma(source[1])}
     raise DataError(f"unknown source {source!r}")
@@ -221,9 +224,12 @@ def text(value):
 
 
 def spread(corner_values):
-    """'min / typ / max' over the corners, typ at tt, or the tt value alone."""
-    if set(corner_values) == {"tt"}:
-        return text(corner_values["tt"])
+    """'min / typ / max' over the corners, typ at tt, or one corner's value alone, named unless tt."""
+    if len(corner_values) == 1:
+        (corner, value), = corner_values.items()
+        return text(value) if corner == "tt" else f"{text(value)} ({corner})"
+    if set(corner_values) != set(CORNERS):
+        raise DataError(f"figures at {', '.join(sorted(corner_values))}: need one corner or all three")
     ordered = sorted(corner_values.values())
     return f"{text(ordered[0])} / {text(corner_values['tt'])} / {text(ordered[-1])}"
 
@@ -253,7 +259,7 @@ def tables(columns):
                 cells.append(spread(values(columns[name], source)) if source else "")
             bench = next(source for source in sources if source)
             rows.append([parameter, condition, bench[1] if bench[0] == "figure" else "match", *cells, unit])
-        out.append(f"{title}\n{'-' * len(title)}\n\n"
+        out.append(f"{title}\n{'~' * len(title)}\n\n"
                    + rst_table(["Parameter", "Conditions", "Bench", "Schematic", "Extracted core", "Model",
                                 "Unit"], rows))
     return "\n\n".join(out) + "\n"
