@@ -243,13 +243,17 @@ on the same circuit (commit 109a9fe, whose circuit files and benches are those o
      - 0.018, 0.052
    * - compliance, %
      - compliance
-     - 0.056
-     - 4.70
-     - 0.144
-     - 3.01
+     - 0.580
+     - 7.17
+     - 0.703
+     - 4.88
 
-Compliance is specified at ss_cold alone, as a stretch goal. The wide-swing outputs lose it when
-hot: 4.70% fast and hot at 1.08 V, and 4.69% at ff_hot itself.
+Compliance is specified at ss_cold alone, as a stretch goal. The compliance figures above come
+from the deck that holds IOUT1 at 0.3 V before its ramp, run by
+``signoff sim signoff/crossings/crossings.toml compliance --corner CROSSING`` on commit 0fa54ab
+(the same circuit). The earlier deck measured from 0.325 V up and read 0.056%, 4.70%, 0.144%
+and 3.01%. The wide-swing outputs lose the goal when hot: 7.17% fast and hot at 1.08 V, and
+7.17% at ff_hot itself (``make datasheet``, schematic).
 
 Every range_ratio lies within 0.75% of 35/6, and every amplifier gain is at least 78 dB. The
 passives crossing x_ss_bcs_cold is kept as rows of our own in signoff/passives.toml

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. Each finding
 below came with a worked failing case. The table keeps the case, its severity, the fix we carry
-and the test or run that covers it. Where the covering run is not built yet, the step that adds
-it is named and the item stands in ``signoff/pending``.
+and the test or run that covers it.
 
 Findings on the plan
 --------------------
@@ -121,9 +120,13 @@ Second review
      - READY could mark a wrong current as valid
      - ``rangestep`` bench: RANGE steps both ways on the whole circuit at every corner, held
        to 2 us by our own rows range_settle_down and range_settle_up. The controller's READY
-       count and the model's settling time are to be set from the worst result.
-     - ``rangestep`` bench; the controller and model steps (pending ``ctrl-bench``,
-       ``model-bench``).
+       count (96 cycles, 1.92 us at 50 MHz) covers the worst range change over the corners
+       and crossings (0.672 us), and the model's range-change time constant is fitted to the
+       worse of the two range changes at each corner.
+     - ``rangestep`` bench; the ``ctrl`` bench, whose READY_UNSETTLED check follows the
+       model with the slowest corner's parameters through both range changes (README,
+       Controller). On the transistors READY is checked after enable only (rows
+       ready_after_settle_hi and ready_after_settle_lo of the ``dc`` bench).
 
 Review of the first circuit
 ---------------------------
@@ -222,6 +225,6 @@ README (lock corners, gd_tnet and gd_ea extracted, the other blocks schematic) a
        gate sat two gate voltages above ground.
      - stretch goal missed
      - The FR1 wide-swing output cascodes.
-     - compliance 0.056% at ss_cold (met). The same bench reads 0.76% at tt and 4.69% at
-       ff_hot (``signoff sim signoff/goalder.toml compliance --corner CORNER``), where the
-       specification sets no limit.
+     - compliance 0.48% at ss_cold (met, core extracted, CI run of commit 0fa54ab). The same
+       bench reads 1.74% at tt and 7.17% at ff_hot on the schematic (``make datasheet``),
+       where the specification sets no limit.

@@ -1,0 +1,339 @@
+Goalder datasheet
+=================
+
+Goalder is a bias-current generator for the CDR and driver lanes of an optical-link
+transceiver on IHP SG13G2. It sinks four matched currents of 12 uA, or 2.06 uA in its low
+range, from a 1.2 V supply. A 0.4 V reference is held across an rppd T-network transresistor
+(33.3 kohm in high range, 194 kohm in low range), and the current through it is copied by a
+cascoded PMOS pass device and a cascoded four-output NMOS mirror. No trim is applied, so every
+figure below is untrimmed.
+
+The controller gd_ctrl takes the enable and range pins through two-flop synchronisers, drives
+the analog circuit and raises READY once the outputs have settled after the last change. A
+real-number SystemVerilog model (model/goalder_model.sv) stands in for the circuit in lane and
+system simulations.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - block
+     - direction
+     - function
+   * - VDD, VSS
+     - analog
+     - supply
+     - 1.2 V nominal
+   * - VREF
+     - analog
+     - input
+     - 0.4 V reference, gate load only
+   * - IOUT1 to IOUT4
+     - analog
+     - output
+     - sink currents into the lanes' diode-connected PMOS inputs
+   * - CLK
+     - gd_ctrl
+     - input
+     - 25 MHz, 50 MHz maximum
+   * - RST_N
+     - gd_ctrl
+     - input
+     - asynchronous reset, active low
+   * - EN
+     - gd_ctrl
+     - input
+     - 1 enables the outputs, 0 powers the circuit down with every node at a rail
+   * - RANGE
+     - gd_ctrl
+     - input
+     - 0 selects 12 uA, 1 selects 2.06 uA
+   * - READY
+     - gd_ctrl
+     - output
+     - 1 once every output has settled after the last change of EN or RANGE
+
+gd_ctrl's outputs en_a and range_a drive the analog circuit's EN and RANGE inputs. The
+controller and its timing are described in the README.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - VREF
+     -
+     - 0.4
+     -
+     - V
+   * - VREF source resistance
+     -
+     - 10
+     -
+     - kohm
+   * - output pin voltage
+     - 0.3
+     -
+     - 1.0
+     - V
+   * - CLK frequency
+     -
+     - 25
+     - 50
+     - MHz
+
+The figures were simulated at the three corners of the sign-off:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - resistors, capacitors
+     - VDD
+     - temperature
+   * - tt
+     - typical
+     - typical
+     - 1.2 V
+     - 27 C
+   * - ss_cold
+     - slow
+     - wcs
+     - 1.08 V
+     - -40 C
+   * - ff_hot
+     - fast
+     - bcs
+     - 1.32 V
+     - 125 C
+
+Each output drives a lane input, modelled as a diode-connected PMOS of 100 um by 0.5 um with
+1 pF of wiring. VREF comes through 10 kohm, and EN and RANGE through 1 kohm with real edges.
+
+Electrical characteristics
+--------------------------
+
+Each cell gives the minimum, the typical (tt) and the maximum over the three corners, the tt
+value alone for a statistic, or one named corner where CI runs a row at that corner alone. The columns come from these runs:
+
+- Schematic: `make datasheet` on commit 0fa54ab, every block from its schematic
+  (`signoff sim signoff/datasheet/datasheet.toml ... --schematic`).
+- Extracted core: the CI run of `make test` on commit 0fa54ab, with gd_tnet and gd_ea as
+  extracted by signoff and the other blocks from their schematics. The sigmas come from the
+  300 mismatch samples of `make mismatch` on commit 0fa54ab, with the core extracted
+  in the same way.
+- Model: the real-number model in the same CI run, with the parameters that the model bench
+  extracted at each corner.
+
+The supply rejection, noise, disabled and low-range compliance figures come from the
+datasheet's own benches (psrr, noise, off, sweep), which run outside CI, so they have a
+schematic column only. The noise densities are estimates from .noise at the settled operating
+point, since ngspice's devices are silent in transient. The supply rejection is
+``-20 log10(|dI/I| / |dVDD|)`` of IOUT1, in dB re 1/V. It includes the current into the
+lane's 1 pF of wiring, whose node follows VDD through the lane's diode-connected input.
+
+Normal operation (EN = 1)
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Parameter                                  | Conditions                   | Bench      | Schematic                     | Extracted core                   | Model                 | Unit    |
++============================================+==============================+============+===============================+==================================+=======================+=========+
+| Output current, high range                 | RANGE = 0, each output       | dc         | 11.01 / 12.02 / 13.18         | 11 / 12.01 / 13.16               | 11.01 / 12.01 / 13.17 | uA      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Output current, low range                  | RANGE = 1, each output       | dc         | 1.891 / 2.061 / 2.25          | 1.89 / 2.059 / 2.248             | 1.891 / 2.06 / 2.255  | uA      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Range ratio                                | high range / low range       | dc         | 5.819 / 5.832 / 5.856         | 5.82 / 5.832 / 5.856             | 5.825 / 5.831 / 5.84  |         |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Supply current                             | high range, outputs included | dc         | 184.9 / 223.2 / 271.7         | 185 / 223.2 / 271.8              |                       | uA      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Line regulation, high range                | VDD 1.08 V to 1.32 V, DC     | line       | 0.1232 / 0.1232 / 0.2368      | 0.1256 / 0.1256 / 0.241          |                       | %       |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Line regulation, low range                 | VDD 1.08 V to 1.32 V, DC     | line       | 0.02456 / 0.02456 / 0.2837    | 0.02049 / 0.02049 / 0.2785       |                       | %       |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Compliance, high range                     | V(IOUT) 0.3 V to 1.0 V       | compliance | 0.4811 / 1.742 / 7.168        | 0.4813 (ss_cold)                 |                       | %       |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Compliance, low range                      | V(IOUT) 0.3 V to 1.0 V       | sweep      | 0.1289 / 0.1289 / 0.478       |                                  |                       | %       |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Mean shift under supply ripple, high range | 50 mV, 100 MHz square wave   | ripple     | 0.004723 / 0.004723 / 0.05838 | 0.003818 / 0.04359 / 0.1588      |                       | %       |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Mean shift under supply ripple, low range  | 50 mV, 100 MHz square wave   | ripple     | 0.02863 / 0.09096 / 0.2474    | 0.06806 / 0.1429 / 0.3474        |                       | %       |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Supply rejection, high range               | 1 kHz                        | psrr       | 38.2 / 44.55 / 45.2           |                                  |                       | dB      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Supply rejection, high range               | 1 MHz                        | psrr       | -10.17 / -8.799 / -7.399      |                                  |                       | dB      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Supply rejection, low range                | 1 kHz                        | psrr       | 33.24 / 50.01 / 50.01         |                                  |                       | dB      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Supply rejection, low range                | 1 MHz                        | psrr       | -10.32 / -8.509 / -6.784      |                                  |                       | dB      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Output noise density, high range           | 1 kHz, .noise estimate       | noise      | 125.2 / 150.8 / 181           |                                  |                       | pA/rtHz |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Output noise density, high range           | 1 MHz, .noise estimate       | noise      | 15.97 / 19.32 / 23.71         |                                  |                       | pA/rtHz |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Output noise density, low range            | 1 kHz, .noise estimate       | noise      | 24.63 / 28.16 / 32.57         |                                  |                       | pA/rtHz |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Output noise density, low range            | 1 MHz, .noise estimate       | noise      | 3.362 / 3.848 / 4.534         |                                  |                       | pA/rtHz |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Amplifier DC gain, high range              | in the loop                  | loop       | 81.06 / 87.33 / 89.12         | 81.18 / 88.3 / 91.38             |                       | dB      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Amplifier DC gain, low range               | in the loop                  | loop       | 78.97 / 87.35 / 89.95         | 79.15 / 88.21 / 92.03            |                       | dB      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Amplifier input error, high range          | magnitude                    | dc         | 0.003227 / 0.004167 / 0.01036 | 0.004448 / 0.006761 / 0.01801    |                       | mV      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Amplifier input error, low range           | magnitude                    | dc         | 0.001896 / 0.003367 / 0.01007 | 1.747e-05 / 1.747e-05 / 0.002117 |                       | mV      |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Phase margin, amplifier loop, high range   |                              | loop       | 87.92 / 90.81 / 92.04         | 87.14 / 90.11 / 91.44            |                       | deg     |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Phase margin, amplifier loop, low range    |                              | loop       | 77.57 / 81.73 / 84.07         | 75.01 / 78.87 / 80.9             |                       | deg     |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Phase margin, VC buffer, high range        |                              | loop       | 79.98 / 84.34 / 96.64         | 78.5 / 83.1 / 95.63              |                       | deg     |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Phase margin, VC buffer, low range         |                              | loop       | 82.07 / 85.77 / 94.84         | 81.08 / 84.99 / 94.22            |                       | deg     |
++--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+
+Disabled (EN = 0)
+~~~~~~~~~~~~~~~~~
+
++----------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
+| Parameter                  | Conditions                  | Bench | Schematic                | Extracted core | Model | Unit |
++============================+=============================+=======+==========================+================+=======+======+
+| Output leakage, high range | largest of the four outputs | off   | 0.003759 / 0.5748 / 43.6 |                |       | nA   |
++----------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
+| Output leakage, low range  | largest of the four outputs | off   | 0.003759 / 0.5748 / 43.6 |                |       | nA   |
++----------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
+| Supply current             | RANGE = 0                   | off   | 0.7831 / 22.52 / 1463    |                |       | nA   |
++----------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
+
+Power-up
+~~~~~~~~
+
++----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| Parameter                        | Conditions                          | Bench   | Schematic                | Extracted core           | Model                 | Unit |
++==================================+=====================================+=========+==========================+==========================+=======================+======+
+| Settling from EN, high range     | to within 1%                        | startup | 0.8658 / 0.9645 / 1.295  | 0.8484 / 0.9401 / 1.26   | 0.849 / 0.939 / 1.265 | us   |
++----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| Settling from EN, low range      | to within 1%                        | startup | 0.7958 / 0.8945 / 1.195  | 0.8134 / 0.8851 / 1.196  |                       | us   |
++----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| Bias start from EN               |                                     | startup | 0.1478 / 0.1828 / 0.2664 | 0.147 / 0.181 / 0.2681   |                       | us   |
++----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| Settling after the supply ramp   | 0 V to VDD in 10 us, EN tied to VDD | startup | 0.1875 / 0.1875 / 0.2125 | 0.1925 / 0.1925 / 0.2125 |                       | us   |
++----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| READY from EN                    | 50 MHz clock                        | dc      | 1.992 / 1.992 / 1.992    | 1.992 / 1.992 / 1.992    |                       | us   |
++----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| READY after settling, high range | margin to the 1% settling           | dc      | 0.6438 / 0.971 / 1.078   | 0.6779 / 0.9979 / 1.09   |                       | us   |
++----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| READY after settling, low range  | margin to the 1% settling           | dc      | 0.74 / 1.048 / 1.142     | 0.741 / 1.054 / 1.128    |                       | us   |
++----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+
+Range change (EN = 1)
+~~~~~~~~~~~~~~~~~~~~~
+
++-----------------------------+---------------------------+-----------+--------------------------+--------------------------+----------------------+------+
+| Parameter                   | Conditions                | Bench     | Schematic                | Extracted core           | Model                | Unit |
++=============================+===========================+===========+==========================+==========================+======================+======+
+| Settling, high to low range | RANGE rises, to within 1% | rangestep | 0.3848 / 0.3848 / 0.4401 | 0.3839 / 0.3839 / 0.4396 | 0.482 / 0.482 / 0.53 | us   |
++-----------------------------+---------------------------+-----------+--------------------------+--------------------------+----------------------+------+
+| Settling, low to high range | RANGE falls, to within 1% | rangestep | 0.4788 / 0.4788 / 0.5281 | 0.483 / 0.483 / 0.5304   | 0.482 / 0.482 / 0.53 | us   |
++-----------------------------+---------------------------+-----------+--------------------------+--------------------------+----------------------+------+
+
+Matching
+~~~~~~~~
+
++------------------------+------------------------------------+-------+-----------+----------------+-------+------+
+| Parameter              | Conditions                         | Bench | Schematic | Extracted core | Model | Unit |
++========================+====================================+=======+===========+================+=======+======+
+| Output-to-output sigma | (IOUT1 - IOUT2) / mean, high range | match |           | 0.4396         |       | %    |
++------------------------+------------------------------------+-------+-----------+----------------+-------+------+
+| Range-ratio sigma      | ratio error from 35/6              | match |           | 1.057          |       | %    |
++------------------------+------------------------------------+-------+-----------+----------------+-------+------+
+
+The 30-sample match run of CI gives an output-to-output sigma of 0.417% and a range-ratio
+sigma of 0.803%.
+
+Notes on the tables:
+
+- The model has one range-change time constant at each corner, fitted to the slower of the two
+  steps, so the same model figure stands in both range-change rows.
+- CI runs the compliance row at ss_cold alone, where the specification sets its goal. The
+  output cascode needs more headroom when hot. At ff_hot the high-range output stays within 2%
+  of its value at 0.65 V from 0.38 V up and within 1% from 0.42 V up, and reads 7.2% low at
+  0.3 V. At tt it stays within 1% from 0.32 V up. A lane input that holds the pin above
+  0.42 V keeps the output within 1% in both ranges at every corner (compliance and sweep
+  curves of `make datasheet`, schematic).
+- The supply rejection falls by 20 dB per decade from about 1 kHz, where the amplifier loop's
+  gain begins to fall. It is lowest between 3 and 5 MHz, with -13.8 dB at tt and -16.0 dB at
+  ss_cold in low range (psrr curves of `make datasheet`, schematic), where 1 mV of supply
+  noise moves the outputs by 0.5% to 0.6%. The specification bounds the mean shift under
+  100 MHz ripple, which the ripple rows hold below 0.35%. A lane that needs its bias clean in
+  that band should filter VDD or the bias at its input.
+- READY from EN is set by the controller's count of 96 cycles at 50 MHz and its three register
+  stages from the pin, so it is the same at every corner.
+
+Curves
+------
+
+The plots are made by tools/datasheet_plots.py from the curves and values.csv files of
+`make datasheet` and the per-sample logs of `make mismatch`, both on commit 0fa54ab.
+Every curve but the mismatch histogram is from the schematic.
+
+.. figure:: plots/supply.png
+
+   IOUT1 against VDD in both ranges, as a change from its value at 1.2 V. The grey band is
+   the supply range and the lines mark the 1% limit. The supply is stepped in 20 mV steps and
+   each level is averaged once settled.
+
+.. figure:: plots/compliance.png
+
+   IOUT1 against its own pin voltage from 0.3 V to 1.0 V, as a change from its value at 0.65 V.
+   The pin is held at 0.3 V for 1 us before the ramp, and the lines mark the 2% goal.
+
+.. figure:: plots/startup.png
+
+   IOUT1 after EN rises at the pin in both ranges. The vertical line is the 2 us limit.
+
+.. figure:: plots/rangestep.png
+
+   IOUT1 after a RANGE edge, from high to low range and back.
+
+.. figure:: plots/loop.png
+
+   Loop gain and phase of the error-amplifier loop in both ranges, with the crossover
+   frequency and phase margin of each corner in the legend.
+
+.. figure:: plots/psrr.png
+
+   Supply rejection of IOUT1 against frequency in both ranges.
+
+.. figure:: plots/noise.png
+
+   Current noise density of IOUT1 into its lane, an estimate from .noise.
+
+.. figure:: plots/mismatch.png
+
+   Histograms of the output-to-output difference and of the range-ratio error over 300
+   mismatch samples at tt, with the core extracted.
+
+.. figure:: plots/layout.png
+
+   The drawn core: the T-network gd_tnet (1291.4 um2) and the error amplifier gd_ea
+   (10064 um2).

@@ -58,25 +58,26 @@ net to the force and sense pins of gd_fvf and gd_rsw.
 ## Results
 
 The tables below are printed by `tools/results_table.py` from the values of one CI run
-(`.ci/run` on a fresh clone of commit c3d02eb, 2026-12-25, with an empty HOME), which ended in
-SIGNOFF OPEN with only the rows of `signoff/pending` open and took 251 s. Each row names the
-bench that made it. In the view column, "core extracted" means that the whole-circuit bench
-simulated gd_tnet and gd_ea as extracted by signoff and the other blocks from their
-schematics (signoff labels these rows "met on the schematic" because five blocks have no
-layout). The match bench runs 30 mismatch samples at tt with a fixed seed and gives a sigma;
-doc/crossings.rst has the 300-sample run and the crossings between the corners.
+(`.ci/run` on a fresh clone of commit 0fa54ab, 2026-12-25, with an empty HOME). All four
+configurations ended in SIGNOFF PASS, `signoff/pending` was empty, and the run took 270 s. Each
+row names the bench that made it. In the view column, "core extracted" means that the
+whole-circuit bench simulated gd_tnet and gd_ea as extracted by signoff and the other blocks
+from their schematics (signoff labels these rows "met on the schematic" because five blocks
+have no layout). The model rows compare the real-number model with the same whole circuit at
+each corner. The match bench runs 30 mismatch samples at tt with a fixed seed and gives a
+sigma; doc/crossings.rst has the 300-sample run and the crossings between the corners.
 
 | row | bench | limit | tt | ss_cold | ff_hot | unit | view |
 |---|---|---|---|---|---|---|---|
 | iout_hi_typ | dc | ≥ 11.76 and ≤ 12.24 | 12.01 |  |  | uA | core extracted |
 | iout_lo_typ | dc | ≥ 2.0188 and ≤ 2.1012 | 2.0593 |  |  | uA | core extracted |
-| iout_hi | dc | ≥ 10.2 and ≤ 13.8 | 12.01 | 11.001 | 13.162 | uA | core extracted |
-| iout_lo | dc | ≥ 1.751 and ≤ 2.369 | 2.0593 | 1.8901 | 2.2474 | uA | core extracted |
-| range_ratio | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8321 | 5.8199 | 5.8562 |  | core extracted |
+| iout_hi | dc | ≥ 10.2 and ≤ 13.8 | 12.01 | 11.001 | 13.163 | uA | core extracted |
+| iout_lo | dc | ≥ 1.751 and ≤ 2.369 | 2.0593 | 1.8901 | 2.2478 | uA | core extracted |
+| range_ratio | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8321 | 5.8199 | 5.856 |  | core extracted |
 | ea_gain_hi | loop | ≥ 66 | 88.304 | 91.385 | 81.176 | dB | core extracted |
 | ea_gain_lo | loop | ≥ 66 | 88.207 | 92.034 | 79.148 | dB | core extracted |
-| ea_offset_hi | dc | ≤ 0.25 | 0.006761 | 0.0044484 | 0.017976 | mV | core extracted |
-| ea_offset_lo | dc | ≤ 0.25 | 1.7516e-05 | 0.00046384 | 0.0020464 | mV | core extracted |
+| ea_offset_hi | dc | ≤ 0.25 | 0.006761 | 0.0044485 | 0.018009 | mV | core extracted |
+| ea_offset_lo | dc | ≤ 0.25 | 1.7468e-05 | 0.00046382 | 0.0021165 | mV | core extracted |
 | ripple_hi | ripple | ≤ 2 | 0.04359 | 0.15881 | 0.003818 | % | core extracted |
 | ripple_lo | ripple | ≤ 2 | 0.14292 | 0.34739 | 0.068055 | % | core extracted |
 | out_match | match | ≤ 1, sigma | 0.41701 |  |  | % | core extracted |
@@ -91,28 +92,32 @@ doc/crossings.rst has the 300-sample run and the crossings between the corners.
 | line_hi | line | ≤ 1 | 0.12557 | 0.15827 | 0.24101 | % | core extracted |
 | line_lo | line | ≤ 1 | 0.020493 | 0.028887 | 0.27854 | % | core extracted |
 | idd_hi_typ | dc | ≤ 300 | 223.18 |  |  | uA | core extracted |
-| model_hi | model | ≤ 2 | open (signoff/pending) |  |  | % | |
-| model_lo | model | ≤ 2 | open (signoff/pending) |  |  | % | |
-| ctrl_bench | ctrl | ≤ 0 | open (signoff/pending) |  |  |  | |
-| ctrl_reset | ctrl | ≤ 0 | open (signoff/pending) |  |  |  | |
-| flow_drc | flow | ≤ 0 | open (signoff/pending) |  |  |  | |
-| flow_setup_slow | flow | ≥ 0 | open (signoff/pending) |  |  | ns | |
-| flow_hold_slow | flow | ≥ 0 | open (signoff/pending) |  |  | ns | |
-| flow_setup_fast | flow | ≥ 0 | open (signoff/pending) |  |  | ns | |
-| flow_hold_fast | flow | ≥ 0 | open (signoff/pending) |  |  | ns | |
-| compliance | compliance | ≤ 2 (stretch) |  | 0.055538 |  | % | core extracted |
+| model_hi | model | ≤ 2 | 0.019623 | 0.10757 | 0.080294 | % | model against core extracted |
+| model_lo | model | ≤ 2 | 0.032058 | 0.021789 | 0.35303 | % | model against core extracted |
+| ctrl_bench | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
+| ctrl_reset | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
+| flow_drc | flow | ≤ 0 | 0 |  |  |  | routed controller |
+| flow_setup_slow | flow | ≥ 0 | 1.7256 |  |  | ns | routed controller |
+| flow_hold_slow | flow | ≥ 0 | 0.4541 |  |  | ns | routed controller |
+| flow_setup_fast | flow | ≥ 0 | 1.8881 |  |  | ns | routed controller |
+| flow_hold_fast | flow | ≥ 0 | 0.1617 |  |  | ns | routed controller |
+| compliance | compliance | ≤ 2 (stretch) |  | 0.48126 |  | % | core extracted |
 | ratio_sigma | match | ≤ 3 (stretch), sigma | 0.80277 |  |  | % | core extracted |
 | range_settle_down | rangestep | ≤ 2 | 0.38387 | 0.38908 | 0.43959 | us | core extracted |
 | range_settle_up | rangestep | ≤ 2 | 0.48305 | 0.53043 | 0.50001 | us | core extracted |
+| ready_after_settle_hi | dc | ≥ 0 | 0.99791 | 0.67792 | 1.09 | us | core extracted |
+| ready_after_settle_lo | dc | ≥ 0 | 1.0538 | 0.74099 | 1.1279 | us | core extracted |
 | lu_b_tnet | rules | ≤ 20 | 0 |  |  | um | layout (GDS) |
 | wide_space_tnet | rules | ≥ 0 | 0.12 |  |  | um | layout (GDS) |
 | lu_b_ea | rules | ≤ 20 | 13.85 |  |  | um | layout (GDS) |
 | wide_space_ea | rules | ≥ 0 | 0.265 |  |  | um | layout (GDS) |
 
 range_settle_down and range_settle_up are our own rows (RANGE stepped with the outputs
-settled), as are the four rules rows, which tools/rules.py measures on the drawn GDS (LU.b
-distance and wide-metal spacing margin). The model, controller and flow rows belong to the next
-step and stand in `signoff/pending`.
+settled), as are ready_after_settle_hi and ready_after_settle_lo (the time from the last output
+reaching 1% of its settled value to READY rising, with gd_ctrl co-simulated in the dc bench at a
+50 MHz clock) and the four rules rows, which tools/rules.py measures on the drawn GDS (LU.b
+distance and wide-metal spacing margin). The controller rows run once in RTL simulation and the
+flow rows once, on the routed controller at the kit's slow and fast corners.
 
 The passives crossing (slow transistors with bcs resistors and capacitors, -40 C, 1.08 V) has
 its own configuration, signoff/passives.toml, because a corner in signoff/goalder.toml would run
@@ -138,7 +143,7 @@ gd_tnet is 1291.4 um2 with 92.1 fF of extracted wiring, and gd_ea 10064 um2 with
 ea bench loads the amplifier with the pass pair at 12 uA.
 
 The block benches print figures without a row (`make blocks`, run on commit f8c0ad1, whose
-circuit is that of c3d02eb):
+circuit is that of 0fa54ab; between the two only comments in the top netlists changed):
 
 | figure | bench | view | tt | ss_cold | ff_hot | node analysis at tt |
 |---|---|---|---|---|---|---|
