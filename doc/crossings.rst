@@ -305,7 +305,10 @@ Margins
 
 The worst figure of each gating row over the three corners of the CI run and the four
 crossings, and its distance from the limit. Rows of the typical corner are judged at tt alone,
-and the match rows at tt with 30 samples.
+and the match rows at tt with 30 samples. The model, controller and flow rows come from the CI
+run of commit 0fa54ab. The model bench runs at the three corners alone, and the READY rows at
+the crossings are in the README (Controller). The two stretch rows keep margin too: compliance
+reads 0.48% at ss_cold against 2%, and ratio_sigma 0.80% (1.06% with 300 samples) against 3%.
 
 .. list-table::
    :header-rows: 1
@@ -400,6 +403,36 @@ and the match rows at tt with 30 samples.
      - layout
      - no negative margin
      - 0.12 um, 0.265 um
+   * - model_hi, model_lo
+     - 0.108%, 0.353%
+     - ss_cold, ff_hot
+     - 2%
+     - 1.89%, 1.65%
+   * - ready_after_settle_hi, ready_after_settle_lo
+     - 0.678 us, 0.741 us
+     - ss_cold
+     - READY after the 1% settling
+     - 0.678 us, 0.741 us
+   * - ctrl_bench, ctrl_reset
+     - 0 failures, 0 unknown outputs
+     - RTL
+     - none
+     - none left
+   * - flow_drc
+     - 0 violations
+     - routed controller
+     - none
+     - none left
+   * - flow_setup_slow, flow_setup_fast
+     - 1.73 ns, 1.89 ns
+     - routed controller
+     - no negative slack
+     - 1.73 ns, 1.89 ns
+   * - flow_hold_slow, flow_hold_fast
+     - 0.454 ns, 0.162 ns
+     - routed controller
+     - no negative slack
+     - 0.454 ns, 0.162 ns
 
 The untrimmed current rows are the nearest to their limits, because the rppd sheet resistance
 moves about 10% at its corners. The range ratio uses at most 0.58% of its 1.5% band.

@@ -133,8 +133,9 @@ Each output drives a lane input, modelled as a diode-connected PMOS of 100 um by
 Electrical characteristics
 --------------------------
 
-Each cell gives the minimum, the typical (tt) and the maximum over the three corners, the tt
-value alone for a statistic, or one named corner where CI runs a row at that corner alone. The columns come from these runs:
+The tables are printed by tools/datasheet_table.py. Each cell gives the minimum, the typical
+(tt) and the maximum over the three corners, the tt value alone for a statistic, or one named
+corner where CI runs a row at that corner alone. The columns come from these runs:
 
 - Schematic: `make datasheet` on commit 0fa54ab, every block from its schematic
   (`signoff sim signoff/datasheet/datasheet.toml ... --schematic`).

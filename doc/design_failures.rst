@@ -240,10 +240,11 @@ Drawn network and rule measurement (gd_tnet, tools/rules.py)
 Amplifier layout (gd_ea)
 ------------------------
 
-The layout script places the kit's Magic device cells in rows and wires them by hand. Every row
-has a band of gate tracks above it and a band of strip tracks below it, with Metal2 stubs down
-from the strips and up from the gates, Metal3 tracks and Metal4 risers between the bands. These
-are the failures met on the way to a clean KLayout DRC and LVS and to the extracted figures.
+The layout script places the kit's Magic device cells in rows and draws each wire explicitly,
+with no router. Every row has a band of gate tracks above it and a band of strip tracks below
+it, with Metal2 stubs down from the strips and up from the gates, Metal3 tracks and Metal4
+risers between the bands. These are the failures met on the way to a clean KLayout DRC and LVS
+and to the extracted figures.
 
 - Gate vias of short devices. On the 0.13 um switches the kit cell's via on the gate contact
   left its Metal2 0.12 um from the Metal2 of the strips (M2.b, 0.21 um). These gates are drawn

@@ -20,7 +20,7 @@ def run_ea(drop=None, **params):
 
 
 def operating_point(aea, vosea, gpass, vdd=1.2):
-    """Input difference and pass current of the stand-in loop, solved by hand."""
+    """Input difference and pass current of the stand-in loop, solved in closed form."""
     # out = 0.6 + a (inp - 0.4 - vos), i = g (vdd - out - 0.48), inp = 0.3862 + 1150 i
     # gives inp = 0.3862 + 1150 g (vdd - 1.08 - a (inp - 0.4 - vos)).
     k = 1150 * gpass

@@ -3,7 +3,7 @@
 
 Usage: tools/datasheet_table.py [--signoff build/signoff] [--datasheet build/datasheet]
                                 [--mismatch build/mismatch/run]
-The table is printed as reStructuredText and pasted into the datasheet by hand.
+The tables are printed as reStructuredText for doc/datasheet.rst.
 """
 
 import argparse

@@ -45,35 +45,32 @@ def number(text, name, source):
     return value
 
 
-def figures(log, names, source):
-    """The named 'name = value' figures of an ngspice log; a simulator error or a missing name fails."""
-    bad = ERROR.search(log)
-    if bad:
-        raise BenchError(f"{source}: simulator error: {bad.group(0).strip()}")
+def named(text, pattern, names, source):
+    """The named values of the lines that pattern matches; a missing name fails."""
     found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
         if match and match[1] in names:
             found[match[1]] = number(match[2], match[1], source)
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"{source}: no {', '.join(missing)} in the output")
     return found
+
+
+def figures(log, names, source):
+    """The named 'name = value' figures of an ngspice log; a simulator error or a missing name fails."""
+    bad = ERROR.search(log)
+    if bad:
+        raise BenchError(f"{source}: simulator error: {bad.group(0).strip()}")
+    return named(log, FIGURE, names, source)
 
 
 def pairs(text, names, source):
     """The named 'name value' lines that the model's bench prints; VVP errors or a missing name fail."""
     if re.search(r"VVP ERROR|\berror\b|\bfatal\b", text, re.I):
         raise BenchError(f"{source}: {next(l for l in text.splitlines() if re.search(r'error|fatal', l, re.I))}")
-    found = {}
-    for line in text.splitlines():
-        match = PAIR.match(line.strip())
-        if match and match[1] in names:
-            found[match[1]] = number(match[2], match[1], source)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{source}: no {', '.join(missing)} in the output")
-    return found
+    return named(text, PAIR, names, source)
 
 
 # PARAMETERS FROM THE BLOCKS
