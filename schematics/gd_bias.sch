@@ -13,7 +13,7 @@ T {BIASOK} 4400 -800 0 0 0.25 0.25 {}
 T {power-down} 4900 -800 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -700 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -500 700 0 1 {name=p2 lab=VSS}
-C {ipin.sym} 4800 0 0 0 {name=p3 lab=EN}
+C {ipin.sym} 4800 -200 0 0 {name=p3 lab=EN}
 C {opin.sym} 460 -300 0 0 {name=p4 lab=PB}
 C {opin.sym} 2080 0 0 0 {name=p5 lab=NB}
 C {opin.sym} 2380 0 0 0 {name=p6 lab=PCAS}
@@ -58,7 +58,9 @@ N 220 -330 220 -700 {}
 N 220 -270 220 -200 {}
 C {lab_pin.sym} 140 -300 0 0 {name=l4 lab=kick}
 N 140 -300 180 -300 {}
-C {lab_pin.sym} 220 -300 0 1 {name=l5 lab=VSS}
+N 220 -300 250 -300 {}
+N 250 -300 250 -240 {}
+C {lab_pin.sym} 250 -240 0 1 {name=l5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=M13 w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PB diode, the
 5 uA unit itself} 460 -640 0 0 0.15 0.15 {}
@@ -89,61 +91,53 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M2 w=20u l=2u ng=2 m=1 model=sg
 N 420 270 420 200 {}
 N 420 330 420 400 {}
 N 420 300 450 300 {}
-C {lab_pin.sym} 340 300 0 0 {name=l8 lab=core}
-N 340 300 380 300 {}
+C {lab_pin.sym} 380 300 0 0 {name=l8 lab=core}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 300 0 0 {name=M3 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 270 580 200 {}
 N 580 330 580 400 {}
 N 580 300 610 300 {}
 N 610 300 610 700 {}
-C {lab_pin.sym} 500 300 0 0 {name=l9 lab=core}
-N 500 300 540 300 {}
+C {lab_pin.sym} 540 300 0 0 {name=l9 lab=core}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=M4 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 740 270 740 200 {}
 N 740 330 740 400 {}
 N 740 300 770 300 {}
 N 770 300 770 700 {}
-C {lab_pin.sym} 660 300 0 0 {name=l10 lab=core}
-N 660 300 700 300 {}
+C {lab_pin.sym} 700 300 0 0 {name=l10 lab=core}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=M5 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 900 270 900 200 {}
 N 900 330 900 400 {}
 N 900 300 930 300 {}
 N 930 300 930 700 {}
-C {lab_pin.sym} 820 300 0 0 {name=l11 lab=core}
-N 820 300 860 300 {}
+C {lab_pin.sym} 860 300 0 0 {name=l11 lab=core}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=M6 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1060 270 1060 200 {}
 N 1060 330 1060 400 {}
 N 1060 300 1090 300 {}
 N 1090 300 1090 700 {}
-C {lab_pin.sym} 980 300 0 0 {name=l12 lab=core}
-N 980 300 1020 300 {}
+C {lab_pin.sym} 1020 300 0 0 {name=l12 lab=core}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M7 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 270 1220 200 {}
 N 1220 330 1220 400 {}
 N 1220 300 1250 300 {}
 N 1250 300 1250 700 {}
-C {lab_pin.sym} 1140 300 0 0 {name=l13 lab=core}
-N 1140 300 1180 300 {}
+C {lab_pin.sym} 1180 300 0 0 {name=l13 lab=core}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 300 0 0 {name=M8 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1380 270 1380 200 {}
 N 1380 330 1380 400 {}
 N 1380 300 1410 300 {}
 N 1410 300 1410 700 {}
-C {lab_pin.sym} 1300 300 0 0 {name=l14 lab=core}
-N 1300 300 1340 300 {}
+C {lab_pin.sym} 1340 300 0 0 {name=l14 lab=core}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 300 0 0 {name=M9 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1540 270 1540 200 {}
 N 1540 330 1540 400 {}
 N 1540 300 1570 300 {}
 N 1570 300 1570 700 {}
-C {lab_pin.sym} 1460 300 0 0 {name=l15 lab=core}
-N 1460 300 1500 300 {}
+C {lab_pin.sym} 1500 300 0 0 {name=l15 lab=core}
 T {M2 to M9: eight copies of M1 (20u/2u), K = 8} 420 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1700 480 0 0 {name=R1 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=R2 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-T {2u/52u each: 13.6 kohm
+C {sg13g2_pr/rppd.sym} 1700 480 0 0 {name=R1 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X value=6.75k}
+C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=R2 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X value=6.75k}
+T {2u/52u each: 13.5 kohm
 in all, 68 mV at 5 uA} 1730 420 0 0 0.15 0.15 {}
 N 1700 400 1700 450 {}
 N 1700 510 1700 540 {}
@@ -213,47 +207,43 @@ N 2620 270 2620 200 {}
 N 2620 330 2620 400 {}
 N 2620 300 2650 300 {}
 N 2650 300 2650 700 {}
-C {lab_pin.sym} 2540 300 0 0 {name=l21 lab=core}
-N 2540 300 2580 300 {}
+C {lab_pin.sym} 2580 300 0 0 {name=l21 lab=core}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 300 0 0 {name=M22 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2780 270 2780 200 {}
 N 2780 330 2780 400 {}
 N 2780 300 2810 300 {}
 N 2810 300 2810 700 {}
-C {lab_pin.sym} 2700 300 0 0 {name=l22 lab=core}
-N 2700 300 2740 300 {}
+C {lab_pin.sym} 2740 300 0 0 {name=l22 lab=core}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 300 0 0 {name=M23 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2940 270 2940 200 {}
 N 2940 330 2940 400 {}
 N 2940 300 2970 300 {}
 N 2970 300 2970 700 {}
-C {lab_pin.sym} 2860 300 0 0 {name=l23 lab=core}
-N 2860 300 2900 300 {}
+C {lab_pin.sym} 2900 300 0 0 {name=l23 lab=core}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3080 300 0 0 {name=M24 w=20u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3100 270 3100 200 {}
 N 3100 330 3100 400 {}
 N 3100 300 3130 300 {}
 N 3130 300 3130 700 {}
-C {lab_pin.sym} 3020 300 0 0 {name=l24 lab=core}
-N 3020 300 3060 300 {}
+C {lab_pin.sym} 3060 300 0 0 {name=l24 lab=core}
 T {M21 to M24: replica of half of M2 to M9, so sense
 rises only once the core carries its current} 2620 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3260 550 3 0 {name=R3 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3260 550 3 0 {name=R3 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X value=6.75k}
 N 3290 550 3330 550 {}
-C {lab_wire.sym} 3290 550 0 0 {name=l25 lab=chain1}
-C {sg13g2_pr/rppd.sym} 3360 550 3 0 {name=R4 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_wire.sym} 3290 550 2 0 {name=l25 lab=chain1}
+C {sg13g2_pr/rppd.sym} 3360 550 3 0 {name=R4 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X value=6.75k}
 N 3390 550 3430 550 {}
-C {lab_wire.sym} 3390 550 0 0 {name=l26 lab=chain2}
-C {sg13g2_pr/rppd.sym} 3460 550 3 0 {name=R5 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_wire.sym} 3390 550 2 0 {name=l26 lab=chain2}
+C {sg13g2_pr/rppd.sym} 3460 550 3 0 {name=R5 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X value=6.75k}
 N 3490 550 3530 550 {}
-C {lab_wire.sym} 3490 550 0 0 {name=l27 lab=chain3}
-C {sg13g2_pr/rppd.sym} 3560 550 3 0 {name=R6 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_wire.sym} 3490 550 2 0 {name=l27 lab=chain3}
+C {sg13g2_pr/rppd.sym} 3560 550 3 0 {name=R6 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X value=6.75k}
 N 3590 550 3630 550 {}
-C {lab_wire.sym} 3590 550 0 0 {name=l28 lab=chain4}
-C {sg13g2_pr/rppd.sym} 3660 550 3 0 {name=R7 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_wire.sym} 3590 550 2 0 {name=l28 lab=chain4}
+C {sg13g2_pr/rppd.sym} 3660 550 3 0 {name=R7 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X value=6.75k}
 N 3690 550 3730 550 {}
-C {lab_wire.sym} 3690 550 0 0 {name=l29 lab=chain5}
-C {sg13g2_pr/rppd.sym} 3760 550 3 0 {name=R8 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_wire.sym} 3690 550 2 0 {name=l29 lab=chain5}
+C {sg13g2_pr/rppd.sym} 3760 550 3 0 {name=R8 w=2u l=52u b=0 body=VSS m=1 model=rppd spiceprefix=X value=6.75k}
 N 3790 550 3790 700 {}
 T {R3 to R8: six R1 segments, 1.5 times the core's resistor} 3230 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -560 0 0 {name=M26 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -332,7 +322,7 @@ N 4920 330 4920 700 {}
 N 4920 300 4950 300 {}
 N 4950 300 4950 700 {}
 N 4880 -560 4880 300 {}
-N 4800 0 4880 0 {}
+N 4800 -200 4880 -200 {}
 N 4920 -530 4920 0 {}
 N 4920 0 4920 270 {}
 N 4920 0 5000 0 {}

@@ -92,7 +92,7 @@ N 180 120 330 120 {}
 N 330 120 330 200 {}
 N 480 -220 900 -220 {}
 C {lab_wire.sym} 600 -220 0 0 {name=l3 lab=first}
-C {sg13g2_pr/rppd.sym} 700 -160 0 0 {name=RZ w=2u l=190u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 700 -160 0 0 {name=RZ w=2u l=190u b=0 body=VSS m=1 model=rppd spiceprefix=X value=24.6k}
 T {25 kohm, above 1/gm of
 the second stage: zero in
 the left half plane} 820 -250 0 0 0.15 0.15 {}
@@ -109,10 +109,10 @@ N 900 -220 900 340 {}
 N 900 200 940 200 {}
 N 900 340 940 340 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN3D w=28.8u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {three MN1D fingers} 1030 210 0 0 0.15 0.15 {}
+T {three MN1D fingers} 1030 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 340 0 0 {name=MN3S w=7.2u l=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {three MN1S fingers: 15 uA,
-Vov 0.2 V at tt} 1030 350 0 0 0.15 0.15 {}
+Vov 0.2 V at tt} 1030 380 0 0 0.15 0.15 {}
 N 980 230 980 310 {}
 C {lab_wire.sym} 980 270 0 0 {name=l26 lab=n3}
 N 980 370 980 800 {}
@@ -206,7 +206,7 @@ N 2040 -610 2040 -30 {}
 C {lab_wire.sym} 2040 -300 0 0 {name=l13 lab=boost}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 0 0 0 {name=MW w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {Vgs -0.4 V in normal
-operation: no leak into first} 2080 20 0 0 0.15 0.15 {}
+operation: no leak into first} 2080 40 0 0 0.15 0.15 {}
 N 1840 0 2000 0 {}
 N 2040 0 2070 0 {}
 N 2070 0 2070 800 {}

@@ -63,7 +63,7 @@ N 0 -200 0 -130 {}
 N 0 -70 0 700 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNCA w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {long L for output
-resistance at 125 C} 660 320 0 0 0.15 0.15 {}
+resistance at 125 C} 660 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MNFA w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {NB unit: 2.5 uA pair
 plus 2.5 uA branch} 660 540 0 0 0.15 0.15 {}
@@ -77,7 +77,7 @@ N 540 300 580 300 {}
 C {lab_pin.sym} 540 500 0 0 {name=l6 lab=NB}
 N 540 500 580 500 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNCB w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matches MNCA} 860 320 0 0 0.15 0.15 {}
+T {matches MNCA} 860 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MNFB w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MNFA} 860 540 0 0 0.15 0.15 {}
 N 820 330 820 470 {}
@@ -105,8 +105,8 @@ N 620 -490 620 -450 {}
 C {lab_wire.sym} 620 -490 0 0 {name=l9 lab=topa}
 N 620 -390 620 -300 {}
 N 620 -300 620 -130 {}
-C {sg13g2_pr/rppd.sym} 620 -100 0 0 {name=RB w=0.5u l=150u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-T {78 kohm: 0.17 V at 2.3 uA holds
+C {sg13g2_pr/rppd.sym} 620 -100 0 0 {name=RB w=0.5u l=150u b=0 body=VSS m=1 model=rppd spiceprefix=X value=76.3k}
+T {76 kohm: 0.17 V at 2.3 uA holds
 MPMA and MPMB in saturation} 650 -160 0 0 0.15 0.15 {}
 N 620 -70 620 100 {}
 N 620 100 620 270 {}
@@ -121,7 +121,7 @@ N 550 -420 580 -420 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=MPMB w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches MPMA} 860 -640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -420 0 0 {name=MPCB w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {matches MPCA} 860 -440 0 0 0.15 0.15 {}
+T {matches MPCA} 840 -370 0 0 0.15 0.15 {}
 N 820 -590 820 -700 {}
 N 820 -560 850 -560 {}
 N 850 -560 850 -700 {}
@@ -140,7 +140,7 @@ N 820 -200 1000 -200 {}
 N 1000 -200 1050 -200 {}
 N 1050 -200 1100 -200 {}
 C {lab_wire.sym} 1050 -200 0 0 {name=l16 lab=gate}
-C {sg13g2_pr/rppd.sym} 1000 -330 2 0 {name=RZ w=2u l=46u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1000 -330 2 0 {name=RZ w=2u l=46u b=0 body=VSS m=1 model=rppd spiceprefix=X value=5.98k}
 T {6 kohm: zero near 5 MHz,
 below the VC pole} 1030 -320 0 0 0.15 0.15 {}
 N 1000 -300 1000 -200 {}

@@ -28,8 +28,8 @@ N -150 -150 -150 300 {}
 N -300 -280 -150 -280 {lab=ICOPY}
 N -150 -280 -20 -280 {lab=ICOPY}
 N -20 -280 20 -280 {lab=ICOPY}
-C {sg13g2_pr/rppd.sym} 20 -250 0 0 {name=R1 w=1u l=34u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-T {8.9 kohm: 24 uA sets the bottoms 0.21 V
+C {sg13g2_pr/rppd.sym} 20 -250 0 0 {name=R1 w=1u l=34u b=0 body=VSS m=1 model=rppd spiceprefix=X value=8.81k}
+T {8.8 kohm: 24 uA sets the bottoms 0.21 V
 below their gate in high range and only
 37 mV in low range, where Vgs is small} 60 -370 0 0 0.15 0.15 {}
 N 20 -220 20 -200 {}
