@@ -25,7 +25,7 @@ Copy headroom at low supply (gd_pass, gd_mirror)
 The stacked-diode input put ICOPY two gate voltages above ground, 0.82 V at ss transistors with
 bcs passives, 1.08 V and -40 C, where the copy cascode kept only 64 mV. The range ratio there was
 5.699 and line_hi 1.88%. The mirror input now sits at one gate voltage (0.50 V in high range at
-ss_cold). The copy current reaches the bottom devices through an 8.9 kohm rppd resistor, so
+ss_cold). The copy current reaches the bottom devices through an 8.8 kohm rppd resistor, so
 their drains sit 0.21 V below their gates in high range and 37 mV below in low range, where the
 gate voltage is small. A third copy unit in gd_pass (MP2 with its own cascode) feeds a cascode
 diode whose source returns to the same bottom node, so the output cascodes hold every output
@@ -55,7 +55,7 @@ high range at that crossing (dc bench, ``signoff sim signoff/crossings/crossings
 - Bias copy headroom. With a 7.9 kohm resistor the cascode diode put IBIAS at 0.75 V at the
   same crossing, and the bias copy ran 0.69% low in high range because its cascode had about
   0.1 V left. The outputs carry a third of the sum of the three copies, so this cost 0.23% of
-  range ratio. The 8.9 kohm resistor leaves that cascode 0.14 V (vsd_bias_cas_hi), and the
+  range ratio. The 8.8 kohm resistor leaves that cascode 0.14 V (vsd_bias_cas_hi), and the
   three copies together run 0.25% low in high range there.
 - Compliance. The wide-swing bottoms moved the compliance deviation at ss_cold from 2.12% to
   0.06% (compliance bench, schematic), so the stretch goal is met. Both figures were taken

@@ -150,7 +150,7 @@ README (lock corners, gd_tnet and gd_ea extracted, the other blocks schematic) a
        passives, -40 C and 1.08 V the copy cascode kept 64 mV of Vsd, range_ratio read 5.699
        and line_hi 1.9%.
      - blocks range_ratio and line at a crossing
-     - Wide-swing mirror. Three bottom units take the copy current through an 8.9 kohm rppd
+     - Wide-swing mirror. Three bottom units take the copy current through an 8.8 kohm rppd
        level shift, so the input sits one gate voltage above ground. A third pass copy (IBIAS)
        feeds the cascode diode, whose source returns to the bottom node, so the cascode bias
        follows the range. The dc bench prints the copy cascode's Vsd in each range.
