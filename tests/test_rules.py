@@ -106,8 +106,16 @@ else:
             self.assertAlmostEqual(figures["case_lu_b_um"], 11.0, delta=0.05)
 
         def test_no_nplus_is_zero(self):
-            figures = self.measure(tie(0, 0, 1, 1) + [("Metal1", 0, 0, 1, 1)])
+            with tempfile.TemporaryDirectory() as folder:
+                result, figures = run_rules(draw(folder, tie(0, 0, 1, 1) + [("Metal1", 0, 0, 1, 1)]))
+            self.assertEqual(result.returncode, 0, result.stderr)
             self.assertEqual(figures["case_lu_b_um"], 0)
+            self.assertIn("case: 0 N+ active areas outside an n-well", result.stdout)
+
+        def test_areas_counted(self):
+            with tempfile.TemporaryDirectory() as folder:
+                result, _ = run_rules(draw(folder, nplus(0, 0, 1, 1) + nplus(3, 0, 4, 1) + tie(6, 0, 7, 1)))
+            self.assertIn("case: 2 N+ active areas outside an n-well", result.stdout)
 
         def test_nplus_without_tie_fails(self):
             with tempfile.TemporaryDirectory() as folder:

@@ -114,7 +114,7 @@ def lu_b(layout, cell, layers):
              - region(layout, cell, layers["PWell.block"]))
     n_active = (activ - psd) & pwell
     ties = (activ & psd) & pwell
-    return worst_distance(n_active, ties, layout.dbu)
+    return worst_distance(n_active, ties, layout.dbu), n_active.count()
 
 
 def spacing_margins(layout, cell, layers):
@@ -145,7 +145,9 @@ def spacing_margins(layout, cell, layers):
 
 def measure(path, layers):
     layout, cell = read_cell(path)
-    lines = [f"{cell.name}_lu_b_um = {lu_b(layout, cell, layers):.4g}"]
+    distance, areas = lu_b(layout, cell, layers)
+    lines = [f"{cell.name}: {areas} N+ active areas outside an n-well",
+             f"{cell.name}_lu_b_um = {distance:.4g}"]
     found = [(best[0], rule, best) for rule, _, best in spacing_margins(layout, cell, layers) if best]
     if found:
         margin, rule, (_, name, x, y) = min(found, key=lambda item: item[0])
