@@ -297,8 +297,9 @@ samples, whose sigmas are in the last column (the CI run of the README). The 300
 
 Mismatch also moves the absolute current. The four high-range outputs together read 38.2 uA to
 57.3 uA over the 300 samples (sigma 3.35 uA, 7.0% of 48 uA), mostly from the amplifier's and
-buffer's input offsets, which the network multiplies by 29. No row bounds it, because the
-specification leaves the absolute current untrimmed.
+buffer's input offsets. The amplifier's offset appears across the network's output resistance,
+1/29 of its transresistance in either range, so 1 mV of it moves the outputs by about 7%. No row
+bounds it, because the specification leaves the absolute current untrimmed.
 
 Margins
 -------

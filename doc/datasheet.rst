@@ -271,6 +271,13 @@ Matching
 The 30-sample match run of CI gives an output-to-output sigma of 0.417% and a range-ratio
 sigma of 0.803%.
 
+Mismatch also moves the absolute current, which is not trimmed. Over the 300 samples of
+`make mismatch` (tt, core extracted) the sum of the four high-range outputs spans 38.2 uA to
+57.3 uA, a sigma of 3.35 uA or 7.0% of 48 uA. The amplifier's input offset appears across the
+network's output resistance, which is 1/29 of its transresistance in either range, so 1 mV of
+offset moves every output by about 7%. The buffer's offset moves VC and the outputs by 0.25%
+per mV. A lane that needs its bias within a few percent must trim it or calibrate against it.
+
 Notes on the tables:
 
 - The model has one range-change time constant at each corner, fitted to the slower of the two
