@@ -116,7 +116,10 @@ range_settle_down and range_settle_up are our own rows (RANGE stepped with the o
 settled), as are ready_after_settle_hi and ready_after_settle_lo (the time from the last output
 reaching 1% of its settled value to READY rising, with gd_ctrl co-simulated in the dc bench at a
 50 MHz clock) and the four rules rows, which tools/rules.py measures on the drawn GDS (LU.b
-distance and wide-metal spacing margin). The controller rows run once in RTL simulation and the
+distance and wide-metal spacing margin). lu_b_tnet reads 0 because gd_tnet has no N+ active
+outside an n-well; the rules bench prints the number of such areas beside each distance (0 in
+gd_tnet, 13 in gd_ea, `signoff sim signoff/goalder.toml rules --corner tt` on commit ef42ed8).
+The controller rows run once in RTL simulation and the
 flow rows once, on the routed controller at the kit's slow and fast corners.
 
 The passives crossing (slow transistors with bcs resistors and capacitors, -40 C, 1.08 V) has
