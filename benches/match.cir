@@ -1,4 +1,4 @@
-Goalder match: output-to-output difference at 12 uA and range ratio of one mismatched sample
+Goalder match: high-range current, output-to-output difference at 12 uA and range ratio of one mismatched sample
 
 .include ../spice/goalder_core.spice
 .include ../spice/goalder.spice
@@ -30,6 +30,10 @@ meas tran hall avg sum from=3.5u to=4u
 meas tran lall avg sum from=7.5u to=8u
 let dout = (h1 - h2) / ((h1 + h2) / 2) * 100
 let ratio_err = (hall / lall / (35 / 6) - 1) * 100
+let iout_hi = hall / 4 * 1e6
+let abs_err_hi = (iout_hi / 12 - 1) * 100
+echo iout_hi_ua = $&iout_hi
+echo abs_err_hi_pct = $&abs_err_hi
 echo dout_pct = $&dout
 echo ratio_err_pct = $&ratio_err
 .endc
