@@ -3,6 +3,9 @@ Goalder compliance: one output held by a source swept from 0.3 V to 1.0 V, high 
 .include ../spice/goalder_core.spice
 .include ../spice/goalder.spice
 .include lanes.inc
+.include trim.inc
+
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
 
 vdd vdd 0 {vdd}
 vref ref 0 0.4
@@ -11,7 +14,7 @@ ven ens 0 pwl(0 0 0.1u 0 0.1001u 1.2)
 ren ens en 1k
 vrange rgs 0 0
 rrange rgs range 1k
-xdut vdd 0 vref en range o1 o2 o3 o4 goalder
+xdut vdd 0 vref en range trim0 trim1 trim2 trim3 trim4 trim5 trim6 o1 o2 o3 o4 goalder
 
 * IOUT1 AT 0.65 V WHILE SETTLING, HELD AT 0.3 V, THEN 0.3 V TO 1.0 V IN 14 US
 vout o1 0 pwl(0 0.65 4u 0.65 5u 0.3 6u 0.3 20u 1.0)

@@ -3,6 +3,9 @@ Goalder line: settled output current at 1.08 V and 1.32 V supply in both ranges
 .include ../spice/goalder_core.spice
 .include ../spice/goalder.spice
 .include lanes.inc
+.include trim.inc
+
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
 
 * SUPPLY AT THE CORNER'S VDD UNTIL 4 US, AT 1.08 V UNTIL 8 US, THEN AT 1.32 V
 * The change is taken relative to the current at the corner's own supply.
@@ -16,7 +19,7 @@ venh enh 0 pwl(0 0 0.1u 0 0.1001u 1.2)
 renh enh en_h 1k
 vrgh rgh 0 0
 rrgh rgh range_h 1k
-xhi vddh 0 vrefh en_h range_h oh1 oh2 oh3 oh4 goalder
+xhi vddh 0 vrefh en_h range_h trim0 trim1 trim2 trim3 trim4 trim5 trim6 oh1 oh2 oh3 oh4 goalder
 xlh1 oh1 vddh lane
 xlh2 oh2 vddh lane
 xlh3 oh3 vddh lane
@@ -30,7 +33,7 @@ venl enl 0 pwl(0 0 0.1u 0 0.1001u 1.2)
 renl enl en_l 1k
 vrgl rgl 0 1.2
 rrgl rgl range_l 1k
-xlo vddl 0 vrefl en_l range_l ol1 ol2 ol3 ol4 goalder
+xlo vddl 0 vrefl en_l range_l trim0 trim1 trim2 trim3 trim4 trim5 trim6 ol1 ol2 ol3 ol4 goalder
 xll1 ol1 vddl lane
 xll2 ol2 vddl lane
 xll3 ol3 vddl lane

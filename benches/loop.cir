@@ -1,21 +1,25 @@
 Goalder loop: loop gain of the error-amplifier loop and of the VC buffer loop in both ranges
 
 .include lanes.inc
+.include trim.inc
 
 * GOALDER WITH ITS TWO LOOPS OPENED FOR INJECTION
 * Same blocks and connections as goalder and goalder_core. GX and GY are the amplifier output and
 * the pass gates. VX is the network's VC node with the buffer's output, VY the buffer's sense input.
-.subckt goalder_open VDD VSS VREF EN RANGE IOUT1 IOUT2 IOUT3 IOUT4 GX GY VX VY
+.subckt goalder_open VDD VSS VREF EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
++ IOUT1 IOUT2 IOUT3 IOUT4 GX GY VX VY
 xbias VDD VSS EN pb nb pcas biasok gd_bias
 xfvf VDD VSS EN VREF VX VY pb nb gd_fvf
 xea VDD VSS biasok sns VX GX pb gd_ea
 xpass VDD GY pcas drv icopy ibias gd_pass
 xrsw VDD VSS EN RANGE sns drv b b c c gd_rsw
-xtnet VSS VX b c gd_tnet
+xtnet VSS VX b c a t0 t1 t2 t3 t4 t5 t6 gd_tnet
+xtrim VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 a t0 t1 t2 t3 t4 t5 t6 gd_trim
 xmirror VDD VSS EN icopy ibias IOUT1 IOUT2 IOUT3 IOUT4 gd_mirror
 xcwg GY VDD cparasitic C=30f
 xcwsns sns VSS cparasitic C=20f
 xcwdrv drv VSS cparasitic C=20f
+xcwa a VSS cparasitic C=10f
 xcwpb pb VDD cparasitic C=50f
 xcwnb nb VSS cparasitic C=30f
 xcwpcas pcas VDD cparasitic C=30f
@@ -28,7 +32,9 @@ vref ref 0 0.4
 rref ref vref 10k
 ven ens 0 1.2
 ren ens en 1k
-xdut vdd 0 vref en RANGE o1 o2 o3 o4 GX GY VX VY goalder_open
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xdut vdd 0 vref en RANGE trim0 trim1 trim2 trim3 trim4 trim5 trim6 o1 o2 o3 o4 GX GY VX VY
++ goalder_open
 xl1 o1 vdd lane
 xl2 o2 vdd lane
 xl3 o3 vdd lane

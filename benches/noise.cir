@@ -3,6 +3,9 @@ Goalder noise: output current noise density of one output into its lane in both 
 .include ../spice/goalder_core.spice
 .include ../spice/goalder.spice
 .include lanes.inc
+.include trim.inc
+
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
 
 * HIGH RANGE, IOUT1 INTO ITS LANE THROUGH A SENSE SOURCE
 * The 1 ohm transresistance turns the lane current into a voltage that .noise can take.
@@ -13,7 +16,7 @@ venh enh 0 1.2
 renh enh en_h 1k
 vrgh rgh 0 0
 rrgh rgh range_h 1k
-xhi vddh 0 vrefh en_h range_h oh1 oh2 oh3 oh4 goalder
+xhi vddh 0 vrefh en_h range_h trim0 trim1 trim2 trim3 trim4 trim5 trim6 oh1 oh2 oh3 oh4 goalder
 vnh lh1 oh1 0
 hnh nh 0 vnh 1
 xlh1 lh1 vddh lane
@@ -29,7 +32,7 @@ venl enl 0 1.2
 renl enl en_l 1k
 vrgl rgl 0 1.2
 rrgl rgl range_l 1k
-xlo vddl 0 vrefl en_l range_l ol1 ol2 ol3 ol4 goalder
+xlo vddl 0 vrefl en_l range_l trim0 trim1 trim2 trim3 trim4 trim5 trim6 ol1 ol2 ol3 ol4 goalder
 vnl ll1 ol1 0
 hnl nl 0 vnl 1
 xll1 ll1 vddl lane

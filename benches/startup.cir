@@ -3,6 +3,9 @@ Goalder startup: enable to settled outputs in both ranges, bias start, and start
 .include ../spice/goalder_core.spice
 .include ../spice/goalder.spice
 .include lanes.inc
+.include trim.inc
+
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
 
 * ENABLE AT 0.1 US, HIGH RANGE
 vddh vddh 0 {vdd}
@@ -12,7 +15,7 @@ venh enh 0 pwl(0 0 0.1u 0 0.1001u 1.2)
 renh enh en_h 1k
 vrgh rgh 0 0
 rrgh rgh range_h 1k
-xhi vddh 0 vrefh en_h range_h oh1 oh2 oh3 oh4 goalder
+xhi vddh 0 vrefh en_h range_h trim0 trim1 trim2 trim3 trim4 trim5 trim6 oh1 oh2 oh3 oh4 goalder
 xlh1 oh1 vddh lane
 xlh2 oh2 vddh lane
 xlh3 oh3 vddh lane
@@ -26,7 +29,7 @@ venl enl 0 pwl(0 0 0.1u 0 0.1001u 1.2)
 renl enl en_l 1k
 vrgl rgl 0 1.2
 rrgl rgl range_l 1k
-xlo vddl 0 vrefl en_l range_l ol1 ol2 ol3 ol4 goalder
+xlo vddl 0 vrefl en_l range_l trim0 trim1 trim2 trim3 trim4 trim5 trim6 ol1 ol2 ol3 ol4 goalder
 xll1 ol1 vddl lane
 xll2 ol2 vddl lane
 xll3 ol3 vddl lane
@@ -39,7 +42,7 @@ rrefr refr vrefr 10k
 renr vddr en_r 1k
 vrgr rgr 0 0
 rrgr rgr range_r 1k
-xramp vddr 0 vrefr en_r range_r or1 or2 or3 or4 goalder
+xramp vddr 0 vrefr en_r range_r trim0 trim1 trim2 trim3 trim4 trim5 trim6 or1 or2 or3 or4 goalder
 xlr1 or1 vddr lane
 xlr2 or2 vddr lane
 xlr3 or3 vddr lane

@@ -3,6 +3,9 @@ Goalder sweep: output current against supply in both ranges, and against output 
 .include ../spice/goalder_core.spice
 .include ../spice/goalder.spice
 .include lanes.inc
+.include trim.inc
+
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
 
 * SUPPLY STAIRCASE, 1.0 V TO 1.4 V IN 20 MV STEPS
 * A ramp reads about 0.5% high at 10 mV/us, because G must slew with VDD and the amplifier needs
@@ -23,7 +26,7 @@ venh enh 0 pwl(0 0 0.1u 0 0.1001u 1.2)
 renh enh en_h 1k
 vrgh rgh 0 0
 rrgh rgh range_h 1k
-xhi vdds 0 vrefh en_h range_h oh1 oh2 oh3 oh4 goalder
+xhi vdds 0 vrefh en_h range_h trim0 trim1 trim2 trim3 trim4 trim5 trim6 oh1 oh2 oh3 oh4 goalder
 xlh1 oh1 vdds lane
 xlh2 oh2 vdds lane
 xlh3 oh3 vdds lane
@@ -36,7 +39,7 @@ venl enl 0 pwl(0 0 0.1u 0 0.1001u 1.2)
 renl enl en_l 1k
 vrgl rgl 0 1.2
 rrgl rgl range_l 1k
-xlo vdds 0 vrefl en_l range_l ol1 ol2 ol3 ol4 goalder
+xlo vdds 0 vrefl en_l range_l trim0 trim1 trim2 trim3 trim4 trim5 trim6 ol1 ol2 ol3 ol4 goalder
 xll1 ol1 vdds lane
 xll2 ol2 vdds lane
 xll3 ol3 vdds lane
@@ -51,7 +54,7 @@ venc enc 0 pwl(0 0 0.1u 0 0.1001u 1.2)
 renc enc en_c 1k
 vrgc rgc 0 1.2
 rrgc rgc range_c 1k
-xcomp vddc 0 vrefc en_c range_c oc1 oc2 oc3 oc4 goalder
+xcomp vddc 0 vrefc en_c range_c trim0 trim1 trim2 trim3 trim4 trim5 trim6 oc1 oc2 oc3 oc4 goalder
 vout oc1 0 pwl(0 0.65 4u 0.65 5u 0.3 8u 0.3 48u 1.0)
 xlc2 oc2 vddc lane
 xlc3 oc3 vddc lane

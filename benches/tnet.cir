@@ -1,18 +1,20 @@
-gd_tnet alone: transresistance and output resistance in both ranges
+gd_tnet alone: transresistance and output resistance in both ranges, trim at the middle code
+
+* T6 is tied to A, the middle code without its switch; T5 to T0 stay open.
 
 * OUTPUT NODE AND VC HELD AT 0.4 V, D GROUNDED
-xhi 0 vc_hi b_hi c_hi gd_tnet
+xhi 0 vc_hi b_hi c_hi a_hi t0_hi t1_hi t2_hi t3_hi t4_hi t5_hi a_hi gd_tnet
 vvc_hi vc_hi 0 0.4
 vout_hi b_hi 0 0.4
-xlo 0 vc_lo b_lo c_lo gd_tnet
+xlo 0 vc_lo b_lo c_lo a_lo t0_lo t1_lo t2_lo t3_lo t4_lo t5_lo a_lo gd_tnet
 vvc_lo vc_lo 0 0.4
 vout_lo c_lo 0 0.4
 
 * OUTPUT NODE FED BY ITS RANGE CURRENT
-xrhi 0 vr_hi br_hi cr_hi gd_tnet
+xrhi 0 vr_hi br_hi cr_hi a_rhi t0_rhi t1_rhi t2_rhi t3_rhi t4_rhi t5_rhi a_rhi gd_tnet
 vvr_hi vr_hi 0 0.4
 ir_hi 0 br_hi dc 12u ac 1
-xrlo 0 vr_lo br_lo cr_lo gd_tnet
+xrlo 0 vr_lo br_lo cr_lo a_rlo t0_rlo t1_rlo t2_rlo t3_rlo t4_rlo t5_rlo a_rlo gd_tnet
 vvr_lo vr_lo 0 0.4
 ir_lo 0 cr_lo dc 2.06u ac 1
 

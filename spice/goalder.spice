@@ -1,9 +1,11 @@
 * goalder: analog top
 
-.subckt goalder VDD VSS VREF EN RANGE IOUT1 IOUT2 IOUT3 IOUT4
+.subckt goalder VDD VSS VREF EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
++ IOUT1 IOUT2 IOUT3 IOUT4
 xbias VDD VSS EN pb nb pcas biasok gd_bias
 xfvf VDD VSS EN VREF vc vc pb nb gd_fvf
-xcore VDD VSS biasok EN RANGE pb pcas vc icopy ibias goalder_core
+xcore VDD VSS biasok EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 pb pcas vc icopy ibias
++ goalder_core
 xmirror VDD VSS EN icopy ibias IOUT1 IOUT2 IOUT3 IOUT4 gd_mirror
 
 * WIRE LOADS

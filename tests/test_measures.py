@@ -61,6 +61,7 @@ def _run_bench_text(bench, text, drop, stub, values, files):
     body = re.sub(r"^\.include \.\./spice/goalder_core\.spice\n", "", body, flags=re.M)
     body = body.replace(".include ../spice/goalder.spice", f".include {STUB if bench == 'loop' else stub}")
     body = body.replace(".include lanes.inc", f".include {ROOT / 'benches' / 'lanes.inc'}")
+    body = body.replace(".include trim.inc", f".include {ROOT / 'benches' / 'trim.inc'}")
     if drop:
         body = re.sub(drop, "", body, flags=re.M)
     param = ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())

@@ -200,6 +200,7 @@ class WholeBench(unittest.TestCase):
             (root / "spice").mkdir(parents=True)
             (root / "benches").mkdir()
             shutil.copy(ROOT / "benches" / "lanes.inc", root / "benches")
+            shutil.copy(ROOT / "benches" / "trim.inc", root / "benches")
             (root / "spice" / "goalder_core.spice").write_text("* none\n")
             shutil.copy(CASES / "stub_model_goalder.spice", root / "spice" / "goalder.spice")
             (folder / ".spiceinit").write_text(SPICEINIT)

@@ -3,6 +3,9 @@ Goalder model: the whole circuit on transistors through enable and both range ch
 .include $ROOT/spice/goalder_core.spice
 .include $ROOT/spice/goalder.spice
 .include $ROOT/benches/lanes.inc
+.include $ROOT/benches/trim.inc
+
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
 
 * ENABLE AT 0.1 US, RANGE 1 FROM 4 US TO 8 US
 vdd vdd 0 {vdd}
@@ -12,7 +15,7 @@ ven ens 0 pwl(0 0 0.1u 0 0.1001u 1.2)
 ren ens en 1k
 vrange rgs 0 pwl(0 0 4u 0 4.0001u 1.2 8u 1.2 8.0001u 0)
 rrange rgs range 1k
-xdut vdd 0 vref en range o1 o2 o3 o4 goalder
+xdut vdd 0 vref en range trim0 trim1 trim2 trim3 trim4 trim5 trim6 o1 o2 o3 o4 goalder
 xl1 o1 vdd lane
 xl2 o2 vdd lane
 xl3 o3 vdd lane

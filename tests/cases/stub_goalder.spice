@@ -18,7 +18,7 @@ vg g VDD {-vgh}
 xpass stub_pass
 .ends stub_core
 
-.subckt goalder VDD VSS VREF EN RANGE IOUT1 IOUT2 IOUT3 IOUT4
+.subckt goalder VDD VSS VREF EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 IOUT1 IOUT2 IOUT3 IOUT4
 xbias stub_bias
 xcore VDD stub_core
 vvc vc 0 {vvc}

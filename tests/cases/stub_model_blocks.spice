@@ -2,12 +2,17 @@
 * Its parameters are written by the test that uses it.
 
 * NETWORK: R_T = ra, output resistance ra || rs; likewise C
-.subckt gd_tnet D VC B C
+.subckt gd_tnet D VC B C A T0 T1 T2 T3 T4 T5 T6
 rb B D {ra}
 rbs VC B {rs}
 rc C D {rc}
 rcs VC C {rcs}
 .ends gd_tnet
+
+* TRIM: a load on its most significant input only
+.subckt gd_trim VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 A T0 T1 T2 T3 T4 T5 T6
+rtrim TRIM6 VSS 1meg
+.ends gd_trim
 
 .subckt gd_bias VDD VSS EN PB NB PCAS BIASOK
 vpb PB VSS 0.5
