@@ -5,7 +5,7 @@ Goalder compliance: one output held by a source swept from 0.3 V to 1.0 V, high 
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 vdd vdd 0 {vdd}
 vref ref 0 0.4

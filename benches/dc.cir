@@ -5,7 +5,7 @@ Goalder dc: settled output currents, loop error and supply current in both range
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * HIGH RANGE
 vddh vddh 0 {vdd}

@@ -2,7 +2,7 @@ gd_fvf alone: VC minus VREF with the network as its load in both ranges
 
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * HIGH RANGE: PASS CURRENT INTO B
 vddh vddh 0 {vdd}

@@ -5,7 +5,7 @@ Goalder line: settled output current at 1.08 V and 1.32 V supply in both ranges
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * SUPPLY AT THE CORNER'S VDD UNTIL 4 US, AT 1.08 V UNTIL 8 US, THEN AT 1.32 V
 * The change is taken relative to the current at the corner's own supply.

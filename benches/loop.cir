@@ -32,7 +32,7 @@ vref ref 0 0.4
 rref ref vref 10k
 ven ens 0 1.2
 ren ens en 1k
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 xdut vdd 0 vref en RANGE trim0 trim1 trim2 trim3 trim4 trim5 trim6 o1 o2 o3 o4 GX GY VX VY
 + goalder_open
 xl1 o1 vdd lane

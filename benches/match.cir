@@ -5,7 +5,7 @@ Goalder match: high-range current, output-to-output difference at 12 uA and rang
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * HIGH RANGE UNTIL 4 US, THEN LOW RANGE ON THE SAME SAMPLE
 vdd vdd 0 {vdd}

@@ -5,7 +5,7 @@ Goalder noise: output current noise density of one output into its lane in both 
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * HIGH RANGE, IOUT1 INTO ITS LANE THROUGH A SENSE SOURCE
 * The 1 ohm transresistance turns the lane current into a voltage that .noise can take.

@@ -5,7 +5,7 @@ Goalder off: output and supply currents with EN low, in both ranges
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * DISABLED, HIGH RANGE
 vddh vddh 0 {vdd}

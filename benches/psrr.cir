@@ -5,7 +5,7 @@ Goalder psrr: supply rejection of the output current in both ranges, from an ac 
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * HIGH RANGE
 vddh vddh 0 dc {vdd} ac 0

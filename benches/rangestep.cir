@@ -5,7 +5,7 @@ Goalder rangestep: output settling after RANGE steps from high to low and back
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * RANGE 0 UNTIL 4 US, 1 UNTIL 8 US, THEN 0
 vdd vdd 0 {vdd}

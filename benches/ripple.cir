@@ -5,7 +5,7 @@ Goalder ripple: mean output current with 50 mV of 100 MHz square-wave supply rip
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * SUPPLY: FLAT UNTIL 3.5 US, THEN +-25 MV SQUARE, 0.5 NS EDGES
 .subckt rippled OUT

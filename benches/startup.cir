@@ -5,7 +5,7 @@ Goalder startup: enable to settled outputs in both ranges, bias start, and start
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * ENABLE AT 0.1 US, HIGH RANGE
 vddh vddh 0 {vdd}

@@ -5,7 +5,7 @@ Goalder sweep: output current against supply in both ranges, and against output 
 .include lanes.inc
 .include trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * SUPPLY STAIRCASE, 1.0 V TO 1.4 V IN 20 MV STEPS
 * A ramp reads about 0.5% high at 10 mV/us, because G must slew with VDD and the amplifier needs

@@ -167,9 +167,10 @@ N 2050 300 2050 700 {}
 N 2020 100 2200 100 {}
 N 2200 100 2200 300 {}
 N 2200 300 2280 300 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=M17 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {VDD - PCAS = 0.81 V
-at 2.5 uA} 2360 -640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=M17 w=1u l=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VDD - PCAS = 0.90 V at 2.5 uA:
+P0 and P1 keep 0.23 V of Vsd at ss_cold
+with the trim's code 0 in high range} 2360 -640 0 0 0.15 0.15 {}
 N 2320 -590 2320 -700 {}
 N 2320 -560 2350 -560 {}
 N 2350 -560 2350 -700 {}

@@ -5,7 +5,7 @@ Goalder model: the whole circuit on transistors through enable and both range ch
 .include $ROOT/benches/lanes.inc
 .include $ROOT/benches/trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * ENABLE AT 0.1 US, RANGE 1 FROM 4 US TO 8 US
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ Goalder model: gd_fvf error VC - VREF with the network and its range current as 
 
 .include $ROOT/benches/trim.inc
 
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * HIGH RANGE
 vddh vddh 0 {vdd}

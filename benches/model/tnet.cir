@@ -4,7 +4,7 @@ Goalder model: gd_tnet transresistance and output resistance in both ranges
 
 * TRIM AT THE MIDDLE CODE, THROUGH THE SWITCHES
 vdd vdd 0 {vdd}
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_mid
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 
 * OUTPUT NODE AT VC AND 1 MV ABOVE, D GROUNDED
 vvc vc 0 {vref}
