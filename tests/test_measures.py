@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "stub_goalder.spice"
 LOOP_STUB = ROOT / "tests" / "cases" / "stub_loop.spice"
+TRIM_STUB = ROOT / "tests" / "cases" / "stub_trim_switches.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 HEADER = f"""
 .lib {MODELS}/models/cornerMOSlv.lib mos_tt
@@ -262,12 +263,54 @@ class Match(unittest.TestCase):
         figures, _ = run_bench("match", tstep=4e-6, **low)
         self.assertAlmostEqual(figures["ratio_err_pct"], 100 * (36 / 35 - 1), delta=0.05)
 
+    def test_high_range_current_and_its_error(self):
+        for current, error in ((12.6e-6, 5.0), (11.4e-6, -5.0)):
+            params = {f"i{k}{phase}": current for k in range(1, 5) for phase in "ab"}
+            figures, errors = run_bench("match", **params)
+            self.assertEqual(errors, [])
+            self.assertAlmostEqual(figures["iout_hi_ua"], current * 1e6, delta=0.001)
+            self.assertAlmostEqual(figures["abs_err_hi_pct"], error, delta=0.01)
+
 
 class Compliance(unittest.TestCase):
     def test_known_deviation(self):
         figures, errors = run_bench("compliance", i1c=12.12e-6, tstep=10e-6)
         self.assertEqual(errors, [])
         self.assertAlmostEqual(figures["dev_pct"], 1.0, delta=0.02)
+
+
+class TrimSwitches(unittest.TestCase):
+    """The switch bench on resistors of set value in place of gd_trim."""
+
+    BRANCHES = [160 * 1387.5 / 2 ** k for k in range(7)]
+
+    def run_switches(self, stub=TRIM_STUB, **params):
+        values = {f"r{k}": 1.0 for k in range(7)} | {"roff": 1e9} | params
+        title, _, body = (ROOT / "benches" / "trimsw.cir").read_text().partition("\n")
+        param = ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
+        return run_deck("\n".join([title, HEADER, param, f".include {stub}", body]))
+
+    def test_worst_switch_in_both_orders(self):
+        for worst, ohms in ((6, 50.0), (0, 4000.0)):
+            figures, errors = self.run_switches(**{f"r{worst}": ohms})
+            self.assertEqual(errors, [])
+            self.assertAlmostEqual(figures["ron_max_pct"], ohms / self.BRANCHES[worst] * 100,
+                                   delta=0.001)
+        self.assertAlmostEqual(figures["ron_lsb_ohm"], 4000.0, delta=0.5)
+        self.assertAlmostEqual(figures["ron_msb_ohm"], 1.0, delta=0.01)
+
+    def test_open_switches_leak(self):
+        figures, errors = self.run_switches(roff=1e8)
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["leak_open_na"], 7 * 0.067 / 1e8 * 1e9, delta=0.001)
+
+    def test_missing_branch_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            stub = Path(folder, "stub.spice")
+            stub.write_text(TRIM_STUB.read_text().replace(" T6\n", "\n", 1))
+            figures, errors = self.run_switches(stub=stub)
+        self.assertNotIn("ron_max_pct", figures)
+        self.assertNotEqual(errors, [])
 
 
 if __name__ == "__main__":

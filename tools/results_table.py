@@ -59,7 +59,7 @@ def read_values(path):
         if missing:
             raise SystemExit(f"results_table: {path} lacks the columns {sorted(missing)}")
         for record in reader:
-            corner = record["where"].split(",")[0].strip()
+            corner = record["where"].split(",")[0].split()[0]
             values.setdefault(record["row"], {})[corner] = (number(record["value"]), record["unit"])
     return values
 
