@@ -66,6 +66,9 @@ while $step lt $count
     end
     if $step eq 8
       let trial = $code + 1
+      if trial gt 127
+        let trial = 127
+      end
       set try = $&trial
     end
     if $step eq 9

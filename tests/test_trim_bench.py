@@ -128,12 +128,9 @@ class TrimBracket(unittest.TestCase):
         self.assertEqual(figures["checks_failed"], 0)
         self.check_withheld(figures, 0)
 
-    @unittest.expectedFailure
     def test_search_stays_within_the_codes(self):
-        """Known miss of benches/trim.cir: with every code above 12 uA the search ends at code 127
-        and then evaluates code 128. The trim inputs read 128 as code 0, whose pass current is held
-        against R_T(128) and is 73% off, so checks_failed reads 1 for a circuit without a false
-        state."""
+        """With every code above 12 uA the search ends at code 127 and must not evaluate code 128,
+        which the trim inputs read as code 0: checks_failed stays 0."""
         figures, _ = run_trim(crossing=130)
         self.assertEqual(figures["checks_failed"], 0)
 
