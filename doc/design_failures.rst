@@ -237,6 +237,28 @@ Drawn network and rule measurement (gd_tnet, tools/rules.py)
   not in the order of the symbol. The redrawn gd_tnet came out with its ports out of order
   until the pin lines were put in the order D, VC, B, C that the levels above use.
 
+Trimmed network layout (gd_tnet)
+--------------------------------
+
+The trim bank took gd_tnet from 16 to 31 unit columns and added an array of 33 rppd strips above
+them. These are the failures met on the way to its DRC, LVS and rt_ratio sign-off.
+
+- Lost block layer. The first script set the EXTBlock mask hints right after placing the
+  devices, as before, and then painted the ring round both arrays. The GDS held only the first
+  of the 64 hints, so LVS found no resistor at all. The hints are now set last, just before the
+  cell is saved.
+- Strip head area. A 0.5 um strip's head pad is 0.36 by 0.37 um, 0.133 um2 of Metal2 against
+  0.144 um2 (M2.d). Every strip head with a stub or a bridge is larger, but the two dummies'
+  heads failed. Each dummy head now has its own Metal2 extension.
+- Shunt-tap fault. The old fault moved the A-VC shunt's lower head to the s2 track, which
+  shifted the ratio by -4%. With the trim, the fixed shunt carries 0.6 of the shunt's
+  conductance and T6's branch the rest, which still lands on A at the middle code. With RF1's
+  lower head on the s2 track the drawn ratio moved by only -1.32% at every corner (``signoff
+  run signoff/gd_tnet.toml --only spec`` on the patched script), and both of the fixed part's
+  A heads on s2 give -1.46% by node analysis, so rt_ratio cannot catch that slip. The planted
+  fault now draws RF1's lower head on D, a tap on the first arm at its driven end, which moves
+  the drawn ratio by -1.90% at every corner (``signoff run signoff/gd_tnet.toml``).
+
 Amplifier layout (gd_ea)
 ------------------------
 
