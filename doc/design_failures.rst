@@ -360,3 +360,39 @@ Datasheet benches and tables (benches/off.cir, Makefile, tools/datasheet_table.p
 - Table at one corner. The table script read every figure at all three corners, but CI runs
   the compliance row at ss_cold alone, so the script stopped on a missing tt log. A source now
   names its corners, and a cell from one corner other than tt names that corner.
+
+Trim (gd_tnet, gd_trim, benches/trim.cir, benches/trimsw.cir)
+--------------------------------------------------------------
+
+- Reach on the falling side. The plan's example, six bits from G = 0.625 to 1.375 per R_u,
+  brings the current down to x0.80 at most. At ff transistors with bcs passives, 27 C and 1.2 V
+  the untrimmed high-range current is 13.33 uA (dc bench, schematic), so that code reaches a
+  die at +4 sigma only for an untrimmed sigma below 2.9%. The current goes as 3 / (1 + 2 G), so
+  a binary code centred on G = 1 always reaches further up than down. Seven bits of 1/160 per
+  R_u (G = 0.6 to 1.394) reach x1.364 and x0.792, and cover a sigma of 3.39% on the falling side
+  at ff_hot (trim bench sweep, schematic), with steps of 0.33% to 0.57%.
+- Range ratio at code 0 at ss_cold. With G = 0.6 the network's own ratio is 1.04% below 35/6.
+  The first whole-circuit run at code 0 gave 5.7458 at ss_cold, just under 5.7459, because the
+  pass and copy devices ran at the edge of saturation: 15 uA at -40 C and 1.08 V left P0 0.178 V
+  of Vsd, and the output-over-pass ratio then fell 0.47% more in high range than in low range.
+  PCAS now sits 0.90 V below VDD (M17 1u/6u in gd_bias, was 1u/4u), which gives P0 and P1
+  0.23 V there. The circuit's share of the ratio error at code 0 fell to -0.22%, and
+  range_ratio reads 5.7599 at ss_cold with code 0 (schematic). The copy cascode keeps 0.34 V
+  and the bias-leg cascode 0.14 V at ss_cold in high range, and line_hi at ss_cold moved from
+  0.16% to 0.05%.
+- VC check over mismatch. The first search held VC within 1 mV of VREF at every evaluation, as
+  planned. The buffer's random offset is about 2 mV sigma (5.8 mV in one of eight samples), so
+  whole mismatch samples failed every evaluation. VC is now held within 10 mV of VREF, and at
+  27 C within 1 mV of where the first evaluation put it, which still finds a false state of the
+  buffer and leaves out its static offset.
+- Comparisons in ngspice's control language. `if $step < 7` stopped with "ambiguous output
+  redirect", because `<` and `>` read as redirections there. The deck uses lt, gt, le, ge and eq.
+- Corner temperature. signoff refuses a run whose analyses never reach the corner's
+  temperature, so the sweep, which runs wholly at 27 C, is judged by rows with
+  at = {trim_sweep = 1, temp = 27}.
+- Switch bench source. The first switch bench held A through a 0.333 ohm resistor instead of a
+  0.333 V source, so the switches saw 0.33 V more gate drive and read 8.4 ohm for the MSB at
+  ss_cold. A one-device deck gave 32 ohm for the same device, which showed the slip.
+- Search at the top code. With every code above 12 uA the search ended at 127 and then tried
+  code 128, which the trim inputs read as code 0, and counted a false state. The known-answer
+  tests found it; the next code now stays at 127.

@@ -218,7 +218,7 @@ README (lock corners, gd_tnet and gd_ea extracted, the other blocks schematic) a
        routing at the level above, where the same net goes to the force and sense pins of
        gd_fvf and gd_rsw. The strap resistance is not simulated, because the extraction is
        capacitance only. The 'tool:' row on Rparasitic went with the link resistors.
-     - LVS of gd_tnet in signoff/gd_tnet.toml (16 devices, 4 ports), and its shunt-tap fault
+     - LVS of gd_tnet in signoff/gd_tnet.toml (64 devices and 12 ports since the trim), and its shunt-tap fault
        caught by LVS and by the rt_ratio row.
    * - FR8
      - Compliance 2.12% at ss_cold against the 2% stretch goal, because the output cascodes'
@@ -228,3 +228,98 @@ README (lock corners, gd_tnet and gd_ea extracted, the other blocks schematic) a
      - compliance 0.48% at ss_cold (met, core extracted, CI run of commit 0fa54ab). The same
        bench reads 1.74% at tt and 7.17% at ff_hot on the schematic (``make datasheet``),
        where the specification sets no limit.
+
+Review of the signed-off circuit and of the trim plan
+-----------------------------------------------------
+
+After sign-off the circuit was rerun outside its corners and its plan for a trim was reviewed
+against its budgets. The findings SR1 to SR5 are what a user of the IP would still meet, and T1
+to T5 are faults in the first trim plan. SR2 to SR4 are taken up by later steps of the plan and
+are listed with the step that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SR1
+     - The amplifier's random offset, about 1 mV sigma, appears across the network's output
+       resistance (1/29 of R_T), so the 300-sample run spread the high-range current with a
+       sigma of 7.0%, and the rppd corners add -9% to +11%.
+     - absolute current unknown to about 30% per die
+     - A 7-bit trim of the A-VC shunt (gd_tnet's trim bank, gd_trim's switches), binary in
+       conductance from 0.6 to 1.394 per R_u, with the untrimmed network at the middle code
+       64. The amplifier's offset contributors were found one device group at a time and the
+       dominant ones enlarged (see the offset table in the README).
+     - trim bench rows trim_27c, trim_hi, trim_lo, trim_sigma, trim_step_max, trim_step_min,
+       trim_reach and trim_checks; abs_sigma on the match bench.
+   * - SR2
+     - 50 mV of supply sine at 4 MHz moves the output current by 24% peak to peak at tt,
+       because G does not follow VDD above the amplifier loop's bandwidth.
+     - output follows supply ripple near the loop crossover
+     - Planned as the step after every leaf is drawn: G made to follow VDD above the loop's
+       bandwidth under the same Miller compensation, with a supply-rejection row of our own.
+     - The datasheet's rejection curve (``make datasheet``) until that step.
+   * - SR3
+     - Five of seven leaves are simulated from schematics with wire-load estimates, and there
+       is no macro view.
+     - matching and copy ratio rest on undrawn blocks
+     - Planned as the next step after the trim: every leaf drawn, extracted and signed off
+       alone.
+     - That step's own configurations.
+   * - SR4
+     - The metal that a Kelvin junction shares with its sense strap is not in any simulation,
+       because the extraction is capacitance only.
+     - an unmeasured error of up to 0.35% per ohm
+     - Planned with the drawing of every leaf: the shared resistance of each junction measured
+       from the GDS, with the output error it makes, held by a row.
+     - That step's rule measurement.
+   * - SR5
+     - The README called gd_fvf a folded voltage follower.
+     - naming
+     - gd_fvf is a flipped voltage follower whose follower device is replaced by an amplifier
+       pair (a folded PMOS pair), as the README and datasheet now say.
+     - README, Principle.
+   * - T1
+     - A Kelvin tap on the first shunt cannot trim, because INN and gd_fvf's sense are one net
+       and the B-VC shunt's top moves with the tap. High-value parallel branches cannot give the
+       reach.
+     - neither switch arrangement in the plan can trim
+     - Conductance-weighted parallel branches from VC to A, each switch in series with its own
+       branch at its A end, where it has 70 mV more gate drive than at VC. Each switch is sized
+       with its branch (1.25u to 80u at 0.13u) and budgeted at 2% of its branch at most.
+     - trimsw bench and its row trim_switch; the locked line and range_ratio rows run at the
+       middle code with the switch in place.
+   * - T2
+     - Trimming the B-VC shunt along with the first moves the ratio by tens of percent.
+     - breaks range_ratio
+     - The B-VC shunt stays one fixed unit.
+     - range_ratio_ends at codes 0 and 127 at every corner.
+   * - T3
+     - A code linear in t puts code 0 near t = 0.47, where the ratio fails at ff_hot, and a
+       step check over the carries alone misses its 1.43% end step.
+     - range_ratio at code 0, unseen by the step check
+     - The code is linear in conductance, G = 0.6 + code / 160, so t runs from 1.667 to
+       0.717. The steps are judged at both ends and at every carry.
+     - trim_step_max and trim_step_min at every corner; range_ratio_ends; the planted fault
+       tests/faults/trim_msb_switch.patch.
+   * - T4
+     - A search on reset operating points can land in a false state of the self-biased loops
+       and throw the code half its range away.
+     - a wrong code, silently
+     - Every evaluation is a 3 us transient after enable, averaged over its last 0.5 us, and
+       is checked for its pass current against 0.4 V / R_T(code), its VC and its G headroom.
+       The chosen code's neighbours must bracket the target, or the bench prints no figure.
+     - trim_checks and trim_sweep_checks at every corner; tests/test_trim_bench.py.
+   * - T5
+     - The fine bits as whole units would need about 165 units, more rppd than the single
+       resistor the T-network avoids.
+     - fine bits cannot be built as units
+     - T6, T5 and the fixed part are whole units in the common-centroid array (16 units). T4 to
+       T0 are chains of 1 to 16 strips of 10 R_u (rppd 0.5u x 27.05u) in an array of their own
+       beside it, so a strip's weight error moves only its own bit.
+     - LVS and rt_ratio of gd_tnet in signoff/gd_tnet.toml; trim_step_max and trim_step_min.
