@@ -6,15 +6,17 @@ on IHP SG13G2. It sinks four matched currents of 12 uA, or 2.06 uA in its low ra
 an rppd T-network transresistor, so the low range needs 14 units of 1.3875 kohm instead of one
 194 kohm resistor.
 
-The network's driven end is grounded and its shunt arms return to VC, which a folded voltage
-follower holds at VREF. A two-stage Miller amplifier drives the gate G of a PMOS pass device so
-that the network's output node (B in high range, C in low range) equals VC, and the pass device
-then carries 0.4 V / R_T. The range switches move the sense tap and the pass device's drain
-between B and C, so no switch carries network current and neither on-resistance enters R_T.
-Three cascoded copies of the pass device share G. Two feed the mirror input (ICOPY) and one
-feeds the cascode bias leg (IBIAS), so the output cascodes' bias follows the range. The mirror's
-input sits one gate voltage above ground, through a level-shift resistor, and every output
-carries one copy's current.
+The network's driven end is grounded and its shunt arms return to VC, which a flipped voltage
+follower holds at VREF. In gd_fvf the follower device is replaced by a folded PMOS pair. A two-stage
+Miller amplifier drives the gate G of a PMOS pass device so that the network's output node (B in
+high range, C in low range) equals VC, and the pass device then carries 0.4 V / R_T. The range
+switches move the sense tap and the pass device's drain between B and C, so no switch carries
+network current and neither on-resistance enters R_T. Three cascoded copies of the pass device share
+G. Two feed the mirror input (ICOPY) and one feeds the cascode bias leg (IBIAS), so the output
+cascodes' bias follows the range. The mirror's input sits one gate voltage above ground, through a
+level-shift resistor, and every output carries one copy's current. The A-VC shunt is a 7-bit trim
+bank (gd_tnet's branches, gd_trim's switches) whose middle code leaves the network as the
+specification draws it.
 
 ```
  VREF --[10k bench]--+--> gd_fvf (VC buffer) ------------ VC --------------+
@@ -26,34 +28,11 @@ carries one copy's current.
                       |   gd_rsw sense mux: B or C                          |
                       v                                                    |
   VDD -- gd_pass: P0 + cascode ----> gd_rsw drive mux ----> B or C of gd_tnet (D = VSS)
-            |  G shared
+            |  G shared                                        A, T6..T0 |
+            |                                   TRIM6..TRIM0 --> gd_trim -+
             +-- P1A, P1B + cascodes --> ICOPY --+
             +-- P2 + cascode ---------> IBIAS --+--> gd_mirror (wide-swing, 3:1:1:1:1) --> IOUT1 .. IOUT4
 ```
-
-| range | RANGE | sensed node | R_T | output current |
-|---|---|---|---|---|
-| high | 0 | B | 24 R_u = 33.3 kohm | 12.01 uA |
-| low | 1 | C | 140 R_u = 194.25 kohm | 2.059 uA |
-
-The network and the amplifier are drawn (layout/gd_tnet.tcl, layout/gd_ea.tcl). Each of VC, B
-and C leaves gd_tnet as one port, with a force strap and a separate sense strap from one unit's
-head, so the amplifier's sense taps carry no network current. The levels above pass the same
-net to the force and sense pins of gd_fvf and gd_rsw.
-
-| gd_tnet | gd_ea |
-|---|---|
-| ![gd_tnet layout](layout/gd_tnet.png) | ![gd_ea layout](layout/gd_ea.png) |
-
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 1.2 V nominal |
-| VREF | input | 0.4 V reference, gate load only |
-| EN | input | 1 enables; 0 powers down with every node at a rail |
-| RANGE | input | 0 = 12 uA, 1 = 2.06 uA |
-| IOUT1 to IOUT4 | output | sink currents into the lanes' diode-connected PMOS inputs |
 
 ## Results
 
@@ -161,6 +140,35 @@ circuit is that of 0fa54ab; between the two only comments in the top netlists ch
 
 The node-analysis column uses the unit resistance that the bench measures at that corner
 (1.3875 kohm at tt). The extracted R_T lies 0.04% above it in both ranges.
+
+## Principle
+
+| range | RANGE | sensed node | R_T | output current |
+|---|---|---|---|---|
+| high | 0 | B | 24 R_u = 33.3 kohm | 12.01 uA |
+| low | 1 | C | 140 R_u = 194.25 kohm | 2.059 uA |
+
+The network and the amplifier are drawn (layout/gd_tnet.tcl, layout/gd_ea.tcl). Each of VC, B
+and C leaves gd_tnet as one port, with a force strap and a separate sense strap from one unit's
+head, so the amplifier's sense taps carry no network current. The levels above pass the same
+net to the force and sense pins of gd_fvf and gd_rsw.
+
+| gd_tnet | gd_ea |
+|---|---|
+| ![gd_tnet layout](layout/gd_tnet.png) | ![gd_ea layout](layout/gd_ea.png) |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal |
+| VREF | input | 0.4 V reference, gate load only |
+| EN | input | 1 enables; 0 powers down with every node at a rail |
+| RANGE | input | 0 = 12 uA, 1 = 2.06 uA |
+| TRIM0 to TRIM6 | input | trim code, TRIM6 the most significant bit; 1000000 (64) leaves the network untrimmed |
+| IOUT1 to IOUT4 | output | sink currents into the lanes' diode-connected PMOS inputs |
+
+TRIM_SECTION_PLACEHOLDER
 
 ## Real-number model
 
