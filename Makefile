@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard schematics/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists cosim sim blocks crossings mismatch model model-params flow datasheet test clean
+.PHONY: all netlists cosim sim blocks crossings mismatch offset model model-params flow datasheet test clean
 
 all: netlists cosim
 
@@ -77,6 +77,19 @@ mismatch: netlists layout
 	@mkdir -p build/mismatch
 	signoff sim signoff/goalder.toml match --corner tt --samples 300 -j $(JOBS) --out build/mismatch/run \
 	  > build/mismatch/match.log 2>&1; status=$$?; cat build/mismatch/match.log; exit $$status
+
+# MISMATCH SHARES, OUTSIDE CI
+# One schematic sample of the match bench leaves its deck and cells, which tools/offset_shares.py
+# reruns with the mismatch of one device group at a time. signoff takes two samples at least, and
+# its verdict on two samples is ignored here because the script checks the files and its own runs.
+OFFSET_SEEDS ?= 30
+
+offset: netlists
+	@mkdir -p build/offset
+	rm -rf build/offset/work
+	-signoff sim signoff/goalder.toml match --corner tt --samples 2 -j 2 --schematic --out build/offset/run \
+	  > build/offset/match.log 2>&1
+	python3 tools/offset_shares.py --run build/offset/run --work build/offset/work --seeds $(OFFSET_SEEDS) --jobs 2
 
 # REAL-NUMBER MODEL ALONE
 model:
