@@ -204,12 +204,17 @@ class Statistics(unittest.TestCase):
             self.assertAlmostEqual(table["ea_load"]["abs_err_hi_pct"][1], first, delta=1e-9)
 
     def test_sum_check_both_ways(self):
-        for whole in (1.0, 8.0):
+        # 30 samples give a band of exp(3 / sqrt(29)) = 1.746 either way.
+        for whole in (1.6, 5.4):
             table, rss, _ = offset_shares.summary(self.values(ea_load=3.0, all=whole))
-            with self.assertRaises(offset_shares.SharesError):
-                offset_shares.check_sum(table, rss)
-        table, rss, _ = offset_shares.summary(self.values(ea_load=3.0, all=3.3))
-        offset_shares.check_sum(table, rss)
+            with self.assertRaises(offset_shares.SharesError, msg=whole):
+                offset_shares.check_sum(table, rss, 30)
+        for whole in (1.8, 5.2):
+            table, rss, _ = offset_shares.summary(self.values(ea_load=3.0, all=whole))
+            offset_shares.check_sum(table, rss, 30)
+        table, rss, _ = offset_shares.summary(self.values(ea_load=3.0, all=1.8))
+        with self.assertRaises(offset_shares.SharesError):
+            offset_shares.check_sum(table, rss, 100)
 
     def test_one_sample_fails(self):
         values = self.values(ea_load=1.0)

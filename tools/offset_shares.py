@@ -37,9 +37,6 @@ GROUPS = (
 )
 ALL, NONE = "all", "none"
 
-# The whole may differ from the root sum of squares of its shares by the sampling error of a
-# few tens of seeds; a wider gap means a device without a group or shares that do not add.
-RSS_BAND = 1.5
 
 
 class SharesError(Exception):
@@ -223,9 +220,16 @@ def report(table, rss, largest, seeds):
     return "\n".join(lines)
 
 
-def check_sum(table, rss):
+def check_sum(table, rss, samples):
+    """The whole against the root sum of squares of its shares, within three standard errors.
+
+    A sigma from n samples has a relative standard error near 1 / sqrt(2 (n - 1)), and the ratio
+    of two such estimates about sqrt(2) times that. A wider gap means a device without a group or
+    shares that do not add.
+    """
     whole = table[ALL]["abs_err_hi_pct"][1]
-    if whole <= 0 or not 1 / RSS_BAND <= rss / whole <= RSS_BAND:
+    band = math.exp(3 / math.sqrt(samples - 1))
+    if whole <= 0 or not 1 / band <= rss / whole <= band:
         raise SharesError(f"the shares add up to {rss:.4g}% in RSS against {whole:.4g}% with every device mismatched")
 
 
@@ -247,7 +251,7 @@ def main(argv=None):
         text = report(table, rss, largest, seeds)
         print(text)
         Path(args.work, "shares.txt").write_text(text + "\n")
-        check_sum(table, rss)
+        check_sum(table, rss, len(seeds))
     except (SharesError, OSError) as error:
         print(f"offset shares failed: {error}", file=sys.stderr)
         return 1
