@@ -29,13 +29,15 @@ N -200 -640 260 -640 {}
 N 300 -610 300 -520 {}
 N 180 -520 510 -520 {}
 C {lab_wire.sym} 400 -520 0 0 {name=l1 lab=common}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -440 0 0 {name=MP2S w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {source half, weak inversion:
-Vsg 0.45 V at ss_cold leaves
-the tail 0.23 V} -160 -500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=MP2D w=80u l=0.5u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -440 0 0 {name=MP2S w=60u l=1.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {source half, 90 um2 in weak
+inversion: 0.22 mV of offset
+sigma; Vsg 0.45 V at ss_cold
+leaves the tail 0.23 V} -160 -500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=MP2D w=120u l=0.75u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {drain half, four times the W/L:
-raises the pair's output resistance} -160 -290 0 0 0.15 0.15 {}
+raises the pair's output resistance;
+90 um2 for 0.1 mV of offset sigma} -160 -290 0 0 0.15 0.15 {}
 N 180 -520 180 -470 {}
 N 180 -410 180 -330 {}
 C {lab_wire.sym} 180 -370 0 0 {name=l22 lab=p2}
@@ -46,9 +48,9 @@ N 140 -440 100 -440 {}
 N 140 -300 100 -300 {}
 N 100 -440 100 -300 {}
 N -200 -370 100 -370 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -440 0 0 {name=MP1S w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -440 0 0 {name=MP1S w=60u l=1.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches MP2S} 530 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 0 {name=MP1D w=80u l=0.5u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 0 {name=MP1D w=120u l=0.75u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches MP2D} 530 -330 0 0 0.15 0.15 {}
 N 480 -520 480 -470 {}
 N 480 -410 480 -330 {}
@@ -63,21 +65,24 @@ N 330 -370 400 -370 {}
 N 180 -270 180 170 {}
 C {lab_wire.sym} 180 0 0 0 {name=l2 lab=mirror}
 N 480 -270 480 170 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 1 {name=MN1D w=9.6u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {twelve times the W/L
-of MN1S: self-cascode} -140 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 1 {name=MN1S w=2.4u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror unit, the finger
-of MN3S and MR1S} -140 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 1 {name=MN1D w=19.2u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twelve times the W/L of
+MN1S: self-cascode; 3 um
+long for 0.05 mV of offset} -140 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 1 {name=MN1S w=6.4u l=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12 um long: its offset, 0.2 mV
+sigma, falls as 1/L; the W/L sets
+Vov near 0.25 V and leaves the
+pair 0.22 V at ff_hot} -140 320 0 0 0.15 0.15 {}
 N 180 230 180 310 {}
 C {lab_wire.sym} 180 270 0 0 {name=l24 lab=n1}
 N 180 370 180 800 {}
 N 180 200 150 200 {}
 N 180 340 150 340 {}
 N 150 200 150 800 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 200 0 0 {name=MN2D w=9.6u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 200 0 0 {name=MN2D w=19.2u l=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MN1D} 530 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 340 0 0 {name=MN2S w=2.4u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 340 0 0 {name=MN2S w=6.4u l=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MN1S} 530 320 0 0 0.15 0.15 {}
 N 480 230 480 310 {}
 C {lab_wire.sym} 480 270 0 0 {name=l25 lab=n2}
@@ -92,27 +97,29 @@ N 180 120 330 120 {}
 N 330 120 330 200 {}
 N 480 -220 900 -220 {}
 C {lab_wire.sym} 600 -220 0 0 {name=l3 lab=first}
-C {sg13g2_pr/rppd.sym} 700 -160 0 0 {name=RZ w=2u l=190u b=0 body=VSS m=1 model=rppd spiceprefix=X value=24.6k}
-T {25 kohm, above 1/gm of
-the second stage: zero in
-the left half plane} 820 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 700 -160 0 0 {name=RZ w=2u l=400u b=0 body=VSS m=1 model=rppd spiceprefix=X value=52.0k}
+T {52 kohm: the left-half-plane
+zero near 4 MHz returns the
+phase that the larger pair
+and load take in low range} 550 -195 0 0 0.15 0.15 {}
 N 700 -220 700 -190 {}
 N 700 -130 700 -70 {}
 C {lab_wire.sym} 700 -100 0 0 {name=l4 lab=zero}
 C {sg13g2_pr/cap_cmim.sym} 700 -40 0 0 {name=CC w=22u l=22u m=1 model=cap_cmim spiceprefix=X}
 T {0.73 pF: crossover near
-2 MHz in high range, PM
-above 75 deg in low range} 760 -20 0 0 0.15 0.15 {}
+2 MHz in high range and
+5 MHz in low range} 760 -20 0 0 0.15 0.15 {}
 N 700 -10 700 40 {}
 N 700 40 980 40 {}
 N 900 -220 900 340 {}
 N 900 200 940 200 {}
 N 900 340 940 340 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN3D w=28.8u l=1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {three MN1D fingers} 1030 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 340 0 0 {name=MN3S w=7.2u l=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {three MN1S fingers: 15 uA,
-Vov 0.2 V at tt} 1030 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN3D w=38.4u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three MR1D units} 1030 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 340 0 0 {name=MN3S w=9.6u l=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three MR1S fingers: 20 uA,
+Vov 0.2 V at tt, 0.12 V
+at ss_cold} 1030 380 0 0 0.15 0.15 {}
 N 980 230 980 310 {}
 C {lab_wire.sym} 980 270 0 0 {name=l26 lab=n3}
 N 980 370 980 800 {}
@@ -138,10 +145,12 @@ C {lab_wire.sym} 1220 0 0 0 {name=l5 lab=pload}
 N 1100 -570 1220 -570 {}
 N 1100 -570 1100 -640 {}
 N 1220 -570 1420 -570 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MR1D w=9.6u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 340 0 0 {name=MR1S w=2.4u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MN1D and MN1S:
-5 uA into the load diode} 1270 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MR1D w=12.8u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 340 0 0 {name=MR1S w=3.2u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit of MN3, so first sits at
+mirror at balance; 3 um long
+to keep first light: 7 uA
+into the load diode} 1270 260 0 0 0.15 0.15 {}
 N 1220 230 1220 310 {}
 C {lab_wire.sym} 1220 270 0 0 {name=l27 lab=r1}
 N 1220 370 1220 800 {}
