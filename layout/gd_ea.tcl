@@ -4,9 +4,9 @@ units microns
 
 # DEVICE SIZES
 # Finger width and length in um of each stack. The finger count of a stack is the number of gates in
-# its run below, and a device split over several fingers keeps the schematic's total width. The
-# mirror family's drain halves keep the schematic's 9.6 um finger, because 2.4 um fingers cost
-# 3 dB of DC gain at ff_hot.
+# its run below, and a device split over several fingers keeps the schematic's total width. Drain
+# halves of the load and the second stage are drawn with the schematic's finger count, because
+# narrower fingers than the schematic's cost 3 dB of extracted DC gain at ff_hot.
 set size(load) {18 4}       ;# ML, MR2
 set size(tail) {2 2}        ;# MT
 set size(mh) {1 2}          ;# MH
@@ -15,24 +15,24 @@ set size(mj1) {0.5 0.5}     ;# MJ1
 set size(mu3) {1 0.13}      ;# MU3
 set size(mi1) {1 0.13}      ;# MI1
 set size(mu2) {2 0.13}      ;# MU2
-set size(pair_s) {5 1}      ;# MP1S, MP2S, in quarters
-set size(pair_d) {5 0.5}    ;# MP1D, MP2D, in quarters
-set size(mirror_s) {1.2 3}  ;# MN1S, MN2S, in halves
-set size(r1s) {1.2 3}       ;# MR1S, in halves
-set size(n3s) {1.2 3}       ;# MN3S, in sixths
-set size(mirror_d) {9.6 1}  ;# MN1D, MN2D
-set size(r1d) {9.6 1}       ;# MR1D
-set size(n3d) {9.6 1}       ;# MN3D, in thirds
+set size(pair_s) {5 1.5}    ;# MP1S, MP2S, in quarters
+set size(pair_d) {5 0.75}   ;# MP1D, MP2D, in quarters
+set size(mirror_s) {3.2 12} ;# MN1S, MN2S, in halves
+set size(r1s) {1.6 3}       ;# MR1S, in halves
+set size(n3s) {1.6 3}       ;# MN3S, in sixths
+set size(mirror_d) {9.6 3}  ;# MN1D, MN2D, two fingers each
+set size(r1d) {6.4 1}       ;# MR1D, two fingers
+set size(n3d) {6.4 1}       ;# MN3D, six fingers
 set size(mk) {0.3 8}        ;# MK
 set size(md_a) {0.5 1}      ;# MD1, MD2
 set size(md_b) {0.5 1}      ;# MD3, MD4
 set size(mi2) {0.5 0.13}    ;# MI2
 set size(mj2) {0.5 0.5}     ;# MJ2
 set size(mw) {1 0.5}        ;# MW
-set pair_s_fingers 4        ;# fingers of each source-half quarter
-set pair_d_fingers 8        ;# fingers of each drain-half quarter
+set pair_s_fingers 6        ;# fingers of each source-half quarter
+set pair_d_fingers 12       ;# fingers of each drain-half quarter
 set rz_segments 7
-set rz_length 190.0
+set rz_length 400.0
 set rz_width 2.0
 set cc_side 22.0
 
@@ -92,10 +92,10 @@ set pair_s_bottom [chain $dummy [fingers $pair_s_fingers INN p2 common] [fingers
 set pair_d1 [chain {p1 p1 p1} [fingers $pair_d_fingers INP first p1] {p1 p1 p1}]
 set pair_d2 [chain {p2 p2 p2} [fingers $pair_d_fingers INN mirror p2] {p2 p2 p2}]
 
-# Stack: name, type, run. Every unit of the mirror family (MN1, MN2, MR1 and the three of MN3) is
-# drawn alike, as two source-half fingers and one drain-half finger. The source halves of MN1 and
-# MN2 are ABBA between dummies on n1; their drain halves share no net and stand side by side. MR2
-# takes the load's two middle fingers.
+# Stack: name, type, run. The load's source halves (MN1S, MN2S) are ABBA between dummies on n1;
+# its drain halves share no net and stand side by side, two fingers each. MR1 and the three units
+# of MN3 are drawn alike, as two source-half fingers and two drain-half fingers a unit. MR2 takes
+# the load's two middle fingers.
 set stacks {
     tail     pmos {common PB VDD PB common}
     mh       pmos {VDD PB boost}
@@ -108,16 +108,16 @@ set stacks {
     mirror_s nmos {n1 n1 n1 mirror VSS mirror n2 mirror VSS mirror n1 n1 n1}
     r1s      nmos {r1 mirror VSS mirror r1}
     mk       nmos {sense mirror VSS}
-    nd1      nmos {mirror mirror n1}
-    nd2      nmos {n2 mirror first}
-    r1d      nmos {pload mirror r1}
+    nd1      nmos {n1 mirror mirror mirror n1}
+    nd2      nmos {n2 mirror first mirror n2}
+    r1d      nmos {r1 mirror pload mirror r1}
     md_a     nmos {first enb VSS enb mirror}
     md_b     nmos {common enb VSS enb sense}
     mi2      nmos {enb EN VSS}
     mj2      nmos {boosten sense VSS}
     mw       nmos {boost boosten first}
 }
-lappend stacks n3d nmos [fingers 3 first n3 OUT] n3s nmos [fingers 6 first n3 VSS]
+lappend stacks n3d nmos [fingers 6 first n3 OUT] n3s nmos [fingers 6 first n3 VSS]
 lappend stacks ps_top pmos $pair_s_top ps_bottom pmos $pair_s_bottom
 lappend stacks pd1_top pmos $pair_d1 pd2_top pmos $pair_d2 pd2_bottom pmos $pair_d2 pd1_bottom pmos $pair_d1
 foreach name {ps_top ps_bottom} {
@@ -141,8 +141,8 @@ set rows {
     {p_row  {tail mh mq mj1 mu3 mi1 mu2 load}  {pload EN PB OUT sense}  {OUT pload common boost sense boosten enb}  VDD VDD}
     {pair_1 {ps_top pd1_top pd2_top}           {INP INN common p1 p2}   {p1 p2 first mirror}                         common}
     {pair_2 {ps_bottom pd2_bottom pd1_bottom}  {INN INP common p2 p1}   {p2 p1 mirror first}                         common}
-    {s_row  {mirror_s r1s n3s mk}              {mirror n1 first}        {n1 n2 r1 n3 sense}                          VSS}
-    {d_row  {nd1 nd2 r1d n3d md_a md_b mi2 mj2 mw}  {mirror first enb EN sense boosten}  {mirror first n1 n2 pload r1 OUT n3 common sense enb boosten boost}  VSS}
+    {s_row  {mirror_s}                         {mirror n1}              {n1 n2}                                      VSS}
+    {d_row  {nd1 nd2 r1d r1s n3d n3s mk md_a md_b mi2 mj2 mw}  {mirror first enb EN sense boosten}  {mirror first n1 n2 pload r1 OUT n3 common sense enb boosten boost}  VSS}
 }
 
 # Nets that cross rows.
