@@ -264,14 +264,117 @@ the pass device's. The widest ratio error, +0.58% at x_ff_wcs_hot, is mostly the
 With an ideal input the mirror bench reads +1.15% in high range and +0.66% in low range there,
 a ratio error of +0.48%.
 
+Amplifier with the halved offset
+--------------------------------
+
+The amplifier was then resized to halve its random offset (doc/design_failures.rst). The
+whole-circuit benches that it bears on ran again at each crossing on commit 3051c3e, with
+gd_tnet and gd_ea extracted and the other blocks from their schematics:
+``signoff sim signoff/crossings/crossings.toml loop dc startup rangestep --corner CROSSING -j 2``
+and ``... line ripple ...`` in a second pass. The block benches and the compliance bench were
+not run again at the crossings. No row is missed at any crossing, apart from the typical-corner
+rows noted above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - x_slow_cold
+     - x_fast_hot_low
+     - x_ss_bcs_cold
+     - x_ff_wcs_hot
+   * - iout_hi, iout_lo, uA
+     - dc
+     - 12.068, 2.0740
+     - 13.143, 2.2571
+     - 13.364, 2.2975
+     - 10.860, 1.8513
+   * - range_ratio (35/6 = 5.8333)
+     - dc
+     - 5.8188 (-0.25%)
+     - 5.8228 (-0.18%)
+     - 5.8169 (-0.28%)
+     - 5.8663 (+0.57%)
+   * - amplifier input error hi, lo, mV
+     - dc
+     - 0.0041, 0.0001
+     - 0.0053, 0.0250
+     - 0.0046, 0.0001
+     - 0.0000, 0.0171
+   * - supply current, high range, uA
+     - dc
+     - 205.2
+     - 284.8
+     - 228.7
+     - 234.5
+   * - amplifier gain hi, lo, dB
+     - loop
+     - 91.4, 92.4
+     - 77.1, 75.7
+     - 90.8, 91.9
+     - 82.2, 79.4
+   * - amplifier phase margin hi, lo, deg
+     - loop
+     - 88.6, 72.6
+     - 84.6, 71.6
+     - 85.2, 69.3
+     - 91.8, 80.5
+   * - buffer phase margin hi, lo, deg
+     - loop
+     - 72.9, 80.8
+     - 83.4, 94.3
+     - 72.9, 81.5
+     - 74.8, 88.7
+   * - settle_hi, settle_lo, us
+     - startup
+     - 1.281, 1.416
+     - 0.929, 0.789
+     - 1.166, 1.291
+     - 1.172, 1.047
+   * - bias_start_en, ramp_settle, us
+     - startup
+     - 0.267, 0.168
+     - 0.149, 0.178
+     - 0.265, 0.113
+     - 0.172, 0.333
+   * - range_settle_down, range_settle_up, us
+     - rangestep
+     - 0.378, 0.495
+     - 0.457, 0.533
+     - 0.330, 0.418
+     - 0.580, 0.716
+   * - ready_margin_hi_us, ready_margin_lo_us
+     - dc
+     - 0.660, 0.524
+     - 1.011, 1.151
+     - 0.770, 0.648
+     - 0.770, 0.894
+   * - line_hi, line_lo, %
+     - line
+     - 0.175, 0.031
+     - 0.240, 0.263
+     - 0.201, 0.035
+     - 0.285, 0.268
+   * - ripple_hi, ripple_lo, %
+     - ripple
+     - 0.266, 0.388
+     - 0.139, 0.222
+     - 0.239, 0.396
+     - 0.064, 0.096
+
+Every amplifier gain is at least 75.7 dB and every amplifier phase margin at least 69.3 degrees
+at the crossings, and the buffer's at least 72.9 degrees.
+
 Mismatch
 --------
 
-``make mismatch`` runs
-``signoff sim signoff/goalder.toml match --corner tt --samples 300 -j 6`` at tt, with the drawn
-core extracted and the other blocks from their schematics. CI keeps the specification's 30
-samples, whose sigmas are in the last column (the CI run of the README). The 300 samples took
-6.7 minutes on 6 jobs.
+``make mismatch`` runs ``signoff sim signoff/goalder.toml match --corner tt --samples 300`` at
+tt, with the drawn core extracted and the other blocks from their schematics. CI keeps the
+specification's 30 samples. The figures below come from the same command with ``-j 2`` on
+commit 3051c3e, whose circuit has the amplifier with the halved offset, and from the 30-sample
+run ``signoff sim signoff/goalder.toml match --corner tt`` on the same commit. The 300 samples
+took 12.8 minutes on 2 jobs.
 
 .. list-table::
    :header-rows: 1
@@ -281,35 +384,181 @@ samples, whose sigmas are in the last column (the CI run of the README). The 300
      - limit
      - sigma, 300 samples
      - range over the samples
-     - sigma, 30 samples in CI
+     - sigma, 30 samples
    * - IOUT1 - IOUT2 over their mean, high range
      - out_match
      - 1%
-     - 0.440%
-     - -1.115% to +1.388%
-     - 0.417%
+     - 0.476%
+     - -1.491% to +1.190%
+     - 0.401%
    * - range-ratio error from 35/6
      - ratio_sigma
      - 3% (stretch)
-     - 1.057%
-     - -2.520% to +2.749%
-     - 0.803%
+     - 1.050%
+     - -2.869% to +3.424%
+     - 0.881%
+   * - high-range current, error from 12 uA
+     - abs_sigma
+     - 4%
+     - 2.587%
+     - -9.40% to +8.45%
+     - 3.019%
 
-Mismatch also moves the absolute current. The four high-range outputs together read 38.2 uA to
-57.3 uA over the 300 samples (sigma 3.35 uA, 7.0% of 48 uA), mostly from the amplifier's and
-buffer's input offsets. The amplifier's offset appears across the network's output resistance,
-1/29 of its transresistance in either range, so 1 mV of it moves the outputs by about 7%. No row
-bounds it, because the specification leaves the absolute current untrimmed.
+Mismatch also moves the absolute current, mostly through the amplifier's input offset. That
+offset appears across the network's output resistance, 1/29 of its transresistance in either
+range, so 1 mV of it moves the outputs by 7.25%. The specification leaves the absolute current
+untrimmed. Our own row abs_sigma holds its spread, because the network's trim can cover four
+sigma of it only while the sigma stays near 3.5% or below. Before the amplifier was resized
+(commit 0fa54ab, same command with 6 jobs) the 300 samples gave 0.440%, 1.057% and 7.0% (38.2 uA
+to 57.3 uA for the four outputs together).
+
+Mismatch shares
+~~~~~~~~~~~~~~~
+
+``make offset`` takes the deck and cells of one schematic sample of the match bench and reruns
+them with ``mm_ok=0`` on every kit device but one group, for seeds 1 to 30
+(tools/offset_shares.py). It prints each group's sigma of abs_err_hi_pct, the loop's input
+error V(B) - V(VC) in high range, which with mismatch in the amplifier alone is its
+input-referred offset, and the whole with every device mismatched. The groups' sigmas add in
+root sum of squares to the whole within the sampling error of 30 seeds. Every figure below is
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - before, %
+     - after, %
+     - loop error before, mV
+     - loop error after, mV
+   * - ea_pair
+     - MP1S, MP2S, MP1D, MP2D
+     - 3.445
+     - 2.324
+     - 0.475
+     - 0.320
+   * - ea_load
+     - MN1S, MN2S, MN1D, MN2D
+     - 4.710
+     - 1.262
+     - 0.649
+     - 0.174
+   * - ea_rest
+     - the rest of gd_ea
+     - 0.058
+     - 0.039
+     - 0.008
+     - 0.005
+   * - pass_copies
+     - MP0, MP1A, MP1B, MP2
+     - 0.849
+     - 0.850
+     - 0
+     - 0
+   * - pass_cascodes
+     - MC0, MC1A, MC1B, MC2
+     - 0.019
+     - 0.019
+     - 0
+     - 0
+   * - mirror
+     - gd_mirror
+     - 0.287
+     - 0.287
+     - 0
+     - 0
+   * - fvf_pair
+     - MPA, MPB
+     - 0.096
+     - 0.096
+     - 0
+     - 0
+   * - fvf_rest
+     - the rest of gd_fvf
+     - 0.620
+     - 0.620
+     - 0
+     - 0
+   * - bias
+     - gd_bias
+     - 0.005
+     - 0.005
+     - 0
+     - 0
+   * - rsw
+     - gd_rsw
+     - 0.000
+     - 0.000
+     - 0
+     - 0
+   * - tnet
+     - gd_tnet
+     - 0.377
+     - 0.377
+     - 0
+     - 0
+   * - lanes
+     - the bench's lane loads
+     - 0.000
+     - 0.000
+     - 0
+     - 0
+   * - all
+     - every device
+     - 4.895
+     - 1.891
+     - 0.675
+     - 0.255
+   * - root sum of squares
+     - the groups above
+     - 5.949
+     - 2.887
+     -
+     -
+
+"Before" is commit 1211b3f and "after" commit 3051c3e. The groups share their seeds, so their
+sigmas move together, and the 30-seed whole lies below their sum (ratio 1.22 before, 1.53
+after, against a band of 1.75). Thirty seeds leave each sigma about 13% uncertain. The
+amplifier alone, in our own deck of gd_ea into the pass pair over 200 seeds, gives these
+input-referred offsets (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - before, mV
+     - after, mV
+   * - pair source halves
+     - 0.320
+     - 0.220
+   * - pair drain halves
+     - 0.155
+     - 0.098
+   * - load source halves
+     - 0.816
+     - 0.202
+   * - load drain halves
+     - 0.140
+     - 0.059
+   * - every amplifier device
+     - 0.975
+     - 0.368
+
+With the amplifier at 0.37 mV, the copy ratio of gd_pass and the buffer's folding devices are
+the next shares (0.85% and 0.62% of current). Enlarging P0 and its copies was not needed to
+meet abs_sigma, so gd_pass is unchanged.
 
 Margins
 -------
 
-The worst figure of each gating row over the three corners of the CI run and the four
-crossings, and its distance from the limit. Rows of the typical corner are judged at tt alone,
-and the match rows at tt with 30 samples. The model, controller and flow rows come from the CI
-run of commit 0fa54ab. The model bench runs at the three corners alone, and the READY rows at
-the crossings are in the README (Controller). The two stretch rows keep margin too: compliance
-reads 0.48% at ss_cold against 2%, and ratio_sigma 0.80% (1.06% with 300 samples) against 3%.
+The worst figure of each gating row over the three corners and the four crossings, and its
+distance from the limit, for the amplifier with the halved offset. The corners come from
+``signoff run -j 2`` on commit 3051c3e and the crossings from the runs above. Rows of the
+typical corner are judged at tt alone, and the match rows at tt with 30 samples. The model
+bench runs at the three corners alone. The controller and flow rows are not changed by the
+amplifier. The two stretch rows keep margin too: compliance reads 0.48% at ss_cold against 2%,
+and ratio_sigma 0.88% (1.05% with 300 samples) against 3%.
 
 .. list-table::
    :header-rows: 1
@@ -320,100 +569,105 @@ reads 0.48% at ss_cold against 2%, and ratio_sigma 0.80% (1.06% with 300 samples
      - limit
      - margin
    * - iout_hi_typ, iout_lo_typ
-     - 12.01, 2.059 uA
+     - 12.01, 2.060 uA
      - tt
      - 12 uA and 2.06 uA within 2%
-     - 0.23 uA and 0.040 uA to the nearer limit
+     - 0.23 uA and 0.041 uA to the nearer limit
    * - iout_hi
-     - 13.36 uA, 10.85 uA
+     - 13.36 uA, 10.86 uA
      - x_ss_bcs_cold, x_ff_wcs_hot
      - 10.2 uA to 13.8 uA
-     - 0.44 uA, 0.65 uA
+     - 0.44 uA, 0.66 uA
    * - iout_lo
-     - 2.297 uA, 1.849 uA
+     - 2.298 uA, 1.851 uA
      - x_ss_bcs_cold, x_ff_wcs_hot
      - 1.751 uA to 2.369 uA
-     - 0.072 uA, 0.098 uA
+     - 0.071 uA, 0.100 uA
    * - range_ratio
-     - 5.8670, 5.8167
+     - 5.8663, 5.8169
      - x_ff_wcs_hot, x_ss_bcs_cold
      - 5.7459 to 5.9205
      - 0.054, 0.071 (0.9% and 1.2% of 35/6)
    * - ea_gain_hi, ea_gain_lo
-     - 79.7 dB, 78.7 dB
-     - x_fast_hot_low
+     - 77.1 dB, 75.0 dB
+     - x_fast_hot_low, ff_hot
      - 66 dB
-     - 13.7 dB, 12.7 dB
+     - 11.1 dB, 9.0 dB
    * - ea_offset_hi, ea_offset_lo
-     - 0.019 mV, 0.003 mV
-     - x_fast_hot_low
+     - 0.005 mV, 0.026 mV
+     - x_fast_hot_low, ff_hot
      - 0.25 mV
-     - 0.23 mV
+     - 0.22 mV
    * - ripple_hi, ripple_lo
-     - 0.16%, 0.40%
+     - 0.29%, 0.40%
      - ss_cold, x_ss_bcs_cold
      - 2%
-     - 1.84%, 1.60%
+     - 1.71%, 1.60%
    * - out_match
-     - 0.42% (0.44% with 300 samples)
+     - 0.40% (0.48% with 300 samples)
      - tt
      - 1%
-     - 0.58%
+     - 0.60%
+   * - abs_sigma
+     - 3.02% (2.59% with 300 samples)
+     - tt
+     - 4%
+     - 0.98%
    * - pm_ea_hi, pm_ea_lo
-     - 86.3, 72.8 deg
+     - 84.6, 69.3 deg
      - x_fast_hot_low, x_ss_bcs_cold
      - 55 deg
-     - 31 deg, 18 deg
+     - 30 deg, 14 deg
    * - pm_fvf_hi, pm_fvf_lo
-     - 78.5, 81.1 deg
-     - ss_cold
+     - 69.6, 79.8 deg
+     - tt, ss_cold
      - 55 deg
-     - 23 deg, 26 deg
+     - 15 deg, 25 deg
    * - settle_hi, settle_lo
-     - 1.26 us, 1.20 us
+     - 1.40 us, 1.48 us
      - ss_cold
      - 2 us
-     - 0.74 us, 0.80 us
+     - 0.60 us, 0.52 us
    * - bias_start_en, ramp_settle
-     - 0.27 us, 0.32 us
-     - x_slow_cold, x_ff_wcs_hot
+     - 0.27 us, 0.33 us
+     - ss_cold, x_ff_wcs_hot
      - 2 us
-     - 1.73 us, 1.68 us
+     - 1.73 us, 1.67 us
    * - line_hi, line_lo
-     - 0.285%, 0.279%
-     - x_ff_wcs_hot, ff_hot
+     - 0.285%, 0.268%
+     - x_ff_wcs_hot
      - 1%
      - 0.72%
    * - idd_hi_typ
-     - 223 uA
+     - 232 uA
      - tt
      - 300 uA
-     - 77 uA
+     - 68 uA
    * - range_settle_down, range_settle_up
-     - 0.54 us, 0.67 us
+     - 0.58 us, 0.72 us
      - x_ff_wcs_hot
      - 2 us
-     - 1.46 us, 1.33 us
+     - 1.42 us, 1.28 us
    * - lu_b_tnet, lu_b_ea
-     - 0 um, 13.85 um
+     - 0 um, 14.32 um
      - layout
      - 20 um
-     - 20 um, 6.15 um
+     - 20 um, 5.68 um
    * - wide_space_tnet, wide_space_ea
      - 0.12 um, 0.265 um
      - layout
      - no negative margin
      - 0.12 um, 0.265 um
    * - model_hi, model_lo
-     - 0.108%, 0.353%
+     - 0.107%, 0.351%
      - ss_cold, ff_hot
      - 2%
      - 1.89%, 1.65%
    * - ready_after_settle_hi, ready_after_settle_lo
-     - 0.678 us, 0.741 us
+     - 0.534 us, 0.462 us
      - ss_cold
      - READY after the 1% settling
-     - 0.678 us, 0.741 us
+     - 0.534 us, 0.462 us
    * - ctrl_bench, ctrl_reset
      - 0 failures, 0 unknown outputs
      - RTL
@@ -436,4 +690,4 @@ reads 0.48% at ss_cold against 2%, and ratio_sigma 0.80% (1.06% with 300 samples
      - 0.454 ns, 0.162 ns
 
 The untrimmed current rows are the nearest to their limits, because the rppd sheet resistance
-moves about 10% at its corners. The range ratio uses at most 0.58% of its 1.5% band.
+moves about 10% at its corners. The range ratio uses at most 0.57% of its 1.5% band.

@@ -275,7 +275,10 @@ Mismatch also moves the absolute current, which is not trimmed. Over the 300 sam
 `make mismatch` (tt, core extracted) the sum of the four high-range outputs spans 38.2 uA to
 57.3 uA, a sigma of 3.35 uA or 7.0% of 48 uA. The amplifier's input offset appears across the
 network's output resistance, which is 1/29 of its transresistance in either range, so 1 mV of
-offset moves every output by about 7%. The buffer's offset moves VC and the outputs by 0.25%
+offset moves every output by about 7%. The amplifier has since been resized to halve its
+random offset (commit 3051c3e), and 300 samples of the match bench then give an error from
+12 uA of 2.59% sigma (-9.4% to +8.5%) and 3.02% over CI's 30 samples (doc/crossings.rst).
+The rest of this datasheet has not been rerun on that circuit. The buffer's offset moves VC and the outputs by 0.25%
 per mV. A lane that needs its bias within a few percent must trim it or calibrate against it.
 
 Notes on the tables:

@@ -268,6 +268,65 @@ and to the extracted figures.
   gain is 81.2 dB. Only the source halves are split, into 1.2 um fingers, and every unit of the
   mirror family is drawn alike so that the second stage still repeats the mirror's unit.
 
+Random offset of the amplifier (gd_ea, tools/offset_shares.py)
+---------------------------------------------------------------
+
+The amplifier's random offset was 0.975 mV sigma (200 seeds of our own deck of gd_ea alone
+into the pass pair, schematic), and the network turns 1 mV into 7.25% of output current.
+``make offset`` and the same deck put most of it in the load's source halves (0.82 mV), then
+in the pair's source halves (0.32 mV). The amplifier now has 0.37 mV. These are the failures
+met on the way.
+
+- One sample. ``signoff sim ... --samples 1`` is refused (it takes 0, or 2 and more), so
+  ``make offset`` asks for two samples and reads the deck and cells of the first.
+- Sum of the shares. The first check held the whole within a factor of 1.5 of the root sum of
+  squares of the shares. Every group runs on the same seeds, so their sigmas rise and fall
+  together, and after the resizing 30 seeds gave 2.89% for the shares against 1.89% for the
+  whole. The band is now three standard errors of a sigma from that many samples (1.75 at
+  30 seeds).
+- Mismatch in the ea bench. ``signoff sim ... ea --samples 100`` lost 8 of its samples,
+  because the bench stops when the pass current is more than 10% off 12 uA, which an offset
+  of 1.4 mV does. The amplifier's own offset was taken from our deck without that check.
+- Second stage on the load's unit. A load three times longer, with the second stage still
+  three copies of the load's unit, put so much gate area on first that the amplifier's
+  unity-gain frequency fell from 40 MHz to 14 MHz (own deck, tt). The second stage now has a
+  short unit of its own: MN3 is three copies of MR1, which sets its load current, so first
+  sits at mirror's voltage at balance whatever the load's size.
+- Current of the short unit. A 3 um unit with the load's W/L carried 10.5 uA at tt and 5.1 uA
+  at ss_cold in the second stage, against 15 uA and 10 uA with the load's own unit, because
+  the short device's threshold is about 40 mV higher. MR1 now has twice the load's W/L, which
+  gives about 21, 10 and 36 uA at tt, ss_cold and ff_hot (own deck, schematic).
+- Load overdrive. A 2.4u/9u load left the pair 0.07 V of Vsd and 42 dB of gain at ff_hot.
+  The load's W/L is now 0.53, which leaves the pair 0.22 V there.
+- Degenerated load. 20 kohm under each load source brought the offset to 0.60 mV without more
+  gate area, but took the same headroom: 55 dB of gain at ff_hot. Twice the tail current,
+  with twice the Miller capacitor, gave 0.905 mV only, because the pair leaves weak inversion
+  and the load's gm rises with the current. Neither was kept.
+- Pair capacitance in low range. The pair's gate loads C through the network's 6.7 kohm in low
+  range. An 80u/2u and 160u/1u pair alone took pm_ea_lo from 81.7 to 63.9 degrees at tt, and
+  0.3 pF on INP costs 6.5 degrees (loop bench, schematic). The pair is now 60u/1.5u and
+  120u/0.75u, 180 um of width a side against 120 um, which keeps the W/L for weak inversion.
+  The same capacitance on VC took pm_fvf_hi from 83 to 70 degrees at tt (core extracted).
+- Mirror pole. The longer load puts a pole-zero pair near the low range's 5 MHz crossover.
+  With the 9 um load and the old 25 kohm the low-range margin fell to 57 to 61 degrees. A
+  larger nulling resistor moves the left-half-plane zero down and gives the phase back:
+  52 kohm gives 72.5 to 75.9 degrees with the core extracted. 70 kohm raised the low range's
+  crossover and left 15 degrees at ss_cold. A 1.09 pF Miller capacitor also gave the margin
+  back, but settle_hi then took 1.9 us at ss_cold.
+- Ripple at ss_cold. The short unit runs the second stage at 0.12 V of overdrive at ss_cold,
+  against 0.14 V before, and ripple_hi there rose from 0.16% to 0.29% (core extracted). The
+  row's limit is 2%, so we kept it.
+- RZ under CC. Drawn as nine 44 um segments, RZ was wider than CC, so the TopMetal1 strap from
+  its last head missed the plate. LVS found zero split in two and DRC a TM1.b space. RZ is
+  now seven 57 um segments, as wide as before.
+- Load row. With the 12 um load, the source-half row, which also held MR1, MN3 and MK, grew to
+  100 um and pushed CC and RZ out. The second stage's source halves and MK moved to the
+  drain-half row.
+- Drain-half fingers. The load's drain halves (19.2 um) and MN3's (38.4 um) are drawn as
+  9.6 um and 6.4 um fingers, so that the drain-half row keeps its tie within the LU.b
+  distance. The schematic gives the same finger counts (ng = 2 and 6), so that the extracted
+  gain follows it.
+
 Real-number model and its bench (model/goalder_model.sv, tools/model_bench.py)
 ------------------------------------------------------------------------------
 

@@ -46,8 +46,10 @@ Findings on the plan
      - Second stage in strong inversion. The first cut reached 0.22 V of overdrive at tt and
        0.16 V at ss_cold (amplifier block deck on the schematic, outside CI). The FR2 amplifier
        has 0.20 V at tt and 0.14 V at ss_cold (Vgs - Vth of MN3S at the ea bench's operating
-       point, schematic).
-     - ``ripple`` rows at ss_cold (0.16% and 0.35% with the core extracted).
+       point, schematic), and the amplifier with the halved offset 0.21 V and 0.12 V (our own
+       deck of gd_ea into the pass pair, schematic).
+     - ``ripple`` rows at ss_cold (0.29% and 0.38% with the core extracted, signoff run of
+       commit 3051c3e, against 0.16% and 0.35% before).
    * - DR5
      - G moves 240 mV over the supply range. At 66 dB the input error changes by 60 to 120 uV,
        0.44% to 0.87% of output current.
@@ -163,13 +165,15 @@ README (lock corners, gd_tnet and gd_ea extracted, the other blocks schematic) a
        budgets rest.
      - thin margin on the gain rows
      - Self-cascode input pair and mirror load, and a second stage made of the mirror's own
-       unit, so its systematic offset stays small. The folded cascode that was tried gave the
+       unit, so its systematic offset stays small. Since the random offset was halved, the
+       second stage repeats a short unit of its own (MR1), which sets its load current, so the
+       long load does not load its input (doc/design_failures.rst, random offset). The folded cascode that was tried gave the
        gain but 0.2 mV to 0.4 mV of offset at ff_hot. At ss_cold the tail keeps only 15 mV of
        Vds above saturation (ea bench operating point, schematic), and the gain there is still
        91 dB.
-     - loop: at least 79.1 dB at every corner (ff_hot low range) and 78.7 dB at every crossing
-       (fast, hot, 1.08 V). gd_ea alone, extracted, into the pass pair: 81.2 dB at ff_hot
-       (signoff/gd_ea.toml).
+     - loop: at least 75.0 dB at every corner (ff_hot low range, core extracted, signoff run
+       of commit 3051c3e) and 75.7 dB at every crossing (fast, hot, 1.08 V, loop bench of the same commit). gd_ea alone, extracted,
+       into the pass pair: 77.6 dB at ff_hot (signoff/gd_ea.toml).
    * - FR3
      - range_ratio -1.2% at ss_cold, and the mirror alone +1.29% in low range at ff_hot with
        an ideal input.
@@ -186,10 +190,11 @@ README (lock corners, gd_tnet and gd_ea extracted, the other blocks schematic) a
    * - FR4
      - settle_hi 1.65 us at ss_cold on the schematic, before the drawn core adds capacitance.
      - thin margin on the settle rows
-     - Miller capacitor 0.73 pF (was 1.35 pF) with 25 kohm, made possible by the smaller second
-       stage, whose higher second pole keeps the margin.
-     - startup with the core extracted: settle_hi 0.94, 1.26 and 0.85 us, settle_lo 0.89, 1.20
-       and 0.81 us at tt, ss_cold and ff_hot.
+     - Miller capacitor 0.73 pF (was 1.35 pF), made possible by the smaller second stage, whose
+       higher second pole keeps the margin. The nulling resistor went from 25 kohm to 52 kohm
+       with the longer load of the halved offset.
+     - startup with the core extracted (signoff run of commit 3051c3e): settle_hi 1.03, 1.40
+       and 0.90 us, settle_lo 1.04, 1.48 and 0.77 us at tt, ss_cold and ff_hot.
    * - FR5
      - gd_ea.sch was a grid of devices joined by labels, written by tools/mksch.py from a
        device list.

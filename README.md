@@ -57,10 +57,10 @@ net to the force and sense pins of gd_fvf and gd_rsw.
 
 ## Results
 
-The tables below are printed by `tools/results_table.py` from the values of one CI run
-(`.ci/run` on a fresh clone of commit 0fa54ab, 2026-12-25, with an empty HOME). All four
-configurations ended in SIGNOFF PASS, `signoff/pending` was empty, and the run took 270 s. Each
-row names the bench that made it. In the view column, "core extracted" means that the
+The tables below are printed by `tools/results_table.py` from `signoff run -j 2` of each of the
+four configurations on commit 3051c3e, whose circuit has the amplifier with the halved random
+offset (in its worktree, not a fresh clone, and without `.ci/run`). All four ended in SIGNOFF
+PASS and `signoff/pending` was empty. Each row names the bench that made it. In the view column, "core extracted" means that the
 whole-circuit bench simulated gd_tnet and gd_ea as extracted by signoff and the other blocks
 from their schematics (signoff labels these rows "met on the schematic" because five blocks
 have no layout). The model rows compare the real-number model with the same whole circuit at
@@ -69,31 +69,31 @@ sigma; doc/crossings.rst has the 300-sample run and the crossings between the co
 
 | row | bench | limit | tt | ss_cold | ff_hot | unit | view |
 |---|---|---|---|---|---|---|---|
-| iout_hi_typ | dc | ≥ 11.76 and ≤ 12.24 | 12.01 |  |  | uA | core extracted |
-| iout_lo_typ | dc | ≥ 2.0188 and ≤ 2.1012 | 2.0593 |  |  | uA | core extracted |
-| iout_hi | dc | ≥ 10.2 and ≤ 13.8 | 12.01 | 11.001 | 13.163 | uA | core extracted |
-| iout_lo | dc | ≥ 1.751 and ≤ 2.369 | 2.0593 | 1.8901 | 2.2478 | uA | core extracted |
-| range_ratio | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8321 | 5.8199 | 5.856 |  | core extracted |
-| ea_gain_hi | loop | ≥ 66 | 88.304 | 91.385 | 81.176 | dB | core extracted |
-| ea_gain_lo | loop | ≥ 66 | 88.207 | 92.034 | 79.148 | dB | core extracted |
-| ea_offset_hi | dc | ≤ 0.25 | 0.006761 | 0.0044485 | 0.018009 | mV | core extracted |
-| ea_offset_lo | dc | ≤ 0.25 | 1.7468e-05 | 0.00046382 | 0.0021165 | mV | core extracted |
-| ripple_hi | ripple | ≤ 2 | 0.04359 | 0.15881 | 0.003818 | % | core extracted |
-| ripple_lo | ripple | ≤ 2 | 0.14292 | 0.34739 | 0.068055 | % | core extracted |
-| out_match | match | ≤ 1, sigma | 0.41701 |  |  | % | core extracted |
-| pm_ea_hi | loop | ≥ 55 | 90.111 | 91.441 | 87.145 | deg | core extracted |
-| pm_ea_lo | loop | ≥ 55 | 78.873 | 80.903 | 75.013 | deg | core extracted |
-| pm_fvf_hi | loop | ≥ 55 | 83.098 | 78.499 | 95.626 | deg | core extracted |
-| pm_fvf_lo | loop | ≥ 55 | 84.99 | 81.081 | 94.217 | deg | core extracted |
-| settle_hi | startup | ≤ 2 | 0.9401 | 1.2605 | 0.84842 | us | core extracted |
-| settle_lo | startup | ≤ 2 | 0.8851 | 1.1955 | 0.81342 | us | core extracted |
-| bias_start_en | startup | ≤ 2 | 0.18099 | 0.26805 | 0.14697 | us | core extracted |
-| ramp_settle | startup | ≤ 2 | 0.1925 | 0.2125 | 0.1975 | us | core extracted |
-| line_hi | line | ≤ 1 | 0.12557 | 0.15827 | 0.24101 | % | core extracted |
-| line_lo | line | ≤ 1 | 0.020493 | 0.028887 | 0.27854 | % | core extracted |
-| idd_hi_typ | dc | ≤ 300 | 223.18 |  |  | uA | core extracted |
-| model_hi | model | ≤ 2 | 0.019623 | 0.10757 | 0.080294 | % | model against core extracted |
-| model_lo | model | ≤ 2 | 0.032058 | 0.021789 | 0.35303 | % | model against core extracted |
+| iout_hi_typ | dc | ≥ 11.76 and ≤ 12.24 | 12.013 |  |  | uA | core extracted |
+| iout_lo_typ | dc | ≥ 2.0188 and ≤ 2.1012 | 2.0596 |  |  | uA | core extracted |
+| iout_hi | dc | ≥ 10.2 and ≤ 13.8 | 12.013 | 11.001 | 13.176 | uA | core extracted |
+| iout_lo | dc | ≥ 1.751 and ≤ 2.369 | 2.0596 | 1.8902 | 2.2517 | uA | core extracted |
+| range_ratio | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8326 | 5.82 | 5.8517 |  | core extracted |
+| ea_gain_hi | loop | ≥ 66 | 89.756 | 91.947 | 77.672 | dB | core extracted |
+| ea_gain_lo | loop | ≥ 66 | 89.844 | 92.95 | 75.011 | dB | core extracted |
+| ea_offset_hi | dc | ≤ 0.25 | 0.0034603 | 0.0037922 | 0.0042993 | mV | core extracted |
+| ea_offset_lo | dc | ≤ 0.25 | 0.0022167 | 0.00012662 | 0.026451 | mV | core extracted |
+| ripple_hi | ripple | ≤ 2 | 0.10466 | 0.29052 | 0.041918 | % | core extracted |
+| ripple_lo | ripple | ≤ 2 | 0.15509 | 0.37962 | 0.081787 | % | core extracted |
+| out_match | match | ≤ 1, sigma | 0.40131 |  |  | % | core extracted |
+| pm_ea_hi | loop | ≥ 55 | 90.133 | 91.742 | 85.449 | deg | core extracted |
+| pm_ea_lo | loop | ≥ 55 | 75.867 | 75.453 | 72.54 | deg | core extracted |
+| pm_fvf_hi | loop | ≥ 55 | 69.56 | 72.766 | 75.471 | deg | core extracted |
+| pm_fvf_lo | loop | ≥ 55 | 82.352 | 79.824 | 88.063 | deg | core extracted |
+| settle_hi | startup | ≤ 2 | 1.0324 | 1.4026 | 0.89625 | us | core extracted |
+| settle_lo | startup | ≤ 2 | 1.0374 | 1.4776 | 0.77125 | us | core extracted |
+| bias_start_en | startup | ≤ 2 | 0.18261 | 0.26807 | 0.14768 | us | core extracted |
+| ramp_settle | startup | ≤ 2 | 0.1975 | 0.2325 | 0.1925 | us | core extracted |
+| line_hi | line | ≤ 1 | 0.12387 | 0.15844 | 0.23902 | % | core extracted |
+| line_lo | line | ≤ 1 | 0.02117 | 0.028939 | 0.26363 | % | core extracted |
+| idd_hi_typ | dc | ≤ 300 | 232.4 |  |  | uA | core extracted |
+| model_hi | model | ≤ 2 | 0.01983 | 0.10742 | 0.082432 | % | model against core extracted |
+| model_lo | model | ≤ 2 | 0.033696 | 0.022686 | 0.35128 | % | model against core extracted |
 | ctrl_bench | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
 | ctrl_reset | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
 | flow_drc | flow | ≤ 0 | 0 |  |  |  | routed controller |
@@ -101,15 +101,16 @@ sigma; doc/crossings.rst has the 300-sample run and the crossings between the co
 | flow_hold_slow | flow | ≥ 0 | 0.4541 |  |  | ns | routed controller |
 | flow_setup_fast | flow | ≥ 0 | 1.8881 |  |  | ns | routed controller |
 | flow_hold_fast | flow | ≥ 0 | 0.1617 |  |  | ns | routed controller |
-| compliance | compliance | ≤ 2 (stretch) |  | 0.48126 |  | % | core extracted |
-| ratio_sigma | match | ≤ 3 (stretch), sigma | 0.80277 |  |  | % | core extracted |
-| range_settle_down | rangestep | ≤ 2 | 0.38387 | 0.38908 | 0.43959 | us | core extracted |
-| range_settle_up | rangestep | ≤ 2 | 0.48305 | 0.53043 | 0.50001 | us | core extracted |
-| ready_after_settle_hi | dc | ≥ 0 | 0.99791 | 0.67792 | 1.09 | us | core extracted |
-| ready_after_settle_lo | dc | ≥ 0 | 1.0538 | 0.74099 | 1.1279 | us | core extracted |
+| compliance | compliance | ≤ 2 (stretch) |  | 0.48129 |  | % | core extracted |
+| ratio_sigma | match | ≤ 3 (stretch), sigma | 0.88098 |  |  | % | core extracted |
+| abs_sigma | match | ≤ 4, sigma | 3.0186 |  |  | % | core extracted |
+| range_settle_down | rangestep | ≤ 2 | 0.41486 | 0.43348 | 0.4513 | us | core extracted |
+| range_settle_up | rangestep | ≤ 2 | 0.51327 | 0.57208 | 0.51571 | us | core extracted |
+| ready_after_settle_hi | dc | ≥ 0 | 0.90791 | 0.53382 | 1.0438 | us | core extracted |
+| ready_after_settle_lo | dc | ≥ 0 | 0.89791 | 0.46188 | 1.1679 | us | core extracted |
 | lu_b_tnet | rules | ≤ 20 | 0 |  |  | um | layout (GDS) |
 | wide_space_tnet | rules | ≥ 0 | 0.12 |  |  | um | layout (GDS) |
-| lu_b_ea | rules | ≤ 20 | 13.85 |  |  | um | layout (GDS) |
+| lu_b_ea | rules | ≤ 20 | 14.32 |  |  | um | layout (GDS) |
 | wide_space_ea | rules | ≥ 0 | 0.265 |  |  | um | layout (GDS) |
 
 range_settle_down and range_settle_up are our own rows (RANGE stepped with the outputs
@@ -119,8 +120,11 @@ reaching 1% of its settled value to READY rising, with gd_ctrl co-simulated in t
 distance and wide-metal spacing margin). lu_b_tnet reads 0 because gd_tnet has no N+ active
 outside an n-well; the rules bench prints the number of such areas beside each distance (0 in
 gd_tnet, 13 in gd_ea, `signoff sim signoff/goalder.toml rules --corner tt` on commit ef42ed8).
-The controller rows run once in RTL simulation and the
-flow rows once, on the routed controller at the kit's slow and fast corners.
+abs_sigma is our own too: the sigma of the untrimmed high-range current's error from 12 uA over
+30 mismatch samples, which the network's coming trim must cover four times over. doc/crossings.rst
+has its 300-sample run and the share of each device group (`make offset`). The controller rows
+run once in RTL simulation and the flow rows once, on the routed controller at the kit's slow
+and fast corners.
 
 The passives crossing (slow transistors with bcs resistors and capacitors, -40 C, 1.08 V) has
 its own configuration, signoff/passives.toml, because a corner in signoff/goalder.toml would run
@@ -128,8 +132,8 @@ every locked row there:
 
 | row | bench | limit | ss_bcs_cold | unit | view |
 |---|---|---|---|---|---|
-| range_ratio_bcs | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8167 |  | core extracted |
-| line_hi_bcs | line | ≤ 1 | 0.20047 | % | core extracted |
+| range_ratio_bcs | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8169 |  | core extracted |
+| line_hi_bcs | line | ≤ 1 | 0.20061 | % | core extracted |
 
 The two drawn cells are signed off alone, each with DRC, LVS and extraction, in
 signoff/gd_tnet.toml and signoff/gd_ea.toml (both SIGNOFF PASS in that run):
@@ -140,9 +144,9 @@ signoff/gd_tnet.toml and signoff/gd_ea.toml (both SIGNOFF PASS in that run):
 
 | row | bench | limit | tt | ss_cold | ff_hot | unit | view |
 |---|---|---|---|---|---|---|---|
-| ea_gain | ea | ≥ 66 | 88.301 | 91.293 | 81.153 | dB | extracted |
+| ea_gain | ea | ≥ 66 | 89.754 | 91.834 | 77.649 | dB | extracted |
 
-gd_tnet is 1291.4 um2 with 92.1 fF of extracted wiring, and gd_ea 10064 um2 with 552.3 fF. The
+gd_tnet is 1291.4 um2 with 92.1 fF of extracted wiring, and gd_ea 12240 um2 with 794.6 fF. The
 ea bench loads the amplifier with the pass pair at 12 uA.
 
 The block benches print figures without a row (`make blocks`, run on commit f8c0ad1, whose
@@ -240,14 +244,14 @@ sees, so each figure below applies from the start of the count:
 
 | figure | bench | worst | at | cycles at 50 MHz | margin at 50 MHz | margin at 25 MHz |
 |---|---|---|---|---|---|---|
-| settle_hi | startup | 1.261 us | ss_cold | 64 | 0.66 us | 2.58 us |
-| settle_lo | startup | 1.196 us | ss_cold | 60 | 0.72 us | 2.64 us |
-| range_settle_down | rangestep | 0.543 us | x_ff_wcs_hot | 28 | 1.38 us | 3.30 us |
-| range_settle_up | rangestep | 0.672 us | x_ff_wcs_hot | 34 | 1.25 us | 3.17 us |
+| settle_hi | startup | 1.403 us | ss_cold | 71 | 0.52 us | 2.44 us |
+| settle_lo | startup | 1.478 us | ss_cold | 74 | 0.44 us | 2.36 us |
+| range_settle_down | rangestep | 0.580 us | x_ff_wcs_hot | 29 | 1.34 us | 3.26 us |
+| range_settle_up | rangestep | 0.716 us | x_ff_wcs_hot | 36 | 1.20 us | 3.12 us |
 | count | | | | 96 | 1.92 us | 3.84 us |
 
 The corner figures are those of the results table and the crossing figures those of
-doc/crossings.rst. The cycles are each figure's worst rounded up to whole cycles, and the margins
+doc/crossings.rst, both of commit 3051c3e. The cycles are each figure's worst rounded up to whole cycles, and the margins
 the count's time less the worst figure.
 
 The controller is checked by two benches and a planted fault:
@@ -286,15 +290,16 @@ after EN was low.
 
 With the controller in the loop the dc bench gives, with the core extracted (`signoff sim
 signoff/goalder.toml dc --corner X`, and signoff/crossings/crossings.toml for the crossings,
-with the circuit and deck of commit 9904b7e):
+on commit 3051c3e; the corners are those of the results table):
 
 | figure | tt | ss_cold | ff_hot | x_slow_cold | x_fast_hot_low | x_ss_bcs_cold | x_ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
-| ready_margin_hi_us | 0.998 | 0.678 | 1.090 | 0.790 | 1.048 | 0.894 | 0.848 |
-| ready_margin_lo_us | 1.054 | 0.741 | 1.128 | 0.831 | 1.098 | 0.884 | 0.970 |
+| ready_margin_hi_us | 0.908 | 0.534 | 1.044 | 0.660 | 1.011 | 0.770 | 0.770 |
+| ready_margin_lo_us | 0.898 | 0.462 | 1.168 | 0.524 | 1.151 | 0.648 | 0.894 |
 
-Every other figure of the dc bench stays within 0.05% of the results table at the three corners,
-and the amplifier offsets within 0.1 uV, which moves the output current by under 0.001%.
+When the controller first joined the dc bench (commit 9904b7e), every other figure of that bench
+stayed within 0.05% of the figures without it at the three corners, and the amplifier offsets
+within 0.1 uV, which moves the output current by under 0.001%.
 
 ## Commands
 
@@ -304,6 +309,11 @@ project's own tests and then `signoff run` on every configuration in signoff/, a
 open items and the wall time. CI runs `make test` through `.ci/run`. `make blocks` runs the
 block benches (tnet, fvf, mirror, ea) at the three corners. `make crossings` and `make mismatch`
 run outside CI, between and beyond the corners and with 300 mismatch samples (doc/crossings.rst).
+`make offset`, also outside CI, reruns one schematic sample of the match bench with the
+mismatch of one device group at a time and prints each group's share of the high-range
+current's spread (tools/offset_shares.py, about 15 minutes on 2 jobs). `make layout` builds the
+drawn core, and `$PYTHON_EXE tools/layout_png.py` draws layout/gd_ea.png and layout/gd_tnet.png
+from it.
 `tools/ctrl_bench.sh` runs the controller's reset test and bench alone, and `make cosim` compiles
 the co-simulation that the dc bench loads. `make model` runs the real-number model alone and
 `make flow` the controller's OpenROAD flow. `make datasheet` runs the datasheet's benches with
@@ -378,7 +388,7 @@ the fast corner, on the settling count's own feedback.
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | model/ | the real-number model and its committed slow-corner parameters |
 | signoff/ | the sign-off configurations, the locked limits and the open items; the crossings and datasheet configurations run outside CI |
-| tools/ | the model and controller benches, the flow figures, the loop-copy comparison, the drawn-core rule measurement, the layout pictures, the results tables and the datasheet's tables and plots |
+| tools/ | the model and controller benches, the flow figures, the loop-copy comparison, the drawn-core rule measurement, the mismatch shares, the layout pictures, the results tables and the datasheet's tables and plots |
 | tests/ | known-answer tests of the bench measurements and tools; planted faults |
 | doc/ | datasheet and its plots, design review, design-failure notes, crossing and mismatch results |
 
