@@ -172,7 +172,96 @@ net to the force and sense pins of gd_fvf and gd_rsw.
 | TRIM0 to TRIM6 | input | trim code, TRIM6 the most significant bit; 1000000 (64) leaves the network untrimmed |
 | IOUT1 to IOUT4 | output | sink currents into the lanes' diode-connected PMOS inputs |
 
-TRIM_SECTION_PLACEHOLDER
+## Trim
+
+The A-VC shunt of gd_tnet is a trim bank: a fixed 5/3 R_u in parallel with seven branches whose
+far ends (T6 to T0) gd_trim switches onto A. The branches are binary in conductance, 0.4 / R_u
+for TRIM6 down to 1/160 of that of a unit for TRIM0, so the code sets the shunt's conductance and
+both transresistances:
+
+```
+G(code) = 0.6 + code / 160          (per R_u)
+R_T,hi  = 8 (1 + 2 G) R_u
+R_T,lo  = 4 (24 G + 11) R_u
+```
+
+The middle code 64 (TRIM6 alone high) gives G = 1 / R_u, the network of the specification, and
+every locked row is held there, with the switch in place. A code linear in conductance keeps
+the steps within a factor of two of each other, from 0.33% at code 127 to 0.57% at code 0. One
+code trims both ranges: the network's own range ratio moves by -1.04% at code 0 and +0.60% at
+code 127, and the ratio rows hold at both ends.
+
+| code | TRIM6..TRIM0 | G (1/R_u) | t = 1/G | R_T,hi | current against code 64 |
+|---|---|---|---|---|---|
+| 0 | 0000000 | 0.600 | 1.667 | 17.6 R_u | x1.364 |
+| 64 | 1000000 | 1.000 | 1.000 | 24.0 R_u | x1 |
+| 127 | 1111111 | 1.394 | 0.717 | 30.3 R_u | x0.792 |
+
+TRIM6, TRIM5 and the fixed part are whole units of gd_tnet's common-centroid array (4, 8 and 4
+units). TRIM4 to TRIM0 are chains of 1, 2, 4, 8 and 16 rppd strips of 10 R_u (0.5u x 27.05u) in a
+strip array of their own, so a strip's weight error moves only its own bit, and the heads scale
+with the weight. gd_tnet grew from 1291.4 um2 to 6774 um2 with the trim, and its extracted
+wiring from 92.1 fF to 335.7 fF (`signoff run signoff/gd_tnet.toml` on commit d143d89). The
+switches are NMOS at the A end of each branch, where they have 70 mV more gate drive than at VC,
+each sized with its branch (80u/0.13u for TRIM6 down to 1.25u/0.13u) and driven to the rails by
+two inverters. Each is in series with its own branch and is budgeted, not excluded (trimsw
+bench, gd_trim on its schematic):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| TRIM6 switch on-resistance, ohm | 14.9 | 32.0 | 12.2 |
+| TRIM0 switch on-resistance, ohm | 1242 | 3209 | 913 |
+| largest on-resistance over its branch's resistance, % | 0.56 | 1.45 | 0.41 |
+| leakage of the seven open switches, nA | 0.005 | 0.0005 | 0.23 |
+
+The trim is searched at 27 C and 1.2 V in high range, by the trim bench (benches/trim.cir). It
+runs one instance at the corner's process and resistor corner, finds the code by successive
+approximation, most significant bit first, and keeps the code nearest 12.00 uA of the last
+step's two. It then checks that the chosen code's neighbours bracket 12.00 uA and measures both
+ranges with that code at the corner's own temperature and supply. Every evaluation is a 3 us
+transient after enable, averaged over its last 0.5 us, because an operating point can settle in
+a false state of the self-biased loops. An evaluation fails its checks where the pass current
+(read across the 4-unit arm into the sensed node) is off 0.4 V / R_T(code) by more than 40%,
+where VC is off VREF by more than 10 mV or has moved more than 1 mV at 27 C from the first
+evaluation, or where G is within 0.2 V of VDD. A failed check or a missing bracket withholds
+every error figure, so its rows fail. With trim_sweep = 1 the same bench runs codes 0, 127 and
+both sides of every carry instead, and prints the steps and the reach. To run the search or the
+sweep alone:
+
+```
+signoff sim signoff/goalder.toml trim --corner tt
+signoff sim signoff/goalder.toml trim --corner ff_hot --at trim_sweep=1 --at temp=27
+```
+
+The reach is the largest untrimmed sigma whose four-sigma dies the end codes still bring to
+12.00 uA at 27 C and 1.2 V: the smaller of (1 - 12 uA / I(0)) / 4 and (12 uA / I(127) - 1) / 4.
+Run at each corner's process and resistor corner, it covers the rppd corners (234 to 286
+ohm/sq) times four sigma. The falling side at ff_hot (bcs resistors, +11% of current) binds it,
+because a code binary in conductance and centred on G = 1 reaches further up than down; a
+wider code would move the range ratio at code 0 beyond its row at ss_cold. The row trim_reach
+and the untrimmed spread abs_sigma share one limit, 3.3%.
+
+The untrimmed spread comes almost wholly from the amplifier's random offset, which the network
+turns into current at 7.25% per mV. `make offset` reruns the match bench with the mismatch of one
+device group at a time (schematic, seeds 1 to 30, tools/offset_shares.py), before the amplifier
+was resized (commit 1211b3f) and after (commit 3051c3e):
+
+| group | sigma before, % | after, % |
+|---|---|---|
+| amplifier input pair | 3.45 | 2.32 |
+| amplifier NMOS load | 4.71 | 1.26 |
+| rest of the amplifier | 0.06 | 0.04 |
+| pass against copies (gd_pass) | 0.85 | 0.85 |
+| output mirror | 0.29 | 0.29 |
+| buffer (gd_fvf) | 0.63 | 0.63 |
+| network (gd_tnet) | 0.38 | 0.38 |
+| every device | 4.90 | 1.89 |
+
+The amplifier alone (its own deck over 200 seeds, schematic) went from 0.975 mV to 0.368 mV of
+input-referred offset. The load's source halves are now 6.4u/12u (offset falling as 1/L), the
+pair 2.25 times larger at the same W/L, and the second stage a copy of its own short unit so that
+the amplifier keeps its speed. Over 300 samples the untrimmed high-range sigma fell from 7.0%
+to 2.59%.
 
 ## Real-number model
 
