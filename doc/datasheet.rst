@@ -5,8 +5,11 @@ Goalder is a bias-current generator for the CDR and driver lanes of an optical-l
 transceiver on IHP SG13G2. It sinks four matched currents of 12 uA, or 2.06 uA in its low
 range, from a 1.2 V supply. A 0.4 V reference is held across an rppd T-network transresistor
 (33.3 kohm in high range, 194 kohm in low range), and the current through it is copied by a
-cascoded PMOS pass device and a cascoded four-output NMOS mirror. No trim is applied, so every
-figure below is untrimmed.
+cascoded PMOS pass device and a cascoded four-output NMOS mirror. The network's shunt arms
+return to VC, which gd_fvf holds at VREF: a flipped voltage follower whose follower device is
+replaced by an amplifier pair (a folded PMOS pair). The first shunt is a 7-bit trim bank; every
+figure below is taken at its middle code 64 (TRIM6 alone high), which leaves the network as the
+specification draws it, so every figure is untrimmed.
 
 The controller gd_ctrl takes the enable and range pins through two-flop synchronisers, drives
 the analog circuit and raises READY once the outputs have settled after the last change. A
@@ -31,6 +34,10 @@ Pins
      - analog
      - input
      - 0.4 V reference, gate load only
+   * - TRIM0 to TRIM6
+     - analog
+     - input
+     - trim code, binary, TRIM6 the most significant; 64 leaves the network untrimmed
    * - IOUT1 to IOUT4
      - analog
      - output

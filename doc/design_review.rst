@@ -288,7 +288,7 @@ are listed with the step that covers them.
      - naming
      - gd_fvf is a flipped voltage follower whose follower device is replaced by an amplifier
        pair (a folded PMOS pair), as the README and datasheet now say.
-     - README, Principle.
+     - README, first paragraphs; datasheet, introduction.
    * - T1
      - A Kelvin tap on the first shunt cannot trim, because INN and gd_fvf's sense are one net
        and the B-VC shunt's top moves with the tap. High-value parallel branches cannot give the

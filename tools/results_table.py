@@ -49,7 +49,21 @@ def number(text):
     return f"{value:.5g}"
 
 
-def read_values(path):
+def margin(value, row):
+    """Distance of a value inside its row's nearer limit (negative outside it)."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides) if sides else 0.0
+
+
+def read_values(path, limits=None):
+    """Each row's value at each corner. Where a row has several values at one corner (one for
+    each of its at= settings, for example both extreme trim codes), the one nearest its limit
+    stands for that corner."""
+    limits = limits or {}
     if not path.is_file():
         raise SystemExit(f"results_table: no {path}; run signoff run first")
     values = {}
@@ -60,8 +74,14 @@ def read_values(path):
             raise SystemExit(f"results_table: {path} lacks the columns {sorted(missing)}")
         for record in reader:
             corner = record["where"].split(",")[0].split()[0]
-            values.setdefault(record["row"], {})[corner] = (number(record["value"]), record["unit"])
-    return values
+            value = float(record["value"])
+            row = limits.get(record["row"], {})
+            held = values.setdefault(record["row"], {}).get(corner)
+            if held is not None and margin(held[0], row) <= margin(value, row):
+                continue
+            values[record["row"]][corner] = (value, record["unit"])
+    return {name: {corner: (number(value), unit) for corner, (value, unit) in by_corner.items()}
+            for name, by_corner in values.items()}
 
 
 def pending_keys():
@@ -88,7 +108,7 @@ def view(row, drawn, cells):
 
 def table(name, root):
     rows, drawn, cells = load_rows(pathlib.Path("signoff") / f"{name}.toml")
-    values = read_values(root / name / "spec" / "values.csv")
+    values = read_values(root / name / "spec" / "values.csv", {row["name"]: row for row in rows})
     corners = list(LOCK_CORNERS)
     for row in rows:
         for corner in row.get("corners", []):

@@ -36,43 +36,46 @@ specification draws it.
 
 ## Results
 
-The tables below are printed by `tools/results_table.py` from `signoff run -j 2` of each of the
-four configurations on commit 3051c3e, whose circuit has the amplifier with the halved random
-offset (in its worktree, not a fresh clone, and without `.ci/run`). All four ended in SIGNOFF
-PASS and `signoff/pending` was empty. Each row names the bench that made it. In the view column, "core extracted" means that the
-whole-circuit bench simulated gd_tnet and gd_ea as extracted by signoff and the other blocks
-from their schematics (signoff labels these rows "met on the schematic" because five blocks
-have no layout). The model rows compare the real-number model with the same whole circuit at
-each corner. The match bench runs 30 mismatch samples at tt with a fixed seed and gives a
-sigma; doc/crossings.rst has the 300-sample run and the crossings between the corners.
+The tables below are printed by `tools/results_table.py` from the fresh-clone `.ci/run` of
+commit 6cece59 (an empty HOME, `make test`, 1241 s of wall time on 8 cores), whose circuit has
+the 7-bit trim and the amplifier with the halved random offset. All four configurations ended
+in SIGNOFF PASS and `signoff/pending` was empty. Each row names the bench that made it. In the
+view column, "core extracted" means that the whole-circuit bench simulated gd_tnet and gd_ea as
+extracted by signoff and the other blocks from their schematics (signoff labels these rows "met
+on the schematic" because five blocks and gd_trim have no layout). Every row but the trim rows
+runs at the middle trim code 64, which leaves the network untrimmed. Where a row runs at both
+extreme codes (the rows ending in _ends), each corner shows the value nearer its limit. The
+model rows compare the real-number model with the same whole circuit at each corner. The match
+bench runs 30 mismatch samples at tt with a fixed seed and gives a sigma; doc/crossings.rst has
+the 300-sample run and the crossings between the corners.
 
 | row | bench | limit | tt | ss_cold | ff_hot | unit | view |
 |---|---|---|---|---|---|---|---|
-| iout_hi_typ | dc | ≥ 11.76 and ≤ 12.24 | 12.013 |  |  | uA | core extracted |
-| iout_lo_typ | dc | ≥ 2.0188 and ≤ 2.1012 | 2.0596 |  |  | uA | core extracted |
-| iout_hi | dc | ≥ 10.2 and ≤ 13.8 | 12.013 | 11.001 | 13.176 | uA | core extracted |
-| iout_lo | dc | ≥ 1.751 and ≤ 2.369 | 2.0596 | 1.8902 | 2.2517 | uA | core extracted |
-| range_ratio | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8326 | 5.82 | 5.8517 |  | core extracted |
-| ea_gain_hi | loop | ≥ 66 | 89.756 | 91.947 | 77.672 | dB | core extracted |
-| ea_gain_lo | loop | ≥ 66 | 89.844 | 92.95 | 75.011 | dB | core extracted |
-| ea_offset_hi | dc | ≤ 0.25 | 0.0034603 | 0.0037922 | 0.0042993 | mV | core extracted |
-| ea_offset_lo | dc | ≤ 0.25 | 0.0022167 | 0.00012662 | 0.026451 | mV | core extracted |
-| ripple_hi | ripple | ≤ 2 | 0.10466 | 0.29052 | 0.041918 | % | core extracted |
-| ripple_lo | ripple | ≤ 2 | 0.15509 | 0.37962 | 0.081787 | % | core extracted |
-| out_match | match | ≤ 1, sigma | 0.40131 |  |  | % | core extracted |
-| pm_ea_hi | loop | ≥ 55 | 90.133 | 91.742 | 85.449 | deg | core extracted |
-| pm_ea_lo | loop | ≥ 55 | 75.867 | 75.453 | 72.54 | deg | core extracted |
-| pm_fvf_hi | loop | ≥ 55 | 69.56 | 72.766 | 75.471 | deg | core extracted |
-| pm_fvf_lo | loop | ≥ 55 | 82.352 | 79.824 | 88.063 | deg | core extracted |
-| settle_hi | startup | ≤ 2 | 1.0324 | 1.4026 | 0.89625 | us | core extracted |
-| settle_lo | startup | ≤ 2 | 1.0374 | 1.4776 | 0.77125 | us | core extracted |
-| bias_start_en | startup | ≤ 2 | 0.18261 | 0.26807 | 0.14768 | us | core extracted |
-| ramp_settle | startup | ≤ 2 | 0.1975 | 0.2325 | 0.1925 | us | core extracted |
-| line_hi | line | ≤ 1 | 0.12387 | 0.15844 | 0.23902 | % | core extracted |
-| line_lo | line | ≤ 1 | 0.02117 | 0.028939 | 0.26363 | % | core extracted |
-| idd_hi_typ | dc | ≤ 300 | 232.4 |  |  | uA | core extracted |
-| model_hi | model | ≤ 2 | 0.01983 | 0.10742 | 0.082432 | % | model against core extracted |
-| model_lo | model | ≤ 2 | 0.033696 | 0.022686 | 0.35128 | % | model against core extracted |
+| iout_hi_typ | dc | ≥ 11.76 and ≤ 12.24 | 12.027 |  |  | uA | core extracted |
+| iout_lo_typ | dc | ≥ 2.0188 and ≤ 2.1012 | 2.062 |  |  | uA | core extracted |
+| iout_hi | dc | ≥ 10.2 and ≤ 13.8 | 12.027 | 11.038 | 13.189 | uA | core extracted |
+| iout_lo | dc | ≥ 1.751 and ≤ 2.369 | 2.062 | 1.8945 | 2.2539 | uA | core extracted |
+| range_ratio | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8331 | 5.8262 | 5.8516 |  | core extracted |
+| ea_gain_hi | loop | ≥ 66 | 89.766 | 91.988 | 77.673 | dB | core extracted |
+| ea_gain_lo | loop | ≥ 66 | 89.841 | 92.952 | 74.988 | dB | core extracted |
+| ea_offset_hi | dc | ≤ 0.25 | 0.0033903 | 0.0036786 | 0.0040955 | mV | core extracted |
+| ea_offset_lo | dc | ≤ 0.25 | 0.002235 | 0.00011336 | 0.026547 | mV | core extracted |
+| ripple_hi | ripple | ≤ 2 | 0.082623 | 0.2373 | 0.037517 | % | core extracted |
+| ripple_lo | ripple | ≤ 2 | 0.11747 | 0.3075 | 0.068827 | % | core extracted |
+| out_match | match | ≤ 1, sigma | 0.46527 |  |  | % | core extracted |
+| pm_ea_hi | loop | ≥ 55 | 89.962 | 91.385 | 85.329 | deg | core extracted |
+| pm_ea_lo | loop | ≥ 55 | 75.707 | 75.202 | 72.417 | deg | core extracted |
+| pm_fvf_hi | loop | ≥ 55 | 65.758 | 66.538 | 74.526 | deg | core extracted |
+| pm_fvf_lo | loop | ≥ 55 | 78.287 | 78.473 | 84.316 | deg | core extracted |
+| settle_hi | startup | ≤ 2 | 1.029 | 1.3905 | 0.90427 | us | core extracted |
+| settle_lo | startup | ≤ 2 | 1.039 | 1.4805 | 0.76927 | us | core extracted |
+| bias_start_en | startup | ≤ 2 | 0.1824 | 0.27019 | 0.14772 | us | core extracted |
+| ramp_settle | startup | ≤ 2 | 0.1925 | 0.2125 | 0.1925 | us | core extracted |
+| line_hi | line | ≤ 1 | 0.037414 | 0.044394 | 0.23303 | % | core extracted |
+| line_lo | line | ≤ 1 | 0.11411 | 0.11296 | 0.35407 | % | core extracted |
+| idd_hi_typ | dc | ≤ 300 | 232.41 |  |  | uA | core extracted |
+| model_hi | model | ≤ 2 | 0.017254 | 0.055406 | 0.082452 | % | model against core extracted |
+| model_lo | model | ≤ 2 | 0.033675 | 0.023126 | 0.35161 | % | model against core extracted |
 | ctrl_bench | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
 | ctrl_reset | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
 | flow_drc | flow | ≤ 0 | 0 |  |  |  | routed controller |
@@ -80,17 +83,34 @@ sigma; doc/crossings.rst has the 300-sample run and the crossings between the co
 | flow_hold_slow | flow | ≥ 0 | 0.4541 |  |  | ns | routed controller |
 | flow_setup_fast | flow | ≥ 0 | 1.8881 |  |  | ns | routed controller |
 | flow_hold_fast | flow | ≥ 0 | 0.1617 |  |  | ns | routed controller |
-| compliance | compliance | ≤ 2 (stretch) |  | 0.48129 |  | % | core extracted |
-| ratio_sigma | match | ≤ 3 (stretch), sigma | 0.88098 |  |  | % | core extracted |
-| abs_sigma | match | ≤ 4, sigma | 3.0186 |  |  | % | core extracted |
-| range_settle_down | rangestep | ≤ 2 | 0.41486 | 0.43348 | 0.4513 | us | core extracted |
-| range_settle_up | rangestep | ≤ 2 | 0.51327 | 0.57208 | 0.51571 | us | core extracted |
-| ready_after_settle_hi | dc | ≥ 0 | 0.90791 | 0.53382 | 1.0438 | us | core extracted |
-| ready_after_settle_lo | dc | ≥ 0 | 0.89791 | 0.46188 | 1.1679 | us | core extracted |
+| compliance | compliance | ≤ 2 (stretch) |  | 0.481 |  | % | core extracted |
+| ratio_sigma | match | ≤ 3 (stretch), sigma | 0.92781 |  |  | % | core extracted |
+| abs_sigma | match | ≤ 3.3, sigma | 2.9488 |  |  | % | core extracted |
+| range_settle_down | rangestep | ≤ 2 | 0.41176 | 0.42945 | 0.45253 | us | core extracted |
+| range_settle_up | rangestep | ≤ 2 | 0.51138 | 0.55005 | 0.51054 | us | core extracted |
+| ready_after_settle_hi | dc | ≥ 0 | 0.91098 | 0.54997 | 1.0379 | us | core extracted |
+| ready_after_settle_lo | dc | ≥ 0 | 0.89996 | 0.45997 | 1.17 | us | core extracted |
 | lu_b_tnet | rules | ≤ 20 | 0 |  |  | um | layout (GDS) |
 | wide_space_tnet | rules | ≥ 0 | 0.12 |  |  | um | layout (GDS) |
 | lu_b_ea | rules | ≤ 20 | 14.32 |  |  | um | layout (GDS) |
 | wide_space_ea | rules | ≥ 0 | 0.265 |  |  | um | layout (GDS) |
+| trim_checks | trim | ≤ 0 | 0 | 0 | 0 |  | core extracted |
+| trim_27c | trim | ≥ -1 and ≤ 1 | -0.18583 | -0.02 | -0.046667 | % | core extracted |
+| trim_hi | trim | ≥ -3 and ≤ 3 | -0.18583 | 0.72083 | -1.2375 | % | core extracted |
+| trim_lo | trim | ≥ -3.5 and ≤ 3.5 | -0.19167 | 1.1349 | -1.755 | % | core extracted |
+| trim_sigma | trim | ≤ 0.5, sigma | 0.10535 |  |  | % | core extracted |
+| trim_switch | trimsw | ≤ 2 | 0.55929 | 1.4457 | 0.41125 | % | core extracted |
+| trim_sweep_checks | trim | ≤ 0 | 0 | 0 | 0 |  | core extracted |
+| trim_step_max | trim | ≤ 1.2 | 0.5651 | 0.56178 | 0.56732 | % | core extracted |
+| trim_step_min | trim | ≥ 0.1 | 0.32892 | 0.32798 | 0.33105 | % | core extracted |
+| trim_reach | trim | ≥ 3.3 | 6.4787 | 4.8886 | 3.3892 | % | core extracted |
+| range_ratio_ends | dc | ≥ 5.7459 and ≤ 5.9205 | 5.7806 | 5.7604 | 5.8753 |  | core extracted |
+| pm_ea_hi_ends | loop | ≥ 55 | 87.296 | 88.957 | 82.379 | deg | core extracted |
+| pm_ea_lo_ends | loop | ≥ 55 | 71.614 | 69.033 | 68.987 | deg | core extracted |
+| pm_fvf_hi_ends | loop | ≥ 55 | 61.761 | 65.271 | 70.122 | deg | core extracted |
+| pm_fvf_lo_ends | loop | ≥ 55 | 74.899 | 76.531 | 79.75 | deg | core extracted |
+| ea_gain_hi_ends | loop | ≥ 66 | 89.502 | 91.584 | 77.572 | dB | core extracted |
+| ea_gain_lo_ends | loop | ≥ 66 | 89.753 | 92.883 | 74.018 | dB | core extracted |
 
 range_settle_down and range_settle_up are our own rows (RANGE stepped with the outputs
 settled), as are ready_after_settle_hi and ready_after_settle_lo (the time from the last output
@@ -100,10 +120,13 @@ distance and wide-metal spacing margin). lu_b_tnet reads 0 because gd_tnet has n
 outside an n-well; the rules bench prints the number of such areas beside each distance (0 in
 gd_tnet, 13 in gd_ea, `signoff sim signoff/goalder.toml rules --corner tt` on commit ef42ed8).
 abs_sigma is our own too: the sigma of the untrimmed high-range current's error from 12 uA over
-30 mismatch samples, which the network's coming trim must cover four times over. doc/crossings.rst
-has its 300-sample run and the share of each device group (`make offset`). The controller rows
-run once in RTL simulation and the flow rows once, on the routed controller at the kit's slow
-and fast corners.
+30 mismatch samples, which the trim must cover, so its limit is trim_reach's. doc/crossings.rst
+has its 300-sample run and the share of each device group (`make offset`). The trim rows are
+described under [Trim](#trim): trim_27c, trim_hi and trim_lo are the errors after the search at
+each corner, trim_sigma their spread over the 30 samples, trim_step_max, trim_step_min and
+trim_reach come from the sweep of the codes, and the _ends rows rerun the locked range-ratio,
+phase-margin and gain rows at codes 0 and 127. The controller rows run once in RTL simulation
+and the flow rows once, on the routed controller at the kit's slow and fast corners.
 
 The passives crossing (slow transistors with bcs resistors and capacitors, -40 C, 1.08 V) has
 its own configuration, signoff/passives.toml, because a corner in signoff/goalder.toml would run
@@ -111,25 +134,27 @@ every locked row there:
 
 | row | bench | limit | ss_bcs_cold | unit | view |
 |---|---|---|---|---|---|
-| range_ratio_bcs | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8169 |  | core extracted |
-| line_hi_bcs | line | ≤ 1 | 0.20061 | % | core extracted |
+| range_ratio_bcs | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8225 |  | core extracted |
+| line_hi_bcs | line | ≤ 1 | 0.010214 | % | core extracted |
 
 The two drawn cells are signed off alone, each with DRC, LVS and extraction, in
 signoff/gd_tnet.toml and signoff/gd_ea.toml (both SIGNOFF PASS in that run):
 
 | row | bench | limit | tt | ss_cold | ff_hot | unit | view |
 |---|---|---|---|---|---|---|---|
-| rt_ratio | tnet | ≥ -1.5 and ≤ 1.5 | -5.5808e-07 | -5.5925e-07 | -5.5878e-07 | % | extracted |
+| rt_ratio | tnet | ≥ -1.5 and ≤ 1.5 | -3.4068e-07 | -3.4146e-07 | -3.4137e-07 | % | extracted |
 
 | row | bench | limit | tt | ss_cold | ff_hot | unit | view |
 |---|---|---|---|---|---|---|---|
-| ea_gain | ea | ≥ 66 | 89.754 | 91.834 | 77.649 | dB | extracted |
+| ea_gain | ea | ≥ 66 | 89.765 | 91.89 | 77.648 | dB | extracted |
 
-gd_tnet is 1291.4 um2 with 92.1 fF of extracted wiring, and gd_ea 12240 um2 with 794.6 fF. The
-ea bench loads the amplifier with the pass pair at 12 uA.
+gd_tnet, with its trim branches, is 6774 um2 with 335.7 fF of extracted wiring, and gd_ea 12240
+um2 with 794.6 fF (signoff's extraction in the run above). The ea bench loads the amplifier with
+the pass pair at 12 uA.
 
-The block benches print figures without a row (`make blocks`, run on commit f8c0ad1, whose
-circuit is that of 0fa54ab; between the two only comments in the top netlists changed):
+The block benches print figures without a row (`make blocks`, run on the circuit of commit
+6cece59, with gd_tnet's trim branches drawn and the tnet bench's T6 tied to A, the middle code;
+the figures are those of the earlier run on f8c0ad1 to the digits shown):
 
 | figure | bench | view | tt | ss_cold | ff_hot | node analysis at tt |
 |---|---|---|---|---|---|---|
@@ -411,6 +436,7 @@ mismatch of one device group at a time and prints each group's share of the high
 current's spread (tools/offset_shares.py, about 15 minutes on 2 jobs). `make layout` builds the
 drawn core, and `$PYTHON_EXE tools/layout_png.py` draws layout/gd_ea.png and layout/gd_tnet.png
 from it.
+The trim bench runs the search or the sweep of the codes alone (see [Trim](#trim)).
 `tools/ctrl_bench.sh` runs the controller's reset test and bench alone, and `make cosim` compiles
 the co-simulation that the dc bench loads. `make model` runs the real-number model alone and
 `make flow` the controller's OpenROAD flow. `make datasheet` runs the datasheet's benches with
