@@ -7,8 +7,10 @@ module ctrl_reset_tb;
   logic RST_N;
   logic EN;
   logic RANGE;
+  logic [6:0] TRIM;
   logic en_a;
   logic range_a;
+  logic [6:0] trim_a;
   logic READY;
 
   int unknowns = 0;
@@ -44,14 +46,21 @@ module ctrl_reset_tb;
       unknowns++;
       $display("unknown READY (%b) %s, %t", READY, where, $time);
     end
+    // The reset code is the middle code, which leaves the network untrimmed.
+    if (trim_a !== 7'b1000000) begin
+      unknowns++;
+      $display("trim_a %b, not the middle code, %s, %t", trim_a, where, $time);
+    end
   endtask
 
   task automatic toggle_inputs(input int steps);
     repeat (steps) begin
       #7 EN = $urandom(seed) % 2;
       #6 RANGE = $urandom(seed) % 2;
+      #3 TRIM = $urandom(seed) % 128;
       #4 EN = 1'bx;
       #5 RANGE = 1'bz;
+      #2 TRIM = {4'bx10z, 3'($urandom(seed) % 8)};
     end
   endtask
 
@@ -64,6 +73,7 @@ module ctrl_reset_tb;
     RST_N = 1'bx;
     EN    = 1'bx;
     RANGE = 1'bx;
+    TRIM  = 7'bx;
     #1 RST_N = 1'b0;
     #2 check("after RST_N fell, clock unknown");
 
@@ -77,6 +87,7 @@ module ctrl_reset_tb;
     // Known inputs until READY has risen, then a reset between clock edges
     EN    = 1'b0;
     RANGE = 1'b0;
+    TRIM  = 7'd5;
     #3 RST_N = 1'b1;
     #100 EN = 1'b1;
     #2500 RST_N = 1'b0;
@@ -88,6 +99,7 @@ module ctrl_reset_tb;
     clock_on = 0;
     EN = 1'bx;
     RANGE = 1'bx;
+    TRIM = 7'bx;
     #200 check("with the clock stopped");
 
     $display("reset_unknowns = %0d", unknowns);

@@ -17,7 +17,14 @@ vrgh rgh 0 0
 rrgh rgh pin_range_h 1k
 rah ctrl_en_h en_h 1k
 rarh ctrl_range_h range_h 1k
-xhi vddh 0 vrefh en_h range_h trim0 trim1 trim2 trim3 trim4 trim5 trim6 oh1 oh2 oh3 oh4 goalder
+rath0 ctrl_trim_h0 th0 1k
+rath1 ctrl_trim_h1 th1 1k
+rath2 ctrl_trim_h2 th2 1k
+rath3 ctrl_trim_h3 th3 1k
+rath4 ctrl_trim_h4 th4 1k
+rath5 ctrl_trim_h5 th5 1k
+rath6 ctrl_trim_h6 th6 1k
+xhi vddh 0 vrefh en_h range_h th0 th1 th2 th3 th4 th5 th6 oh1 oh2 oh3 oh4 goalder
 xlh1 oh1 vddh lane
 xlh2 oh2 vddh lane
 xlh3 oh3 vddh lane
@@ -33,7 +40,14 @@ vrgl rgl 0 1.2
 rrgl rgl pin_range_l 1k
 ral ctrl_en_l en_l 1k
 rarl ctrl_range_l range_l 1k
-xlo vddl 0 vrefl en_l range_l trim0 trim1 trim2 trim3 trim4 trim5 trim6 ol1 ol2 ol3 ol4 goalder
+ratl0 ctrl_trim_l0 tl0 1k
+ratl1 ctrl_trim_l1 tl1 1k
+ratl2 ctrl_trim_l2 tl2 1k
+ratl3 ctrl_trim_l3 tl3 1k
+ratl4 ctrl_trim_l4 tl4 1k
+ratl5 ctrl_trim_l5 tl5 1k
+ratl6 ctrl_trim_l6 tl6 1k
+xlo vddl 0 vrefl en_l range_l tl0 tl1 tl2 tl3 tl4 tl5 tl6 ol1 ol2 ol3 ol4 goalder
 xll1 ol1 vddl lane
 xll2 ol2 vddl lane
 xll3 ol3 vddl lane
@@ -41,17 +55,27 @@ xll4 ol4 vddl lane
 
 * CONTROLLER
 * One co-simulation holds the controllers of both instances, because a compiled Icarus
-* simulation can serve only one d_cosim instance.
+* simulation can serve only one d_cosim instance. Both take the trim pins' code.
 vclk clks 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 rclk clks clk 100
 vrst rsts 0 pwl(0 0 50n 0 50.1n {vdd})
 rrst rsts rst_n 1k
-actrlin [clk rst_n pin_en_h pin_range_h pin_en_l pin_range_l]
-+ [d_clk d_rst_n d_en_h d_range_h d_en_l d_range_l] ctrl_in
-actrl [d_clk d_rst_n d_en_h d_range_h d_en_l d_range_l]
-+ [d_en_a_h d_range_a_h d_ready_h d_en_a_l d_range_a_l d_ready_l] null ctrl
-actrlout [d_en_a_h d_range_a_h d_ready_h d_en_a_l d_range_a_l d_ready_l]
-+ [ctrl_en_h ctrl_range_h ready_h ctrl_en_l ctrl_range_l ready_l] ctrl_out
+actrlin [clk rst_n pin_en_h pin_range_h trim6 trim5 trim4 trim3 trim2 trim1 trim0 pin_en_l
++ pin_range_l trim6 trim5 trim4 trim3 trim2 trim1 trim0]
++ [d_clk d_rst_n d_en_h d_range_h d_trim_h6 d_trim_h5 d_trim_h4 d_trim_h3 d_trim_h2 d_trim_h1
++ d_trim_h0 d_en_l d_range_l d_trim_l6 d_trim_l5 d_trim_l4 d_trim_l3 d_trim_l2 d_trim_l1 d_trim_l0]
++ ctrl_in
+actrl [d_clk d_rst_n d_en_h d_range_h d_trim_h6 d_trim_h5 d_trim_h4 d_trim_h3 d_trim_h2 d_trim_h1
++ d_trim_h0 d_en_l d_range_l d_trim_l6 d_trim_l5 d_trim_l4 d_trim_l3 d_trim_l2 d_trim_l1 d_trim_l0]
++ [d_en_a_h d_range_a_h d_trim_a_h6 d_trim_a_h5 d_trim_a_h4 d_trim_a_h3 d_trim_a_h2 d_trim_a_h1
++ d_trim_a_h0 d_ready_h d_en_a_l d_range_a_l d_trim_a_l6 d_trim_a_l5 d_trim_a_l4 d_trim_a_l3
++ d_trim_a_l2 d_trim_a_l1 d_trim_a_l0 d_ready_l] null ctrl
+actrlout [d_en_a_h d_range_a_h d_trim_a_h6 d_trim_a_h5 d_trim_a_h4 d_trim_a_h3 d_trim_a_h2
++ d_trim_a_h1 d_trim_a_h0 d_ready_h d_en_a_l d_range_a_l d_trim_a_l6 d_trim_a_l5 d_trim_a_l4
++ d_trim_a_l3 d_trim_a_l2 d_trim_a_l1 d_trim_a_l0 d_ready_l]
++ [ctrl_en_h ctrl_range_h ctrl_trim_h6 ctrl_trim_h5 ctrl_trim_h4 ctrl_trim_h3 ctrl_trim_h2
++ ctrl_trim_h1 ctrl_trim_h0 ready_h ctrl_en_l ctrl_range_l ctrl_trim_l6 ctrl_trim_l5 ctrl_trim_l4
++ ctrl_trim_l3 ctrl_trim_l2 ctrl_trim_l1 ctrl_trim_l0 ready_l] ctrl_out
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/gd_ctrl_cosim.vvp"]
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p

@@ -344,11 +344,20 @@ and read by the controller bench.
 
 rtl/gd_ctrl.sv sits between the pins and the analog circuit. EN and RANGE each pass a two-flop
 synchroniser and an output register, so a pin edge reaches en_a and range_a on the third rising
-clock edge after it. READY falls on the edge that moves either control and rises 97 edges later,
-once a count of SETTLE_CYCLES = 96 clock cycles has run out with both controls still. A further
+clock edge after it. READY falls on the edge that moves any control and rises 97 edges later,
+once a count of SETTLE_CYCLES = 96 clock cycles has run out with every control still. A further
 change during the count restarts it, and READY stays low while EN is low. RST_N clears every
-flip-flop at once, without the clock. A pulse on EN or RANGE shorter than a clock cycle can fall
-between two edges, and then neither the controls nor READY move.
+flip-flop at once, without the clock, and sets the trim code to the middle code 64. A pulse on EN
+or RANGE shorter than a clock cycle can fall between two edges, and then neither the controls nor
+READY move.
+
+The trim code TRIM[6:0] passes a two-flop synchroniser and a third stage that holds the
+previous cycle's synchronised code. Bits that move together can be sampled on different edges,
+so for one cycle the synchronised code can be one that was never applied. trim_a therefore takes
+a new code only once the synchronised code has been the same on two successive edges. A code
+applied for a whole clock cycle or more reaches trim_a on the fourth rising edge after its last
+bit moved, and READY falls on that edge. trim_a follows the pins while EN is low too, so the
+circuit starts at the chosen code.
 
 | port | direction | function |
 |---|---|---|
@@ -356,9 +365,11 @@ between two edges, and then neither the controls nor READY move.
 | RST_N | input | asynchronous reset, active low |
 | EN | input | enable pin, asynchronous to CLK |
 | RANGE | input | range pin, asynchronous to CLK (0 = 12 uA, 1 = 2.06 uA) |
+| TRIM[6:0] | input | trim code, asynchronous to CLK, TRIM[6] the most significant bit |
 | en_a | output | EN to the analog circuit, synchronised |
 | range_a | output | RANGE to the analog circuit, synchronised |
-| READY | output | 1 once the outputs have settled after the last change of en_a or range_a |
+| trim_a[6:0] | output | the trim code to TRIM6..TRIM0 of the analog circuit, synchronised and filtered; 64 after reset |
+| READY | output | 1 once the outputs have settled after the last change of en_a, range_a or trim_a |
 
 The count is set at the 50 MHz maximum clock, where it is shortest, by the slowest settling over
 every corner and crossing. The count starts on the edge that moves the control the circuit
@@ -387,28 +398,46 @@ The controller is checked by two benches and a planted fault:
   a line for every failed check and then failures.
 - The dc bench runs both of its instances with their own gd_ctrl. Both controllers are compiled
   into build/gd_ctrl_cosim.vvp (`make cosim`) through the wrapper benches/gd_ctrl_cosim.sv,
-  which d_cosim runs under Icarus with a 50 MHz clock. ready_margin_hi_us and
-  ready_margin_lo_us give READY's first rise less the last time any output of that range was
-  outside 1% of its settled value, for the rows ready_after_settle_hi and ready_after_settle_lo.
+  which d_cosim runs under Icarus with a 50 MHz clock. The trim pins' code (the row's trim_code,
+  64 unless a row sets another) reaches both instances through their controllers' trim_a.
+  ready_margin_hi_us and ready_margin_lo_us give READY's first rise less the last time any
+  output of that range was outside 1% of its settled value, for the rows ready_after_settle_hi
+  and ready_after_settle_lo.
+- The trimstep bench (benches/trimstep.cir) runs the same co-simulation with the trim pins of
+  each instance stepped at 3 us, every bit at once: 127 to 0 in high range (current up by 72%)
+  and 0 to 127 in low range (current down by 43%). READY must fall on the edge that moves trim_a
+  and rise again only once every output is within 1% of its new settled value (averaged over
+  the last 0.5 us of 6 us), which the rows ready_after_trim_hi and ready_after_trim_lo hold.
 - The planted fault tests/faults/ctrl_one_sync_stage.patch takes the controls from the first
-  synchroniser stage, which the bench's latency check catches.
+  synchroniser stage, which the bench's latency check catches, and
+  tests/faults/ctrl_trim_filter.patch leaves out the trim filter, so that a code shown for one
+  cycle while bits land on different edges reaches trim_a, which TRIM_A_NEVER_APPLIED and
+  TRIM_A_LATENCY catch.
 
 The bench's checks:
 
 | check | what must hold |
 |---|---|
-| RESET | READY, en_a and range_a low while RST_N is low |
+| RESET | READY, en_a and range_a low and trim_a at 64 while RST_N is low |
 | EN_A_LATENCY, RANGE_A_LATENCY | after each rising edge, each control equals its pin as sampled two edges before |
+| TRIM_A_LATENCY | after each rising edge, trim_a equals the code sampled two edges before where the sample three edges before was the same, and otherwise holds |
+| TRIM_A_NEVER_APPLIED | every code that trim_a takes was held on the pins for a whole clock period, within the last six periods |
 | READY_WHILE_DISABLED | READY low once EN has been low for three clock cycles |
 | READY_BEFORE_COUNT | READY high only 96 cycles or more after the controls last moved |
 | READY_AFTER_EN_CHANGE, READY_AFTER_RANGE_CHANGE | READY low from three cycles after a pin edge that leaves the pin unlike its control, until the count can have run out |
+| READY_AFTER_TRIM_CHANGE | READY low from four cycles after a TRIM edge that leaves the pins unlike trim_a, until the count can have run out |
 | READY_LIVENESS | READY high 102 cycles after the last pin edge, with EN high and RST_N released |
-| READY_UNSETTLED | while READY is high, every output within 1% of its settled value in the range that range_a selects |
+| READY_UNSETTLED | while READY is high, every output within 1% of its settled value in the range that range_a selects, at the code that trim_a holds |
 
 The stimulus powers up under reset, enables, changes the range both ways, pulses EN low for
 6 ns between clock edges, for 8 ns across an edge and for three cycles, toggles RANGE every
 25 cycles and then every 1.5 cycles, resets in mid-count, and enables again in the other range
-after EN was low.
+after EN was low. It then steps the trim code from 64 to 127 and to 0 with every bit moving at
+once, moves the bits 3 ns apart across a clock edge, up and down in both ranges, moves two bits
+2.5 cycles apart (0, 64, 96), changes the code every 30 cycles, changes it while EN is low, and
+resets in mid-count after a trim change. The settled values are learned from model instances
+held in each range at the codes 0, 64, 96 and 127, and the bench also fails where the model's
+current does not fall as the code rises.
 
 With the controller in the loop the dc bench gives, with the core extracted (`signoff sim
 signoff/goalder.toml dc --corner X`, and signoff/crossings/crossings.toml for the crossings,
