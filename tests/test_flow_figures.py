@@ -87,6 +87,38 @@ class Slacks(unittest.TestCase):
                 corner_slacks(broken)
 
 
+class DummyLoads(unittest.TestCase):
+    def test_unconnected_drivers(self):
+        self.assertEqual(corner_slacks(case("sta_dummy_loads.txt")), (1.8664, 0.1025))
+
+    def test_connected_driver_unannotated(self):
+        text = case("sta_dummy_loads.txt")
+        for broken in (
+            text.replace("Unconnected output clkload3/Y\n", ""),
+            text.replace("\n clkload5/Y\n", "\n _094_/X\n"),
+        ):
+            with self.assertRaises(FlowError):
+                corner_slacks(broken)
+
+    def test_list_against_count(self):
+        text = case("sta_dummy_loads.txt")
+        listed = text[text.index("\n clkload0/Y") + 1:text.index("Found 0 partially")]
+        for broken in (
+            text.replace("\n clkload2/Y\n", "\n"),
+            text.replace("Found 6 unannotated", "Found 5 unannotated"),
+            text.replace(listed, ""),
+            text[:text.index("\n clkload2/Y") + 1],
+        ):
+            with self.assertRaises(FlowError):
+                corner_slacks(broken)
+
+    def test_partially_unannotated(self):
+        text = case("sta_dummy_loads.txt").replace(
+            "Found 0 partially unannotated drivers.\n", "Found 1 partially unannotated drivers.\n _101_/X\n")
+        with self.assertRaises(FlowError):
+            corner_slacks(text)
+
+
 class Session(unittest.TestCase):
     def test_liberty_of_each_corner(self):
         results = Path("/results")
@@ -98,6 +130,8 @@ class Session(unittest.TestCase):
         for script in (slow, fast):
             self.assertIn("read_spef /results/6_final.spef", script)
             self.assertIn(f"read_sdc {ROOT / 'flow' / 'gd_ctrl.sdc'}", script)
+            self.assertIn("report_parasitic_annotation -report_unannotated", script)
+            self.assertIn("Unconnected output", script)
 
 
 class Figures(unittest.TestCase):

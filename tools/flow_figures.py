@@ -21,6 +21,8 @@ SECTION = re.compile(r"^(max_delay/setup|min_delay/hold) group \S.*$")
 ENDPOINT = re.compile(r"^(\S+)(?: \([^)]*\))?\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$")
 WORST = re.compile(r"^worst slack (max|min) (-?\d+\.\d+)$")
 ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
+DRIVER = re.compile(r"^ +(\S+)$")
+UNCONNECTED = re.compile(r"^Unconnected output (\S+)$")
 TABLE_LINES = re.compile(r"^(\s+Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack|-+)$")
 
 
@@ -63,8 +65,18 @@ def corner_slacks(text):
     worst = {"max_delay/setup": math.inf, "min_delay/hold": math.inf}
     reported = {}
     annotated = set()
+    unannotated = []
+    unconnected = set()
+    listed = 0
     section = None
     for number, line in enumerate(text.splitlines(), 1):
+        if listed:
+            match = DRIVER.match(line)
+            if not match:
+                raise FlowError(f"STA line {number}: expected an unannotated driver, found {line!r}")
+            unannotated.append(match.group(1))
+            listed -= 1
+            continue
         stripped = line.strip()
         if not stripped or TABLE_LINES.match(line):
             continue
@@ -72,10 +84,16 @@ def corner_slacks(text):
         if match:
             section = match.group(1)
             continue
+        match = UNCONNECTED.match(stripped)
+        if match:
+            unconnected.add(match.group(1))
+            section = None
+            continue
         match = ANNOTATION.match(stripped)
         if match:
-            if int(match.group(1)):
+            if match.group(2) == "partially unannotated" and int(match.group(1)):
                 raise FlowError(f"parasitics: {stripped}")
+            listed = int(match.group(1))
             annotated.add(match.group(2))
             section = None
             continue
@@ -93,8 +111,16 @@ def corner_slacks(text):
             continue
         raise FlowError(f"STA line {number} cannot be parsed: {stripped!r}")
 
+    if listed:
+        raise FlowError("STA output ends inside the list of unannotated drivers")
     if annotated != {"unannotated", "partially unannotated"}:
         raise FlowError("STA output lacks the parasitic annotation report")
+
+    # The clock tree's dummy loads are inverters whose outputs drive no net, and OpenSTA counts
+    # each of them as an unannotated driver. Only a driver of a net can lack parasitics.
+    missing = [pin for pin in unannotated if pin not in unconnected]
+    if missing:
+        raise FlowError(f"parasitics: {len(missing)} driven nets unannotated, first {missing[0]}")
     for key, value in worst.items():
         if key not in reported or math.isinf(value):
             raise FlowError(f"STA output lacks {key} slack")
@@ -112,7 +138,14 @@ def sta_script(corner, results):
         "set_propagated_clock [all_clocks]",
         f"read_spef {results / '6_final.spef'}",
         "set_cmd_units -time ns",
-        "report_parasitic_annotation",
+        "foreach inst [[ord::get_db_block] getInsts] {",
+        "  foreach iterm [$inst getITerms] {",
+        "    if {[$iterm isOutputSignal] && [$iterm getNet] eq \"NULL\"} {",
+        "      puts \"Unconnected output [$inst getName]/[[$iterm getMTerm] getName]\"",
+        "    }",
+        "  }",
+        "}",
+        "report_parasitic_annotation -report_unannotated",
         "check_setup -verbose",
         "report_checks -path_delay max -format end -group_path_count 1000 -endpoint_path_count 1 -digits 4",
         "report_checks -path_delay min -format end -group_path_count 1000 -endpoint_path_count 1 -digits 4",
