@@ -14,9 +14,9 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# The platform's TopMetal straps need a core of about 54 um; the cells alone would fill 47 um.
-export DIE_AREA = 0 0 100 100
-export CORE_AREA = 20 20 80 80
+# The TopMetal straps need a 54 um core, and the trim's flip-flops filled 60 um to 95%, so it is 72 um.
+export DIE_AREA = 0 0 112 112
+export CORE_AREA = 20 20 92 92
 
 # Without it the flow starts a thread for every core of the machine.
 export NUM_CORES = 2
