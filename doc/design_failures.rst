@@ -393,6 +393,20 @@ Controller flow (flow/)
   output delay and the two first synchroniser stages as unconstrained endpoints. Each of these
   ports now has a zero input or output delay on CLK, which the max delay overrides, and
   check_setup is clean. The figures script fails on any warning from that check.
+- Dummy loads of the clock tree. With the trim's 28 flip-flops added, the tree builder balanced
+  its leaves with six dummy loads (sg13g2_inv_1, clkload0 to clkload5), whose outputs drive no
+  net. OpenSTA counted them as six unannotated drivers, and the figures script stopped on
+  commit 7b4c145. The script's OpenSTA session now lists every output that drives no net and
+  the unannotated drivers by name, and it accepts an unannotated driver only from the first
+  list, so a driven net without parasitics still fails.
+- Core full with the trim. The trim's 28 flip-flops take 1372 um2, and the synthesised cells
+  came to 2747 um2, 81% of the 60 um core (commit 7b4c145). The global placer raised its target
+  density from 0.65 to 0.88 (GPL-0302), and after the hold and port buffers the core was 95%
+  full. It still routed without violation, but with no room left. A 70 um core in a 110 um die
+  gave only 17 rows, because the rows snap to the 3.78 um row height, and the placer still
+  raised the density to 0.67. The core is now 72 um (18 rows) in a 112 by 112 um die, with the
+  20 um margin of before, which the platform's power ring needs 16.5 um of. Placement then runs
+  at 61% with the stock density, and the core ends 67% full.
 
 Datasheet benches and tables (benches/off.cir, Makefile, tools/datasheet_table.py)
 ----------------------------------------------------------------------------------

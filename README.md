@@ -465,15 +465,16 @@ from one OpenSTA session for each corner on 6_final.odb, with the flow's extract
 the kit's slow (1.08 V, 125 C) or fast (1.32 V, -40 C) Liberty and flow/gd_ctrl.sdc, which
 holds the 5% early and late derate on cells and nets. The script fails where a report is
 missing or cannot be parsed, where the flow recorded an error, and where OpenSTA warns about the
-constraints or finds a net without parasitics.
+constraints or finds a net without parasitics. The only unannotated drivers it accepts are
+outputs that drive no net, which are the clock tree's dummy loads.
 
 | port | constraint in flow/gd_ctrl.sdc |
 |---|---|
 | CLK | 20 ns (50 MHz, the maximum), uncertainty 0.2 ns for setup and 0.05 ns for hold |
-| EN, RANGE | asynchronous, max delay 2 ns to the first synchroniser stage, no hold check |
+| EN, RANGE, TRIM[6:0] | asynchronous, max delay 2 ns to the first synchroniser stage, no hold check |
 | RST_N | input delay 4 ns max and 0 min on CLK, for recovery and removal (released on CLK outside) |
 | READY | output delay 4 ns max and 0 min on CLK, for the lane's logic |
-| en_a, range_a | max delay 5 ns from the register to the analog block, no hold check |
+| en_a, range_a, trim_a[6:0] | max delay 5 ns from the register to the analog block, no hold check |
 
 Besides the design's name, sources and constraints, flow/config.mk sets only these:
 
@@ -481,23 +482,28 @@ Besides the design's name, sources and constraints, flow/config.mk sets only the
 |---|---|---|
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow and fast | repair at both extremes, so hold is repaired at the fast corner too |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold stays positive once the routed nets are extracted |
-| DIE_AREA, CORE_AREA | 100 by 100 um, 60 um core | the platform's TopMetal straps need a core of about 54 um |
+| DIE_AREA, CORE_AREA | 112 by 112 um, 72 um core | the platform's TopMetal straps need a core of about 54 um, and the trim's flip-flops filled a 60 um core to 95% |
 | NUM_CORES | 2 | the flow would otherwise start a thread for every core |
 
-`make flow` on commit 4f68e1b (routed and extracted by the flow) gave:
+`make flow` on commit 9b30ca6 (routed and extracted by the flow) gave the figures below, and
+the flow bench (`signoff sim signoff/goalder.toml flow --corner tt`) gave the same violations
+and slacks on that commit:
 
 | figure | value |
 |---|---|
 | violations | 0 |
-| setup_slow_ns | 1.7256 |
-| hold_slow_ns | 0.4541 |
-| setup_fast_ns | 1.8881 |
-| hold_fast_ns | 0.1617 |
-| standard cells | 57 (14 flip-flops, 5 hold buffers, 3 clock buffers), 1134 um2 |
-| run time | 89 s on 2 cores (43 s in the flow's stages) |
+| setup_slow_ns | 1.6745 |
+| hold_slow_ns | 0.3129 |
+| setup_fast_ns | 1.8664 |
+| hold_fast_ns | 0.1025 |
+| standard cells | 149 (42 flip-flops, 12 hold buffers, 9 clock buffers), 3271 um2, 67% of the core |
+| run time | 75 s on 2 cores (51 s in the flow's stages) |
 
-The worst setup slack is that of the 2 ns bound on EN and RANGE. The worst hold slack is at
-the fast corner, on the settling count's own feedback.
+The worst setup slack at both corners is that of the 2 ns bound from TRIM[6] to its first
+synchroniser stage, and EN's is 29 ps larger at the slow corner. trim_a keeps at least 4.44 ns
+of its 5 ns bound. The worst hold slack is at the fast corner, from the trim code's second
+synchroniser stage to trim_held, which the flow repairs to its 0.1 ns margin. Of the other
+cells, 20 buffer the ports, 6 split the reset net and 6 are the clock tree's dummy loads.
 
 ## Layout of the project
 
