@@ -36,6 +36,7 @@ set corner_temp = $temp
 let sweep_mode = @vmode[dc]
 set sweep = $&sweep_mode
 set sweep_codes = ( 0 1 2 3 4 7 8 15 16 31 32 63 64 126 127 )
+set sweep_ua = ( )
 
 * EVALUATIONS
 * Search, 12 evaluations. 0 to 6 at 27 C and 1.2 V, most significant bit first: the current
@@ -125,6 +126,8 @@ while $step lt $count
     echo trim: evaluation $step at code $try failed its checks
   end
   set current_{$step} = $&i_eval
+  let i_ua = i_eval * 1e6
+  set sweep_ua = ( $sweep_ua $&i_ua )
 
   * NEXT
   if $sweep eq 0
@@ -218,6 +221,12 @@ if $sweep eq 1
     echo step_max_pct = $&step_max
     echo step_min_pct = $&step_min
     echo reach_sigma_pct = $&reach
+    set index = 1
+    foreach code $sweep_codes
+      echo i_code_{$code}_ua = $sweep_ua[$index]
+      let next = $index + 1
+      set index = $&next
+    end
   end
 end
 .endc

@@ -10,8 +10,10 @@ from test_measures import ROOT, run_bench
 STUB = ROOT / "tests" / "cases" / "stub_trim.spice"
 CORNER_TEMPERATURE = 85
 SEARCH_FIGURES = ("i_27_ua", "err_27_pct", "err_hi_pct", "err_lo_pct", "ratio")
-SWEEP_FIGURES = ("i_code0_ua", "i_code127_ua", "step_max_pct", "step_min_pct", "reach_sigma_pct")
 CARRIES = (0, 1, 3, 7, 15, 31, 63, 126)  # lower code of each step of the sweep
+SWEEP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 126, 127)
+SWEEP_FIGURES = ("i_code0_ua", "i_code127_ua", "step_max_pct", "step_min_pct", "reach_sigma_pct",
+                 *(f"i_code_{code}_ua" for code in SWEEP_CODES))
 
 # Stand-in defaults: the law meets 12 uA between codes 85 and 86, and no false state.
 DEFAULTS = dict(search=1, range_in=0, trim_sweep=0, vdd=1.2, crossing=85.3, low_error=0,
@@ -77,6 +79,7 @@ class TrimSearch(unittest.TestCase):
         self.assertAlmostEqual(figures["err_hi_pct"], 100 * (high / 12 - 1), delta=0.002)
         self.assertAlmostEqual(figures["err_lo_pct"], 100 * (low / (12 * 6 / 35) - 1), delta=0.002)
         self.assertAlmostEqual(figures["ratio"], high / low, delta=2e-4)
+        self.assertEqual([name for name in figures if name.startswith("i_code_")], [])
         return figures
 
     def test_nearer_lower_code(self):
@@ -234,6 +237,21 @@ class TrimSweep(unittest.TestCase):
                 expected = min(25 * (1 - 12 / first), 25 * (12 / last - 1))
                 self.assertAlmostEqual(expected, reach, delta=0.001)
                 self.assertAlmostEqual(figures["reach_sigma_pct"], reach, delta=0.002)
+
+    def test_current_at_every_code(self):
+        # 17.816 uA at code 0 to 10.349 uA at 127, with 5% added at code 31 alone, so a current
+        # printed under a neighbour's code misses by 0.7 uA or more.
+        params = dict(bump_code=31, bump_factor=1.05)
+        figures = self.run_sweep(**params)
+        self.assertAlmostEqual(figures["i_code_0_ua"], 17.816, delta=0.001)
+        self.assertAlmostEqual(figures["i_code_31_ua"], 15.905, delta=0.001)
+        self.assertAlmostEqual(figures["i_code_127_ua"], 10.349, delta=0.001)
+        for code in SWEEP_CODES:
+            with self.subTest(code=code):
+                expected = current_ua(code, dict(CORNER, **params))
+                self.assertAlmostEqual(figures[f"i_code_{code}_ua"], expected, delta=0.001)
+        self.assertEqual(figures["i_code_0_ua"], figures["i_code0_ua"])
+        self.assertEqual(figures["i_code_127_ua"], figures["i_code127_ua"])
 
     def test_false_state_withholds_the_figures(self):
         figures, errors = run_trim(trim_sweep=1, head=0.1)
