@@ -120,13 +120,21 @@ DATASHEET_CORNERS := tt ss_cold ff_hot
 PLOT_PYTHON ?= /usr/bin/python3
 MISMATCH_RUN ?= build/mismatch/run
 
+# The trim bench would also run the 30 mismatch samples of the trim_sigma row, so the sweep
+# asks for none. Its search rows read "not measured" there.
+TRIM_SWEEP := trim --schematic --samples 0 -j 1 --at trim_sweep=1 --at temp=27
+
 datasheet: netlists layout cosim
-	@mkdir -p build/datasheet
+	@mkdir -p build/datasheet/trim_sweep
 	@for corner in $(DATASHEET_CORNERS); do \
 	  echo "== signoff sim signoff/datasheet/datasheet.toml $(DATASHEET_BENCHES) --corner $$corner --schematic"; \
 	  signoff sim signoff/datasheet/datasheet.toml $(DATASHEET_BENCHES) --corner $$corner --schematic \
 	    -j $(JOBS) --out build/datasheet/$$corner > build/datasheet/$$corner.log 2>&1; \
 	  grep -E '^(row|Not a sign-off)' build/datasheet/$$corner.log; \
+	  echo "== signoff sim signoff/datasheet/datasheet.toml $(TRIM_SWEEP) --corner $$corner"; \
+	  signoff sim signoff/datasheet/datasheet.toml $(TRIM_SWEEP) --corner $$corner \
+	    --out build/datasheet/trim_sweep/$$corner > build/datasheet/trim_sweep/$$corner.log 2>&1; \
+	  grep -E '^(row trim_(sweep_checks|step_max|step_min|reach)|Not a sign-off)' build/datasheet/trim_sweep/$$corner.log; \
 	done
 	$(PLOT_PYTHON) tools/datasheet_plots.py --runs build/datasheet --mismatch $(MISMATCH_RUN)/spec/match \
 	  --out doc/plots

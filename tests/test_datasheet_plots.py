@@ -111,6 +111,70 @@ class Samples(unittest.TestCase):
                 plots.read_samples(folder)
 
 
+class TrimSweep(unittest.TestCase):
+    LOG = Path("spec", "trim", "{corner}_temp_27.0_trim_sweep_1.0", "run.log")
+
+    def copy_with(self, folder, corner, old, new):
+        runs = Path(folder) / "runs"
+        shutil.copytree(CASES / "datasheet_trim", runs)
+        log = runs / "trim_sweep" / corner / str(self.LOG).format(corner=corner)
+        text = log.read_text()
+        self.assertIn(old, text)
+        log.write_text(text.replace(old, new))
+        return runs
+
+    def test_currents_by_corner_and_code(self):
+        sweep = plots.trim_sweep(CASES / "datasheet_trim")
+        self.assertEqual(list(sweep), ["tt", "ss_cold", "ff_hot"])
+        middle = plots.TRIM_CODES.index(64)
+        for corner, first, untrimmed, last in (("tt", 16.4045, 12.03, 9.5287),
+                                               ("ss_cold", 14.9318, 10.95, 8.6733),
+                                               ("ff_hot", 18.2045, 13.35, 10.5743)):
+            currents = sweep[corner]
+            self.assertEqual(len(currents), 15)
+            self.assertEqual((currents[0], currents[middle], currents[-1]), (first, untrimmed, last))
+        self.assertEqual(sweep["tt"][plots.TRIM_CODES.index(31)], 13.9478)
+        self.assertEqual(sweep["tt"][plots.TRIM_CODES.index(32)], 13.8808)
+
+    def test_missing_corner_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runs = Path(folder) / "runs"
+            shutil.copytree(CASES / "datasheet_trim", runs)
+            shutil.rmtree(runs / "trim_sweep" / "ff_hot")
+            with self.assertRaisesRegex(plots.DataError, "ff_hot.*no such file"):
+                plots.trim_sweep(runs)
+
+    def test_missing_code_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runs = self.copy_with(folder, "ss_cold", "i_code_31_ua = 12.6957\n", "")
+            with self.assertRaisesRegex(plots.DataError, "ss_cold.*no figure i_code_31_ua"):
+                plots.trim_sweep(runs)
+
+    def test_garbled_current_fails(self):
+        for old, new, message in (("i_code_63_ua = 12.0803", "i_code_63_ua = 12.08.03", "not a number"),
+                                  ("i_code_63_ua = 12.0803", "i_code_63_ua = nan", "not finite"),
+                                  ("i_code_63_ua = 12.0803", "i_code_63_ua = -12.0803", "not a sink current")):
+            with self.subTest(new=new), tempfile.TemporaryDirectory() as folder:
+                runs = self.copy_with(folder, "tt", old, new)
+                with self.assertRaisesRegex(plots.DataError, message):
+                    plots.trim_sweep(runs)
+
+    def test_failed_checks_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runs = self.copy_with(folder, "ff_hot", "checks_failed = 0", "checks_failed = 2")
+            with self.assertRaisesRegex(plots.DataError, "ff_hot.*2 evaluations failed"):
+                plots.trim_sweep(runs)
+
+    def test_trim_plot_alone_stops_on_missing_runs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            errors = io.StringIO()
+            with contextlib.redirect_stderr(errors):
+                status = plots.main(["--trim-only", "--runs", folder, "--out", str(Path(folder) / "plots")])
+            self.assertEqual(status, 1)
+            self.assertIn("tt_temp_27.0_trim_sweep_1.0/run.log: no such file", errors.getvalue())
+            self.assertFalse((Path(folder) / "plots").exists())
+
+
 class BadInputs(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaisesRegex(plots.DataError, "no such file"):

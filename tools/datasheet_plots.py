@@ -15,6 +15,8 @@ SWEEP_START = {"compliance_hi": 6e-6, "compliance_lo": 8e-6}  # s, end of the ho
 STYLE = {"tt": ("black", "-"), "ss_cold": ("tab:blue", "--"), "ff_hot": ("tab:red", ":")}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SIZE = (8.0, 5.0)  # inches at 100 dpi
+TRIM_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 126, 127)  # those of the trim sweep
+TRIM_TARGET_UA = 12.0
 DPI = 100
 
 
@@ -169,6 +171,23 @@ def curves(runs, bench, name, columns, corners=CORNERS):
         if corner != "tt" and not (Path(runs) / corner).is_dir():
             continue
         found[corner] = read_wrdata(bench_file(runs, corner, bench, name), columns)
+    return found
+
+
+def trim_sweep(runs, corners=CORNERS):
+    """{corner: high-range current in uA at each of TRIM_CODES} from the trim sweep at every corner."""
+    names = [f"i_code_{code}_ua" for code in TRIM_CODES]
+    found = {}
+    for corner in corners:
+        log = Path(runs) / "trim_sweep" / corner / "spec" / "trim" / f"{corner}_temp_27.0_trim_sweep_1.0" / "run.log"
+        failed = read_figures(log, ["checks_failed"])["checks_failed"]
+        if failed != 0:
+            raise DataError(f"{log}: {failed:g} evaluations failed their checks")
+        figures = read_figures(log, names)
+        for name in names:
+            if figures[name] <= 0:
+                raise DataError(f"{log}: {name} = {figures[name]:g} is not a sink current")
+        found[corner] = [figures[name] for name in names]
     return found
 
 
@@ -348,8 +367,25 @@ def plot_layout(plt, data, out):
     return save(plt, figure, out, "layout.png")
 
 
+def plot_trim(plt, data, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    middle = TRIM_CODES.index(64)
+    for corner, currents in data["trim"].items():
+        color, line = STYLE[corner]
+        axis.plot(TRIM_CODES, currents, color=color, linestyle=line, marker=".",
+                  label=f"{corner}: {currents[0]:.2f}, {currents[middle]:.2f} and {currents[-1]:.2f} uA "
+                        "at codes 0, 64 and 127")
+    axis.axhline(TRIM_TARGET_UA, color="0.5", linewidth=0.8, label=f"{TRIM_TARGET_UA:.2f} uA")
+    axis.axvline(64, color="0.8", linewidth=0.8)
+    axis.set(title="Mean high-range output current against the trim code, 27 C and 1.2 V",
+             xlabel="trim code (TRIM6 to TRIM0)", ylabel="output current (uA)", xlim=(-2, 129),
+             xticks=[0, 16, 32, 48, 64, 80, 96, 112, 127])
+    axis.legend(fontsize=7)
+    return save(plt, figure, out, "trim_code.png")
+
+
 PLOTS = (plot_supply, plot_compliance, plot_startup, plot_rangestep, plot_loop, plot_psrr, plot_noise,
-         plot_mismatch, plot_layout)
+         plot_mismatch, plot_layout, plot_trim)
 
 
 # INPUTS
@@ -366,6 +402,7 @@ def load(runs, mismatch, layout):
         "noise_hi": curves(runs, "noise", "noise_hi.data", ["in_hi"]),
         "noise_lo": curves(runs, "noise", "noise_lo.data", ["in_lo"]),
         "samples": read_samples(mismatch),
+        "trim": trim_sweep(runs),
         "layout": {},
     }
     data["values"] = {corner: read_values(Path(runs) / corner / "spec" / "values.csv") for corner in data["loop"]}
@@ -398,13 +435,18 @@ def main(argv=None):
                         help="the match folder of a `make mismatch` run")
     parser.add_argument("--layout", default=ROOT / "layout", type=Path)
     parser.add_argument("--out", default=ROOT / "doc" / "plots", type=Path)
+    parser.add_argument("--trim-only", action="store_true",
+                        help="draw the trim plot alone, from the trim sweep's runs")
     args = parser.parse_args(argv)
 
     try:
-        data = load(args.runs, args.mismatch, args.layout)
+        if args.trim_only:
+            data, plots = {"trim": trim_sweep(args.runs)}, [plot_trim]
+        else:
+            data, plots = load(args.runs, args.mismatch, args.layout), PLOTS
         plt = pyplot()
         args.out.mkdir(parents=True, exist_ok=True)
-        made = [plot(plt, data, args.out) for plot in PLOTS]
+        made = [plot(plt, data, args.out) for plot in plots]
     except DataError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
