@@ -7,9 +7,10 @@ range, from a 1.2 V supply. A 0.4 V reference is held across an rppd T-network t
 (33.3 kohm in high range, 194 kohm in low range), and the current through it is copied by a
 cascoded PMOS pass device and a cascoded four-output NMOS mirror. The network's shunt arms
 return to VC, which gd_fvf holds at VREF: a flipped voltage follower whose follower device is
-replaced by an amplifier pair (a folded PMOS pair). The first shunt is a 7-bit trim bank; every
-figure below is taken at its middle code 64 (TRIM6 alone high), which leaves the network as the
-specification draws it, so every figure is untrimmed.
+replaced by an amplifier pair (a folded PMOS pair). The first shunt is a 7-bit trim bank. The
+electrical characteristics and the curves are taken at its middle code 64 (TRIM6 alone high),
+which leaves the network as the specification draws it, so they are untrimmed. The trimmed
+figures are given under Trim.
 
 The controller gd_ctrl takes the enable and range pins through two-flop synchronisers, drives
 the analog circuit and raises READY once the outputs have settled after the last change. A
@@ -34,10 +35,6 @@ Pins
      - analog
      - input
      - 0.4 V reference, gate load only
-   * - TRIM0 to TRIM6
-     - analog
-     - input
-     - trim code, binary, TRIM6 the most significant; 64 leaves the network untrimmed
    * - IOUT1 to IOUT4
      - analog
      - output
@@ -58,13 +55,17 @@ Pins
      - gd_ctrl
      - input
      - 0 selects 12 uA, 1 selects 2.06 uA
+   * - TRIM[6:0]
+     - gd_ctrl
+     - input
+     - trim code, binary, TRIM[6] the most significant; 64 leaves the network untrimmed
    * - READY
      - gd_ctrl
      - output
-     - 1 once every output has settled after the last change of EN or RANGE
+     - 1 once every output has settled after the last change of EN, RANGE or the trim code
 
-gd_ctrl's outputs en_a and range_a drive the analog circuit's EN and RANGE inputs. The
-controller and its timing are described in the README.
+gd_ctrl's outputs en_a, range_a and trim_a drive the analog circuit's EN, RANGE and TRIM0 to
+TRIM6 inputs. The controller and its timing are described in the README.
 
 Operating conditions
 --------------------
@@ -140,7 +141,8 @@ Each output drives a lane input, modelled as a diode-connected PMOS of 100 um by
 Electrical characteristics
 --------------------------
 
-The tables are printed by tools/datasheet_table.py. Each cell gives the minimum, the typical
+Every table in this section is taken at the middle trim code 64, untrimmed. The tables are
+printed by tools/datasheet_table.py. Each cell gives the minimum, the typical
 (tt) and the maximum over the three corners, the tt value alone for a statistic, or one named
 corner where CI runs a row at that corner alone. The columns come from these runs:
 
@@ -278,7 +280,7 @@ Matching
 The 30-sample match run of CI gives an output-to-output sigma of 0.417% and a range-ratio
 sigma of 0.803%.
 
-Mismatch also moves the absolute current, which is not trimmed. Over the 300 samples of
+Mismatch also moves the absolute current, which these tables leave untrimmed. Over the 300 samples of
 `make mismatch` (tt, core extracted) the sum of the four high-range outputs spans 38.2 uA to
 57.3 uA, a sigma of 3.35 uA or 7.0% of 48 uA. The amplifier's input offset appears across the
 network's output resistance, which is 1/29 of its transresistance in either range, so 1 mV of
@@ -307,12 +309,211 @@ Notes on the tables:
 - READY from EN is set by the controller's count of 96 cycles at 50 MHz and its three register
   stages from the pin, so it is the same at every corner.
 
+Trim
+----
+
+The trim sets the conductance of the network's first shunt (A to VC) to G = 0.6 + code / 160
+per R_u, so the high-range current goes as 3 / (1 + 2 G) of its value at the middle code 64.
+A code linear in conductance keeps every step between 0.33% and 0.57%, and one code trims both
+ranges. The code enters at gd_ctrl's TRIM[6:0], which passes two synchroniser stages and a
+filter that takes a code only once it has been stable for a whole clock cycle. A new code
+reaches trim_a, and with it the analog circuit's TRIM0 to TRIM6, on the fourth rising CLK edge
+after the pins change, one edge later than an EN or RANGE change. READY falls on that edge and
+rises 97 edges later, once the count of 96 cycles has run out. RST_N sets trim_a to code 64.
+
+Procedure
+~~~~~~~~~
+
+Each die is trimmed at 27 C and 1.2 V in high range (EN = 1, RANGE = 0), by successive
+approximation from the most significant bit. The current falls as the code rises.
+
+1. Start from code 0.
+2. For each bit from TRIM[6] down to TRIM[0], set the bit, wait until READY has fallen and
+   risen again, and measure the mean of the four outputs. Keep the bit while the current is
+   still above 12.00 uA, and clear it otherwise.
+3. Apply the resulting code and the next code up (127 at most), each with its own READY
+   restart, and keep the one whose current lies nearer 12.00 uA.
+4. Hold the chosen code on TRIM[6:0]. After a reset the controller starts from code 64 and
+   takes the code on the pins as a new code, with its own READY restart.
+
+The trim bench (benches/trim.cir) runs this search on one instance at each corner's process
+and passives. It also checks that the chosen code's two neighbours bracket 12.00 uA and that no
+evaluation has settled in a false state of the self-biased loops. Each of its evaluations
+applies the code before enable, so no bench of this revision changes the code on a running
+circuit. The settling after a code change has therefore not been simulated, and the 96-cycle
+count was set from the enable and range steps alone.
+
+.. list-table:: Codes
+   :header-rows: 1
+
+   * - code
+     - TRIM[6:0]
+     - G (1/R_u)
+     - current against code 64, node analysis
+     - current against code 64, tt
+     - step to the next code, node analysis
+     - step to the next code, tt
+   * - 0
+     - 0000000
+     - 0.600
+     - x1.3636
+     - x1.3638
+     - 0.565%
+     - 0.565%
+   * - 31
+     - 0011111
+     - 0.794
+     - x1.1594
+     - x1.1595
+     - 0.481%
+     - 0.485%
+   * - 63
+     - 0111111
+     - 0.994
+     - x1.0042
+     - x1.0042
+     - 0.417%
+     - 0.420%
+   * - 64
+     - 1000000
+     - 1.000
+     - x1
+     - x1
+     - 0.415%
+     -
+   * - 126
+     - 1111110
+     - 1.388
+     - x0.7947
+     - x0.7951
+     - 0.330%
+     - 0.329%
+   * - 127
+     - 1111111
+     - 1.394
+     - x0.7921
+     - x0.7924
+     -
+     -
+
+The tt columns come from the trim sweep of the plot below (schematic), and a step is the fall
+of the high-range current from the lower code, in percent of its current.
+
+Trimmed accuracy
+~~~~~~~~~~~~~~~~
+
+The figures below are those of the results table in the README, which came from the
+fresh-clone CI run of commit 6cece59 (`make test`, gd_tnet and gd_ea as extracted by signoff,
+gd_trim and the other blocks from their schematics). The errors are taken after the search at
+each corner's process and passives. trim_hi and trim_lo keep the code found at 27 C and 1.2 V
+and run at the corner's own temperature and supply. The steps and the reach come from the sweep
+of the codes at 27 C and 1.2 V. The reach is the largest untrimmed sigma for which the end codes
+still bring a die at four sigma to 12.00 uA, and it must cover the untrimmed spread, 2.95% sigma
+in the same run (abs_sigma). The falling side at ff_hot binds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - unit
+   * - trim_27c
+     - high-range error from 12.00 uA, 27 C and 1.2 V
+     - -1 to 1
+     - -0.19
+     - -0.02
+     - -0.05
+     - %
+   * - trim_hi
+     - high-range error from 12.00 uA at the corner
+     - -3 to 3
+     - -0.19
+     - 0.72
+     - -1.24
+     - %
+   * - trim_lo
+     - low-range error from 12.00 uA x 6/35 at the corner
+     - -3.5 to 3.5
+     - -0.19
+     - 1.13
+     - -1.76
+     - %
+   * - trim_sigma
+     - sigma of the trim_hi error, 30 mismatch samples
+     - at most 0.5
+     - 0.11
+     -
+     -
+     - %
+   * - trim_step_max
+     - largest step, both ends and every carry
+     - at most 1.2
+     - 0.57
+     - 0.56
+     - 0.57
+     - %
+   * - trim_step_min
+     - smallest step, both ends and every carry
+     - at least 0.1
+     - 0.33
+     - 0.33
+     - 0.33
+     - %
+   * - trim_reach
+     - largest untrimmed sigma that the end codes cover at four sigma
+     - at least 3.3
+     - 6.48
+     - 4.89
+     - 3.39
+     - %
+
+No evaluation failed its checks in that run (trim_checks and trim_sweep_checks are 0 at every
+corner).
+
+.. figure:: plots/trim_code.png
+
+   The mean high-range output current against the trim code at 27 C and 1.2 V, at the process
+   and passives of each corner, with 12.00 uA marked. The points are the codes of the trim
+   sweep (both ends and both sides of every carry). Trim bench with trim_sweep = 1, schematic,
+   commit e162fb6, run as `make datasheet` runs it (`signoff sim
+   signoff/datasheet/datasheet.toml trim --corner X --schematic --samples 0 -j 1 --at
+   trim_sweep=1 --at temp=27`).
+
+.. list-table:: Current of the plot
+   :header-rows: 1
+
+   * - corner
+     - code 0
+     - code 64
+     - code 127
+     - unit
+   * - tt
+     - 16.41
+     - 12.03
+     - 9.54
+     - uA
+   * - ss_cold
+     - 14.92
+     - 10.96
+     - 8.69
+     - uA
+   * - ff_hot
+     - 18.23
+     - 13.36
+     - 10.57
+     - uA
+
 Curves
 ------
 
 The plots are made by tools/datasheet_plots.py from the curves and values.csv files of
 `make datasheet` and the per-sample logs of `make mismatch`, both on commit 0fa54ab.
-Every curve but the mismatch histogram is from the schematic.
+Every curve but the mismatch histogram is from the schematic, and every curve is at the middle
+trim code 64.
 
 .. figure:: plots/supply.png
 

@@ -455,3 +455,18 @@ Trim (gd_tnet, gd_trim, benches/trim.cir, benches/trimsw.cir)
 - Search at the top code. With every code above 12 uA the search ended at 127 and then tried
   code 128, which the trim inputs read as code 0, and counted a false state. The known-answer
   tests found it; the next code now stays at 127.
+
+Trim in the datasheet (benches/trim.cir, Makefile, tools/datasheet_plots.py)
+-----------------------------------------------------------------------------
+
+- Mismatch samples in a sweep run. The first sweep runs at tt and ss_cold (`signoff sim
+  signoff/datasheet/datasheet.toml trim --corner X --schematic --at trim_sweep=1 --at temp=27`)
+  started the 30 mismatch samples of the trim_sigma row beside the nominal run, eight ngspice
+  runs at once for each corner, and were stopped. The datasheet's sweep and the README's commands now pass `--samples 0`, and the
+  sweep `-j 1`. The search rows then read "not measured" in a sweep run, so its status is
+  ignored as for the other datasheet runs.
+- Indirect variables in ngspice's control language. The sweep's currents are kept in variables
+  named current_0 to current_14, but `$current_{$step}` reads as the variable current_ followed
+  by the step (a scratch deck printed the step alone). The deck now appends each evaluation's
+  current to a list and prints the list by index against sweep_codes, after the checks have
+  passed.

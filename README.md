@@ -250,13 +250,16 @@ a false state of the self-biased loops. An evaluation fails its checks where the
 where VC is off VREF by more than 10 mV or has moved more than 1 mV at 27 C from the first
 evaluation, or where G is within 0.2 V of VDD. A failed check or a missing bracket withholds
 every error figure, so its rows fail. With trim_sweep = 1 the same bench runs codes 0, 127 and
-both sides of every carry instead, and prints the steps and the reach. To run the search or the
-sweep alone:
+both sides of every carry instead, and prints the steps, the reach and the high-range current at
+each of those codes (i_code_31_ua, for example), which the datasheet plots. To run the search or
+the sweep alone:
 
 ```
-signoff sim signoff/goalder.toml trim --corner tt
-signoff sim signoff/goalder.toml trim --corner ff_hot --at trim_sweep=1 --at temp=27
+signoff sim signoff/goalder.toml trim --corner tt --samples 0
+signoff sim signoff/goalder.toml trim --corner ff_hot --samples 0 --at trim_sweep=1 --at temp=27
 ```
+
+Without `--samples 0` signoff sim also runs the 30 mismatch samples of the trim_sigma row.
 
 The reach is the largest untrimmed sigma whose four-sigma dies the end codes still bring to
 12.00 uA at 27 C and 1.2 V: the smaller of (1 - 12 uA / I(0)) / 4 and (12 uA / I(127) - 1) / 4.
