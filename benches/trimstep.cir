@@ -5,10 +5,11 @@ Goalder trimstep: READY against the outputs' settling after the trim code steps 
 .include lanes.inc
 
 * TRIM PINS
-* Every bit moves at step_time, from code {from} to code {to}, through 1 kohm as RANGE. The
-* measures below take the step at 3 us.
+* Every bit moves at step_time, from code 0 to 127 (up = 1) or from 127 to 0, through 1 kohm as
+* RANGE. The measures below take the step at 3 us.
 .param step_time=3u
-.subckt trim_step TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 from=0 to=127
+.subckt trim_step TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 up=1
+.param from={127 * (1 - up)} to={127 * up}
 vb0 b0 0 pwl(0 {1.2 * (floor(from / 1) - 2 * floor(from / 2))} {step_time} {1.2 * (floor(from / 1) - 2 * floor(from / 2))} {step_time + 100p} {1.2 * (floor(to / 1) - 2 * floor(to / 2))})
 vb1 b1 0 pwl(0 {1.2 * (floor(from / 2) - 2 * floor(from / 4))} {step_time} {1.2 * (floor(from / 2) - 2 * floor(from / 4))} {step_time + 100p} {1.2 * (floor(to / 2) - 2 * floor(to / 4))})
 vb2 b2 0 pwl(0 {1.2 * (floor(from / 4) - 2 * floor(from / 8))} {step_time} {1.2 * (floor(from / 4) - 2 * floor(from / 8))} {step_time + 100p} {1.2 * (floor(to / 4) - 2 * floor(to / 8))})
@@ -38,7 +39,7 @@ venh enh 0 pulse(0 1.2 0.1u 100p 100p 1 2)
 renh enh pin_en_h 1k
 vrgh rgh 0 0
 rrgh rgh pin_range_h 1k
-xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 trim_step from={127 * (1 - code_up)} to={127 * code_up}
+xph ph0 ph1 ph2 ph3 ph4 ph5 ph6 trim_step up={code_up}
 rah ctrl_en_h en_h 1k
 rarh ctrl_range_h range_h 1k
 rath0 ctrl_trim_h0 th0 1k
@@ -62,7 +63,7 @@ venl enl 0 pulse(0 1.2 0.1u 100p 100p 1 2)
 renl enl pin_en_l 1k
 vrgl rgl 0 1.2
 rrgl rgl pin_range_l 1k
-xpl pl0 pl1 pl2 pl3 pl4 pl5 pl6 trim_step from={127 * code_up} to={127 * (1 - code_up)}
+xpl pl0 pl1 pl2 pl3 pl4 pl5 pl6 trim_step up={1 - code_up}
 ral ctrl_en_l en_l 1k
 rarl ctrl_range_l range_l 1k
 ratl0 ctrl_trim_l0 tl0 1k
