@@ -339,9 +339,44 @@ approximation from the most significant bit. The current falls as the code rises
 The trim bench (benches/trim.cir) runs this search on one instance at each corner's process
 and passives. It also checks that the chosen code's two neighbours bracket 12.00 uA and that no
 evaluation has settled in a false state of the self-biased loops. Each of its evaluations
-applies the code before enable, so no bench of this revision changes the code on a running
-circuit. The settling after a code change has therefore not been simulated, and the 96-cycle
-count was set from the enable and range steps alone.
+applies the code before enable.
+
+A code changed on a running circuit settles well inside READY's count. The trimstep bench steps
+every TRIM pin at once between codes 0 and 127, both ways in each range, with gd_ctrl
+co-simulated at 50 MHz. The table gives the time from the clock edge that moves trim_a to the
+last time any output lies outside 1% of its new value (`signoff sim signoff/goalder.toml
+trimstep --corner X` on commit bd4e680, gd_tnet and gd_ea extracted, the other blocks from
+their schematics, to the bench's 10 ns time step). READY rose at least 1.46 us after that
+time in every run.
+
+.. list-table:: Settling after a trim step
+   :header-rows: 1
+
+   * - range, step
+     - tt
+     - ss_cold
+     - ff_hot
+     - unit
+   * - high, 0 to 127 (current -42%)
+     - 0.44
+     - 0.48
+     - 0.44
+     - us
+   * - high, 127 to 0 (current +72%)
+     - 0.33
+     - 0.36
+     - 0.32
+     - us
+   * - low, 0 to 127
+     - 0.35
+     - 0.34
+     - 0.40
+     - us
+   * - low, 127 to 0
+     - 0.26
+     - 0.27
+     - 0.30
+     - us
 
 .. list-table:: Codes
    :header-rows: 1

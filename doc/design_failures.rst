@@ -484,3 +484,25 @@ Trim in the datasheet (benches/trim.cir, Makefile, tools/datasheet_plots.py)
   by the step (a scratch deck printed the step alone). The deck now appends each evaluation's
   current to a list and prints the list by index against sweep_codes, after the checks have
   passed.
+
+Trim through the controller (rtl/gd_ctrl.sv, benches)
+-----------------------------------------------------
+
+- Co-simulation width. The wrapper's pin vector was first declared 18 bits wide for 20 pins
+  (CLK, RST_N, and EN, RANGE and seven trim bits for each of two instances). Icarus
+  compiled it without a warning, and the dc bench stopped with "mismatched XSPICE/co-simulator
+  input counts: 20/18". The vector is now 20 bits.
+- Icarus limits in the controller bench. Icarus rejects an unpacked array parameter and a
+  generate loop's index in an output port's array element, so the bench's codes are a packed
+  list read by a function and each held reference writes its own local outputs, copied into
+  the settled-value arrays.
+- Measures at a parameter's time. `meas ... td=step_time` stopped with "cannot evaluate right
+  hand side", because ngspice's measure reads td as a number. The trimstep bench's measures now
+  name 3 us beside the parameter that sets the step. READY before the step is printed in volts,
+  because the vdd parameter is not a vector in the control language.
+- One step direction. The first trimstep bench stepped the high range from 127 to 0 and the
+  low range from 0 to 127. The reverse steps at tt settled in 0.44 us (high range, to code 127)
+  and 0.26 us, against 0.33 us and 0.35 us, so the slowest step was not under a row. The bench
+  now runs each range both ways (code_up = 0 and 1). signoff also requires a row's parameter to
+  appear as {code_up} in the deck, so the direction enters the pin subcircuit as its own
+  parameter.

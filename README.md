@@ -384,10 +384,13 @@ sees, so each figure below applies from the start of the count:
 | settle_lo | startup | 1.478 us | ss_cold | 74 | 0.44 us | 2.36 us |
 | range_settle_down | rangestep | 0.580 us | x_ff_wcs_hot | 29 | 1.34 us | 3.26 us |
 | range_settle_up | rangestep | 0.716 us | x_ff_wcs_hot | 36 | 1.20 us | 3.12 us |
+| trim step, 0 to 127, high range | trimstep | 0.480 us | ss_cold | 24 | 1.44 us | 3.36 us |
 | count | | | | 96 | 1.92 us | 3.84 us |
 
 The corner figures are those of the results table and the crossing figures those of
-doc/crossings.rst, both of commit 3051c3e. The cycles are each figure's worst rounded up to whole cycles, and the margins
+doc/crossings.rst, both of commit 3051c3e, except the trim step's, which is the slowest of the
+trimstep bench's four steps (each range both ways between codes 0 and 127) at the three
+corners on commit bd4e680; its crossings have not been run. The cycles are each figure's worst rounded up to whole cycles, and the margins
 the count's time less the worst figure.
 
 The controller is checked by two benches and a planted fault:
