@@ -2,7 +2,7 @@ Goalder model: gd_tnet transresistance and output resistance in both ranges
 
 .include $ROOT/benches/trim.inc
 
-* TRIM AT THE MIDDLE CODE, THROUGH THE SWITCHES
+* TRIM AT THE RUN'S CODE, THROUGH THE SWITCHES
 vdd vdd 0 {vdd}
 xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_in
 

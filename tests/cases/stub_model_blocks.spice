@@ -1,11 +1,12 @@
 * Test stand-in for the blocks of the model bench: linear blocks with set values.
 * Its parameters are written by the test that uses it.
 
-* NETWORK: R_T = ra, output resistance ra || rs; likewise C
+* NETWORK: R_T = ra at the middle code, scaled by (1 + 2 G) / 3 as the real network's high range,
+* output resistance R_T || rs; likewise C. The code is read from the deck's trim_code.
 .subckt gd_tnet D VC B C A T0 T1 T2 T3 T4 T5 T6
-rb B D {ra}
+rb B D {ra * (1 + 2 * (0.6 + trim_code / 160)) / 3}
 rbs VC B {rs}
-rc C D {rc}
+rc C D {rc * (1 + 2 * (0.6 + trim_code / 160)) / 3}
 rcs VC C {rcs}
 .ends gd_tnet
 
