@@ -99,9 +99,10 @@ model:
 
 # MODEL PARAMETERS FOR THE CONTROLLER BENCH
 # The controller bench runs once, with no corner, so it reads the model's parameters of the slowest
-# corner from a committed copy that this target writes from the model bench.
+# corner from a committed copy that this target writes from the model bench. The bench runs two
+# ngspice at once itself, so its three codes run one after another.
 model-params: netlists layout
-	signoff sim signoff/goalder.toml model --corner ss_cold --out build/model-params
+	signoff sim signoff/goalder.toml model --corner ss_cold -j 1 --out build/model-params
 	cp build/model-params/spec/model/ss_cold/goalder_model.params model/params/ss_cold.params
 
 # CONTROLLER FLOW

@@ -367,6 +367,14 @@ Real-number model and its bench (model/goalder_model.sv, tools/model_bench.py)
   sweep, which divides by zero where the linear stand-in of the tests carries no current. The
   deck now finds each current at the crossing where the pass current equals the range's current
   and divides there.
+- Unit suffix in the parameter file. The model read each line with ``%s %f``, which takes
+  "5.5k" as 5.5 and drops the suffix, so a hand-edited file would have set a 5.5 ohm output
+  resistance without a message. The garbled-parameter test of the trim's new parameters found
+  it. The model now reads a third field and stops on any text after the number.
+- Model runs at three codes. With the end-code rows, ``signoff sim signoff/goalder.toml model
+  --corner X`` runs the bench at codes 64, 0 and 127 together by default, and each run starts
+  two ngspice runs (the whole circuit beside the block chain), so six ran at once on the shared
+  machine, and four with -j 2. ``make model-params`` and the README's command now pass -j 1.
 
 Controller in the dc bench (benches/dc.cir, benches/gd_ctrl_cosim.sv)
 ---------------------------------------------------------------------

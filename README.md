@@ -291,13 +291,21 @@ to 2.59%.
 ## Real-number model
 
 model/goalder_model.sv gives the four output currents as reals (amperes), for lane and system
-simulations that cannot carry the transistors. In each range (r is hi or lo) the output k
-settles to
+simulations that cannot carry the transistors.
+
+| port | direction | function |
+|---|---|---|
+| EN | input | 1 enables |
+| RANGE | input | 0 = 12 uA, 1 = 2.06 uA |
+| TRIM[6:0] | input | trim code, as TRIM6 to TRIM0; the middle code 64 where the port is left unconnected |
+| IOUT1 to IOUT4 | output, real | output currents, A |
+
+In each range (r is hi or lo) and at code c the output k settles to
 
 ```
 VC     = VREF + e_fvf,r
 e_ea   = e_ea,0 + (V_G,r - V_G,0) / A
-I_pass = VC / R_T,r + e_ea / R_out,r
+I_pass = VC / R_T,r(c) + e_ea / R_out,r(c)
 I_k    = s_k,r * k_copy,r * I_pass / 2
 ```
 
@@ -305,27 +313,79 @@ where e_ea,0 is the amplifier's input error at its own output level V_G,0 and ga
 the pass gate voltage that carries the range's current, k_copy,r the ratio ICOPY / I_pass and
 s_k,r the share of output k of one copy unit (ICOPY / 2). With EN low every output is zero.
 After EN rises each output approaches its settled value as a first-order response with
-time constant tau_en, and after a RANGE edge with tau_range.
+time constant tau_en, after a RANGE edge with tau_range, and after a change of TRIM with
+tau_trim. A TRIM bit that is X or Z while EN is high stops the simulation.
+
+R_T,r(c) and R_out,r(c) are straight lines in the code from code 0 to 64 and from 64 to 127,
+through the network's values at those three codes. R_T is affine in the shunt's conductance G,
+which is binary in the code, so the line is exact but for the trim switches' on-resistance. At
+the middle code the simulated R_T lies within 0.03% of the straight line from code 0 to code 127
+in both ranges (0.005% at tt, 0.03% at ss_cold, where the switches' on-resistance is highest).
+R_out is not affine in G. Node analysis puts its middle value 0.27% below that line in high
+range, as the extracted network gives at every corner, and the two lines through code 64
+within 0.10% of it at every code. R_out carries only the amplifier's error term, at most a few
+tenths of a percent of the current, so that residue moves an output by under 0.001%.
 
 The parameters come from one file, named by the plusarg `+goalder_params=FILE`. The model bench
 (`tools/model_bench.py`, the command bench named model) writes it at each corner from block
 simulations through signoff's header and netlist, so the drawn core enters extracted:
 
-| parameters | deck (benches/model/) | what is simulated |
-|---|---|---|
-| R_T,r, R_out,r | tnet.cir | gd_tnet with B or C and VC held at VREF and 1 mV above |
-| e_fvf,r | fvf.cir | gd_bias and gd_fvf into gd_tnet fed with VREF / R_T,r |
-| A, e_ea,0, V_G,0 | ea.cir | gd_ea into gd_pass and the network's Thevenin equivalent at B |
-| s_k,r | mirror.cir | gd_mirror fed with 2 VREF / R_T,r and VREF / R_T,r, into the lanes |
-| V_G,r, k_copy,r | pass.cir | gd_pass swept in gate voltage, drains at VC and at the mirror's input levels |
-| tau_en, tau_range | circuit.cir | the whole circuit through enable and both range changes |
+| parameters | file names | deck (benches/model/) | what is simulated |
+|---|---|---|---|
+| R_T,r, R_out,r at codes 64, 0 and 127 | rt_hi_ohm, rout_lo_ohm; rt_hi_0_ohm, rout_lo_127_ohm and so on | tnet.cir, run once at each code | gd_tnet and gd_trim with B or C and VC held at VREF and 1 mV above |
+| e_fvf,r | fvf_err_hi_v, fvf_err_lo_v | fvf.cir | gd_bias and gd_fvf into gd_tnet fed with VREF / R_T,r |
+| A, e_ea,0, V_G,0 | ea_gain, ea_error_v, ea_out_v | ea.cir | gd_ea into gd_pass and the network's Thevenin equivalent at B |
+| s_k,r | share_hi_1 to share_lo_4 | mirror.cir | gd_mirror fed with 2 VREF / R_T,r and VREF / R_T,r, into the lanes |
+| V_G,r, k_copy,r | g_hi_v, g_lo_v, copy_hi, copy_lo | pass.cir | gd_pass swept in gate voltage, drains at VC and at the mirror's input levels |
+| tau_en, tau_range, tau_trim | tau_en_s, tau_range_s, tau_trim_s | circuit.cir | the whole circuit through enable, both range changes and a trim step |
 
+The buffer, amplifier, pass and mirror decks run at the middle code's currents. We ran them
+once at the currents of codes 0 and 127 instead (a design run with the same decks, gd_tnet and
+gd_ea extracted, on commit 2eabf15), and that moved the model's output by at most 0.12% at
+tt (code 0, high range, mostly the mirror's share at 16.4 uA), 0.10% at ss_cold and 0.12% at
+ff_hot. Against a 2% row they need not follow the code.
+
+The whole-circuit deck runs at the row's code, which signoff hands to the command as
+SIGNOFF_TRIM_CODE (the middle code where a row gives none). After the range steps, at 12 us in
+high range, it steps the code to the far end: codes below 64 go to 127, and 64 and above to 0.
 tau_en is the enable settling time over ln(100). tau_range is fitted so that the step down,
 the slower of the two in the model, settles to 1% at the worse of the two range-change times
-of the whole circuit. The same whole-circuit run gives the transistors' output currents. The
-bench then runs the model in Icarus with the deck's stimulus and prints err_hi_pct and
-err_lo_pct, the largest difference of an output's settled current from the transistors', for
-the rows model_hi and model_lo.
+of the whole circuit. tau_trim is fitted so that the model's trim step settles to 1% at the
+whole circuit's time for it, tau_trim = t_trim / ln(|I(c) - I(c')| / (0.01 I(c'))) with the mean
+high-range currents at the row's code c and the far code c'. The bench appends its own
+parameters (codes, currents, Thevenin source) at the end of every deck, because the last
+`.param` of a name wins and benches/trim.inc sets the middle code.
+
+The bench then runs the model in Icarus with the deck's stimulus and the same codes
+(`+trim_code=N +trim_to=N`) and prints err_hi_pct and err_lo_pct, the largest difference of an
+output's settled current from the transistors' at the row's code, and err_step_pct, the same
+after the trim step (high range, no row). The bench fails on a missing or garbled figure, a
+simulator error, a code outside 0 to 127, a network whose R_T does not rise with the code and
+a trim step that moves the current against the code or by less than 1%.
+
+| row | figure | limit | codes |
+|---|---|---|---|
+| model_hi, model_lo (locked) | model.err_hi_pct, model.err_lo_pct | at most 2% | 64 |
+| model_hi_ends, model_lo_ends (our own) | model.err_hi_pct, model.err_lo_pct | at most 2% | 0 and 127 |
+
+`signoff sim signoff/goalder.toml model --corner X` on commit 2eabf15 (the model against the
+whole circuit with gd_tnet and gd_ea extracted, the other blocks from their schematics) gave:
+
+| corner | code | err_hi_pct | err_lo_pct | trim step | t_trim, transistors / model (us) | tau_trim (ns) |
+|---|---|---|---|---|---|---|
+| tt | 64 | 0.017 | 0.034 | 64 to 0 | 0.258 / 0.257 | 78.7 |
+| tt | 0 | 0.110 | 0.034 | 0 to 127 | 0.435 / 0.432 | 101.6 |
+| tt | 127 | 0.047 | 0.034 | 127 to 0 | 0.325 / 0.323 | 87.0 |
+| ss_cold | 64 | 0.055 | 0.023 | 64 to 0 | 0.277 / 0.276 | 84.6 |
+| ss_cold | 0 | 0.168 | 0.033 | 0 to 127 | 0.479 / 0.478 | 112.3 |
+| ss_cold | 127 | 0.022 | 0.016 | 127 to 0 | 0.355 / 0.354 | 95.3 |
+| ff_hot | 64 | 0.082 | 0.352 | 64 to 0 | 0.257 / 0.256 | 78.4 |
+| ff_hot | 0 | 0.035 | 0.352 | 0 to 127 | 0.436 / 0.434 | 101.9 |
+| ff_hot | 127 | 0.178 | 0.314 | 127 to 0 | 0.316 / 0.315 | 84.7 |
+
+The worst is 0.35%, in low range at ff_hot (0.31% to 0.35% at the three codes), as at the
+middle code before the model took the code. The slowest trim step, 0.48 us from code 0 to 127
+at ss_cold, lies well inside the controller's 96-cycle count (1.92 us at 50 MHz).
 
 To run the model alone, with the committed parameters of the slow corner:
 
@@ -334,11 +394,15 @@ make model
 ```
 
 It compiles model/goalder_model.sv with benches/model_tb.sv (`iverilog -g2012`) and prints each
-output's settled current in both ranges and the model's settling times. Parameters of another
-corner come from `signoff sim signoff/goalder.toml model --corner tt --out build/model-tt`,
-which leaves them in build/model-tt/spec/model/tt/goalder_model.params.
-model/params/ss_cold.params is written by `make model-params` from the model bench at ss_cold
-and read by the controller bench.
+output's settled current in both ranges and after the trim step, and the model's settling
+times, at code 64 with a step to code 0 (`+trim_code=N` and `+trim_to=N` change them).
+Parameters of another corner come from `signoff sim signoff/goalder.toml model --corner tt -j 1
+--out build/model-tt`, which leaves them in build/model-tt/spec/model/tt/goalder_model.params
+for the middle code and in tt_trim_code_0 and tt_trim_code_127 beside it for the end codes. The
+bench runs the whole circuit beside the block chain, two ngspice runs at once, and signoff sim
+would otherwise run the three codes of a corner together. model/params/ss_cold.params is
+written by `make model-params` from the model bench at ss_cold and the middle code, and is read
+by the controller bench.
 
 ## Controller
 
