@@ -514,3 +514,7 @@ Trim through the controller (rtl/gd_ctrl.sv, benches)
   now runs each range both ways (code_up = 0 and 1). signoff also requires a row's parameter to
   appear as {code_up} in the deck, so the direction enters the pin subcircuit as its own
   parameter.
+- A planted fault's context. The first sign-off run with the trim in the controller failed its
+  faults check, because tests/faults/ctrl_one_sync_stage.patch no longer applied: its context
+  lines were those of the output register before trim_a joined it. The patch now carries the
+  register's new lines and still fails the ctrl bench on its latency check.
