@@ -37,17 +37,19 @@ specification draws it.
 ## Results
 
 The tables below are printed by `tools/results_table.py` from the fresh-clone `.ci/run` of
-commit 6cece59 (an empty HOME, `make test`, 1241 s of wall time on 8 cores), whose circuit has
-the 7-bit trim and the amplifier with the halved random offset. All four configurations ended
-in SIGNOFF PASS and `signoff/pending` was empty. Each row names the bench that made it. In the
-view column, "core extracted" means that the whole-circuit bench simulated gd_tnet and gd_ea as
-extracted by signoff and the other blocks from their schematics (signoff labels these rows "met
-on the schematic" because five blocks and gd_trim have no layout). Every row but the trim rows
-runs at the middle trim code 64, which leaves the network untrimmed. Where a row runs at both
-extreme codes (the rows ending in _ends), each corner shows the value nearer its limit. The
-model rows compare the real-number model with the same whole circuit at each corner. The match
-bench runs 30 mismatch samples at tt with a fixed seed and gives a sigma; doc/crossings.rst has
-the 300-sample run and the crossings between the corners.
+commit f1aa7ca (an empty HOME, `make test`, 1350 s of wall time on 8 cores), whose circuit has
+the 7-bit trim, brought in from the pins through gd_ctrl, and the amplifier with the halved
+random offset. All four configurations ended in SIGNOFF PASS and `signoff/pending` was empty.
+Each row names the bench that made it. In the view column, "core extracted" means that the
+whole-circuit bench simulated gd_tnet and gd_ea as extracted by signoff and the other blocks
+from their schematics (signoff labels these rows "met on the schematic" because five blocks and
+gd_trim have no layout). Every row but the trim rows runs at the middle trim code 64, which
+leaves the network untrimmed. Where a row runs at several settings at one corner (the rows
+ending in _ends at codes 0 and 127, the trimstep rows in both step directions), each corner
+shows the value nearer its limit. The model rows compare the real-number model with the same
+whole circuit at each corner. The match bench runs 30 mismatch samples at tt with a fixed seed
+and gives a sigma; doc/crossings.rst has the 300-sample run and the crossings between the
+corners.
 
 | row | bench | limit | tt | ss_cold | ff_hot | unit | view |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +61,7 @@ the 300-sample run and the crossings between the corners.
 | ea_gain_hi | loop | ≥ 66 | 89.766 | 91.988 | 77.673 | dB | core extracted |
 | ea_gain_lo | loop | ≥ 66 | 89.841 | 92.952 | 74.988 | dB | core extracted |
 | ea_offset_hi | dc | ≤ 0.25 | 0.0033903 | 0.0036786 | 0.0040955 | mV | core extracted |
-| ea_offset_lo | dc | ≤ 0.25 | 0.002235 | 0.00011336 | 0.026547 | mV | core extracted |
+| ea_offset_lo | dc | ≤ 0.25 | 0.002235 | 0.00011338 | 0.026547 | mV | core extracted |
 | ripple_hi | ripple | ≤ 2 | 0.082623 | 0.2373 | 0.037517 | % | core extracted |
 | ripple_lo | ripple | ≤ 2 | 0.11747 | 0.3075 | 0.068827 | % | core extracted |
 | out_match | match | ≤ 1, sigma | 0.46527 |  |  | % | core extracted |
@@ -79,10 +81,10 @@ the 300-sample run and the crossings between the corners.
 | ctrl_bench | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
 | ctrl_reset | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
 | flow_drc | flow | ≤ 0 | 0 |  |  |  | routed controller |
-| flow_setup_slow | flow | ≥ 0 | 1.7256 |  |  | ns | routed controller |
-| flow_hold_slow | flow | ≥ 0 | 0.4541 |  |  | ns | routed controller |
-| flow_setup_fast | flow | ≥ 0 | 1.8881 |  |  | ns | routed controller |
-| flow_hold_fast | flow | ≥ 0 | 0.1617 |  |  | ns | routed controller |
+| flow_setup_slow | flow | ≥ 0 | 1.6745 |  |  | ns | routed controller |
+| flow_hold_slow | flow | ≥ 0 | 0.3129 |  |  | ns | routed controller |
+| flow_setup_fast | flow | ≥ 0 | 1.8664 |  |  | ns | routed controller |
+| flow_hold_fast | flow | ≥ 0 | 0.1025 |  |  | ns | routed controller |
 | compliance | compliance | ≤ 2 (stretch) |  | 0.481 |  | % | core extracted |
 | ratio_sigma | match | ≤ 3 (stretch), sigma | 0.92781 |  |  | % | core extracted |
 | abs_sigma | match | ≤ 3.3, sigma | 2.9488 |  |  | % | core extracted |
@@ -90,6 +92,8 @@ the 300-sample run and the crossings between the corners.
 | range_settle_up | rangestep | ≤ 2 | 0.51138 | 0.55005 | 0.51054 | us | core extracted |
 | ready_after_settle_hi | dc | ≥ 0 | 0.91098 | 0.54997 | 1.0379 | us | core extracted |
 | ready_after_settle_lo | dc | ≥ 0 | 0.89996 | 0.45997 | 1.17 | us | core extracted |
+| ready_after_trim_hi | trimstep | ≥ 0 | 1.5023 | 1.4608 | 1.5023 | us | core extracted |
+| ready_after_trim_lo | trimstep | ≥ 0 | 1.5946 | 1.6008 | 1.5418 | us | core extracted |
 | lu_b_tnet | rules | ≤ 20 | 0 |  |  | um | layout (GDS) |
 | wide_space_tnet | rules | ≥ 0 | 0.12 |  |  | um | layout (GDS) |
 | lu_b_ea | rules | ≤ 20 | 14.32 |  |  | um | layout (GDS) |
@@ -111,11 +115,16 @@ the 300-sample run and the crossings between the corners.
 | pm_fvf_lo_ends | loop | ≥ 55 | 74.899 | 76.531 | 79.75 | deg | core extracted |
 | ea_gain_hi_ends | loop | ≥ 66 | 89.502 | 91.584 | 77.572 | dB | core extracted |
 | ea_gain_lo_ends | loop | ≥ 66 | 89.753 | 92.883 | 74.018 | dB | core extracted |
+| model_hi_ends | model | ≤ 2 | 0.10958 | 0.16824 | 0.178 | % | model against core extracted |
+| model_lo_ends | model | ≤ 2 | 0.03446 | 0.032548 | 0.35232 | % | model against core extracted |
 
 range_settle_down and range_settle_up are our own rows (RANGE stepped with the outputs
 settled), as are ready_after_settle_hi and ready_after_settle_lo (the time from the last output
 reaching 1% of its settled value to READY rising, with gd_ctrl co-simulated in the dc bench at a
-50 MHz clock) and the four rules rows, which tools/rules.py measures on the drawn GDS (LU.b
+50 MHz clock), ready_after_trim_hi and ready_after_trim_lo (the same margin after the trim
+code steps between 0 and 127 through gd_ctrl, in the trimstep bench, described under
+[Controller](#controller)), model_hi_ends and model_lo_ends (the model rows at codes 0 and 127)
+and the four rules rows, which tools/rules.py measures on the drawn GDS (LU.b
 distance and wide-metal spacing margin). lu_b_tnet reads 0 because gd_tnet has no N+ active
 outside an n-well; the rules bench prints the number of such areas beside each distance (0 in
 gd_tnet, 13 in gd_ea, `signoff sim signoff/goalder.toml rules --corner tt` on commit ef42ed8).
@@ -474,8 +483,9 @@ The controller is checked by two benches and a planted fault:
   output of that range was outside 1% of its settled value, for the rows ready_after_settle_hi
   and ready_after_settle_lo.
 - The trimstep bench (benches/trimstep.cir) runs the same co-simulation with the trim pins of
-  each instance stepped at 3 us, every bit at once: 127 to 0 in high range (current up by 72%)
-  and 0 to 127 in low range (current down by 43%). READY must fall on the edge that moves trim_a
+  each instance stepped at 3 us, every bit at once, between codes 0 and 127 (the current moves
+  by +72% or -42%). Its two runs at each corner take each range both ways (code_up = 0 and 1).
+  READY must fall on the edge that moves trim_a
   and rise again only once every output is within 1% of its new settled value (averaged over
   the last 0.5 us of 6 us), which the rows ready_after_trim_hi and ready_after_trim_lo hold.
 - The planted fault tests/faults/ctrl_one_sync_stage.patch takes the controls from the first
