@@ -518,3 +518,19 @@ Trim through the controller (rtl/gd_ctrl.sv, benches)
   faults check, because tests/faults/ctrl_one_sync_stage.patch no longer applied: its context
   lines were those of the output register before trim_a joined it. The patch now carries the
   register's new lines and still fails the ctrl bench on its latency check.
+
+Kelvin junctions sharing their head's cuts (gd_tnet, tools/kelvin.py)
+---------------------------------------------------------------------
+
+The first measurement of the drawn network's Kelvin junctions (`$PYTHON_EXE tools/kelvin.py
+build/layout/gd_tnet.gds VC B C` on commit e48ca2a) gave 1.24 ohm shared at VC, 1.65 ohm at B
+and 3.98 ohm at C, an output error of up to 0.758% (VC, 66 uA at code 127 in low range) against
+the row's 0.1%. Each sense strap left the same Metal2 head pad as its force strap, so the
+sense shared the pad's Via1 cuts (20 ohm each at the kit's higher style) with the node's
+current. The three Kelvin heads (RU8, RU12 and RM1) are now drawn without the generator's Via1
+row and Metal2 pad. The script gives each a force pad over three cuts and a separate sense pad
+over one cut of its own, 0.21 um apart, and stops the Metal2 head bridges at the force pad. The
+sense now meets the current only in the head's Metal1 above its contacts, and the measurement
+reads 0.17 mohm at VC, 0.23 mohm at B and 0.78 mohm at C, at most 0.0001% of output current.
+Painting the Via1 areas over the generator's plain head Metal1 first failed V1.c1 (Metal1 end
+cap of Via1), so the script paints the head Metal1 at the generator's with-via size as well.

@@ -177,6 +177,17 @@ proc row {array side number} {
     return [lsort -real [list $near $far]]
 }
 
+# KELVIN HEADS
+# The heads that carry a Kelvin node are drawn without the generator's Via1 row and Metal2 pad,
+# so that their sense strap lands on Metal1 through a Via1 cut of its own, apart from the cuts
+# that carry the node's current. Each entry: the Kelvin head's side, and the pad pieces as
+# offsets from the column's left edge, sense piece first.
+array set kelvin {
+    RU8  {bottom {1.43 1.93} {0.07 1.22}}
+    RU12 {bottom {1.43 1.93} {0.07 1.22}}
+    RM1  {top {0.07 0.57} {0.78 1.93}}
+}
+
 # DEVICES
 # 'bar 0' because the kit's deck rejects Magic's bar contacts on rppd heads (CntB.h1).
 set parameters(units) [dict merge [sg13g2::rppd_defaults] {w 2 l 10.466 bar 0 guard 0}]
@@ -187,11 +198,43 @@ foreach array {units strips} {
     for {set k 0} {$k < [llength $columns($array)]} {incr k} {
         set x [column_x $array $k]
         box values ${x}um ${y0}um ${x}um ${y0}um
-        magic::gencell sg13g2::rppd [lindex $columns($array) $k 0] {*}$parameters($array)
+        set name [lindex $columns($array) $k 0]
+        set own [expr {[info exists kelvin($name)] ? {vias 0} : {}}]
+        magic::gencell sg13g2::rppd $name {*}[dict merge $parameters($array) $own]
         # Magic writes no EXTBlock over rppd, so it is given as a mask hint over each body.
         lappend hints [expr {$x - 0.18}] [expr {$y0 - 0.18}] [expr {$x + $width + 0.18}] \
             [expr {$y0 + $length + 0.18}]
     }
+}
+
+# Via1 areas and Metal2 pads of the Kelvin devices' heads, where the generator would put its own
+proc pad {k side x1 x2} {
+    global geometry
+    lassign $geometry(units) x0 pitch y0 width length
+    set x [column_x units $k]
+    foreach {layer span} {m2 {0.005 0.375} via1 {0.05 0.33}} {
+        if {$side eq "top"} {
+            set y1 [expr {$y0 + $length - [lindex $span 1]}]
+            set y2 [expr {$y0 + $length - [lindex $span 0]}]
+        } else {
+            set y1 [expr {$y0 + [lindex $span 0]}]
+            set y2 [expr {$y0 + [lindex $span 1]}]
+        }
+        rect $layer [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+    }
+}
+
+foreach name [array names kelvin] {
+    set k [column_of units $name]
+    # The generator's head Metal1 without vias leaves too little end cap for a Via1 cut.
+    foreach side {top bottom} {
+        rect m1 {*}[head units $k $side m1]
+    }
+    set pieces [lassign $kelvin($name) side]
+    foreach piece $pieces {
+        pad $k $side {*}$piece
+    }
+    pad $k [expr {$side eq "top" ? "bottom" : "top"}] 0.07 1.93
 }
 
 # SUBSTRATE RING
@@ -255,7 +298,22 @@ foreach array {units strips} {
             foreach layer {m1 m2} {
                 set left [head $array $k $side $layer]
                 set right [head $array [expr {$k + 1}] $side $layer]
-                rect $layer [lindex $left 0] [lindex $left 1] [lindex $right 2] [lindex $right 3]
+                set x1 [lindex $left 0]
+                set x2 [lindex $right 2]
+                # Metal2 reaches a Kelvin head's force piece only
+                if {$layer eq "m2" && $array eq "units"} {
+                    foreach {end j} [list 0 $k 1 [expr {$k + 1}]] {
+                        set name [lindex $columns(units) $j 0]
+                        if {![info exists kelvin($name)] || [lindex $kelvin($name) 0] ne $side} continue
+                        set force [lindex $kelvin($name) 2]
+                        if {$end == 0} {
+                            set x1 [expr {[column_x units $j] + [lindex $force 0]}]
+                        } else {
+                            set x2 [expr {[column_x units $j] + [lindex $force 1]}]
+                        }
+                    }
+                }
+                rect $layer $x1 [lindex $left 1] $x2 [lindex $right 3]
             }
         }
     }
