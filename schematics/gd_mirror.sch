@@ -20,13 +20,7 @@ C {opin.sym} 1670 -640 3 0 {name=p8 lab=IOUT3}
 C {opin.sym} 1870 -640 3 0 {name=p9 lab=IOUT4}
 N -300 -700 2800 -700 {lab=VDD}
 N -300 300 2800 300 {lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -150 -180 0 0 {name=CWGATE C=50f model=cparasitic spiceprefix=X}
-T {gate line along
-the outputs} -270 -130 0 0 0.15 0.15 {}
-N -150 -280 -150 -210 {}
-N -150 -150 -150 300 {}
-N -300 -280 -150 -280 {lab=ICOPY}
-N -150 -280 -20 -280 {lab=ICOPY}
+N -300 -280 -20 -280 {lab=ICOPY}
 N -20 -280 20 -280 {lab=ICOPY}
 C {sg13g2_pr/rppd.sym} 20 -250 0 0 {name=R1 w=1u l=34u b=0 body=VSS m=1 model=rppd spiceprefix=X value=8.81k}
 T {8.8 kohm: 24 uA sets the bottoms 0.21 V
@@ -100,18 +94,21 @@ output carries a third of the sum.
 The top segment shields the rest,
 which halves the drain-voltage
 error of one 9.2u/9.2u device.} 80 -575 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -540 0 0 {name=MD1 w=20u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -460 0 0 {name=MD2 w=20u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -380 0 0 {name=MD3 w=20u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 650 -300 0 0 {name=MD4 w=20u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode diode as every
-output cascode. Its source
-sits at base, so each output
-bottom is held at the Vds
-of MBA to MBC.} 790 -480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -540 0 0 {name=MD1 w=20.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -460 0 0 {name=MD2 w=20.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -380 0 0 {name=MD3 w=20.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -300 0 0 {name=MD4 w=20.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode diode, 4 x 20.5u/1u.
+Its source sits at base, so each
+output bottom is held at the Vds
+of MBA to MBC. 2.5% wider than
+the output cascodes, whose drains
+sit 0.5 V to 0.8 V higher and so
+lower their gate voltage; without
+it the outputs ran 0.2% apart
+between ranges at ff_hot.} 790 -500 0 0 0.15 0.15 {}
 N -300 -600 630 -600 {lab=IBIAS}
 N 630 -600 670 -600 {lab=IBIAS}
-N 670 -600 1100 -600 {lab=IBIAS}
 N 670 -600 670 -570 {}
 N 670 -510 670 -490 {}
 N 670 -430 670 -410 {}
@@ -126,11 +123,6 @@ N 670 -460 700 -460 {}
 N 670 -380 700 -380 {}
 N 670 -300 700 -300 {}
 N 700 -540 700 300 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -540 0 0 {name=CWCAS C=50f model=cparasitic spiceprefix=X}
-T {cascode gate
-line} 1120 -520 0 0 0.15 0.15 {}
-N 1100 -600 1100 -570 {}
-N 1100 -510 1100 300 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -540 0 0 {name=MC11 w=20u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -460 0 0 {name=MC12 w=20u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -380 0 0 {name=MC13 w=20u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
