@@ -518,3 +518,24 @@ Trim through the controller (rtl/gd_ctrl.sv, benches)
   faults check, because tests/faults/ctrl_one_sync_stage.patch no longer applied: its context
   lines were those of the output register before trim_a joined it. The patch now carries the
   register's new lines and still fails the ctrl bench on its latency check.
+
+Pass pair drawn (layout/gd_pass.tcl, benches/pass.cir)
+------------------------------------------------------
+
+The pass device and its three copies are drawn as two rows of single fingers, each device in
+two fingers mirrored about the centre column, with every strip facing the band of tracks
+between the rows. DRC passed on the first build. These are the failures met on the way to its
+sign-off and the whole-circuit check.
+
+- Transient operating point in the pass bench. The first pass bench started gd_bias and the
+  mirror with `optran` as the ea bench does, and the transient stopped on "timestep too small"
+  at node en_h before the gate sweep. The bench now starts from a nodeset of PB and NB, as the
+  ea bench's own operating point does, and the sweep's first point converges.
+- Plot of a sweep's results. The high range's figures were kept with `let` in the first dc
+  sweep's plot, and the second sweep's plot no longer saw them ("RHS invalid"). The bench now
+  reads them back from the first plot by name. The sweep's own vector (vgh-sweep) cannot be
+  named in an expression either, so the gate voltage is read as v(vddh) - v(gh).
+- Unnamed internal nets. The first whole-circuit dc run with the drawn pair stopped with "no
+  such vector as copy_cas_h", because the dc bench probes the pass pair's internal nodes
+  (pass, copya, bias) and the extraction had named them after their positions. The layout now
+  labels the four internal tracks with the schematic's names.

@@ -23,11 +23,6 @@ N -300 -40 80 -40 {lab=PCAS}
 N 80 -40 430 -40 {lab=PCAS}
 N 430 -40 680 -40 {lab=PCAS}
 N 680 -40 1030 -40 {lab=PCAS}
-C {sg13g2_pr/cap_cpara.sym} -150 -300 0 0 {name=CWG C=20f model=cparasitic spiceprefix=X}
-T {gate route
-to the copies} -270 -300 0 0 0.15 0.15 {}
-N -150 -330 -150 -400 {}
-N -150 -270 -150 -200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -280 0 0 {name=MP0 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {4u/1u: strong inversion,
 about 0.2 V of overdrive
@@ -81,13 +76,6 @@ N 680 -120 680 -40 {}
 N 720 -90 720 0 {}
 N 470 0 720 0 {}
 N 720 0 720 80 {}
-C {sg13g2_pr/cap_cpara.sym} 820 40 0 0 {name=CWC C=20f model=cparasitic spiceprefix=X}
-T {route to
-the mirror} 900 60 0 0 0.15 0.15 {}
-N 720 40 780 40 {}
-N 780 40 780 70 {}
-N 780 70 820 70 {}
-C {lab_pin.sym} 820 10 0 1 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -280 0 0 {name=MP2 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy unit: the cascode
 bias follows the range} 1150 -300 0 0 0.15 0.15 {}
@@ -104,10 +92,3 @@ N 1070 -120 1100 -120 {}
 N 1100 -120 1100 -280 {}
 N 1030 -120 1030 -40 {}
 N 1070 -90 1070 80 {}
-C {sg13g2_pr/cap_cpara.sym} 1170 40 0 0 {name=CWB C=20f model=cparasitic spiceprefix=X}
-T {route to
-the mirror} 1250 60 0 0 0.15 0.15 {}
-N 1070 40 1130 40 {}
-N 1130 40 1130 70 {}
-N 1130 70 1170 70 {}
-C {lab_pin.sym} 1170 10 0 1 {name=l6 lab=VDD}
