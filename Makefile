@@ -29,7 +29,7 @@ build/netlists/ea_neighbours.spice: build/netlists/gd_bias.spice build/netlists/
 # LAYOUTS FROM MAGIC SCRIPTS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
-LAYOUTS := gd_tnet gd_ea
+LAYOUTS := gd_tnet gd_ea gd_trim
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic would load a stale top cell from the folder and paint over it, so it goes first.

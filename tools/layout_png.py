@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates the layout pictures layout/gd_ea.png and layout/gd_tnet.png from the built GDS."""
+"""Generates the layout pictures layout/CELL.png of the drawn cells from the built GDS."""
 
 import argparse
 import os
@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-CELLS = ("gd_ea", "gd_tnet")
+CELLS = ("gd_ea", "gd_tnet", "gd_trim")
 
 
 def render(gds, png, width):
