@@ -26,10 +26,16 @@ netlists: build/netlists/ea_neighbours.spice
 build/netlists/ea_neighbours.spice: build/netlists/gd_bias.spice build/netlists/gd_pass.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $^ > $@
 
+# The range switches' own sign-off loads them with the network's schematic in the same way.
+netlists: build/netlists/rsw_neighbours.spice
+
+build/netlists/rsw_neighbours.spice: build/netlists/gd_tnet.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $^ > $@
+
 # LAYOUTS FROM MAGIC SCRIPTS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
-LAYOUTS := gd_tnet gd_ea gd_trim
+LAYOUTS := gd_tnet gd_ea gd_trim gd_rsw
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic would load a stale top cell from the folder and paint over it, so it goes first.

@@ -519,14 +519,17 @@ Trim through the controller (rtl/gd_ctrl.sv, benches)
   lines were those of the output register before trim_a joined it. The patch now carries the
   register's new lines and still fails the ctrl bench on its latency check.
 
-Drawn switches (gd_trim)
-------------------------
+Drawn switches (gd_trim, gd_rsw)
+--------------------------------
 
 - Tie over short gates (gd_trim). The driver rows were first drawn with a well tie above the
   PMOS row, as in gd_ea. Every gate of 0.13 um takes its via above the pad, and with 1 um
   fingers that via's Metal1 came within 0.04 um of the tie's Metal1 (21 M1.b errors). The
   driver rows are short, so the PMOS row keeps only its tie below the strip band, and LU.b still
   reads 12.45 um (tools/rules.py on build/layout/gd_trim.gds).
+- TopMetal1 notch (gd_rsw). The strap from delay1's landing to CD1's top plate was first 2 um
+  wide, and it left a 1.4 um notch between the landing's strap and the plate's own TopMetal1
+  (TM1.b, 1.64 um). The strap is now as wide as the plate where it joins it.
 - dc check without the co-simulation. The first `signoff sim signoff/goalder.toml dc` after
   gd_trim joined goalder.toml gave no values, because build/gd_ctrl_cosim.vvp was not built
   in the new worktree. `make cosim` (or `make sim`) builds it before the bench.

@@ -1,0 +1,447 @@
+drc off
+load gd_rsw
+units microns
+
+# DEVICE SIZES
+# Finger width and length in um. Devices twice the unit width are drawn as two fingers, and each
+# keeps the schematic's total width.
+set size(logic) {1 0.13}    ;# gates, inverters and the restoring stage
+set size(delay) {0.5 1}     ;# MDP1, MDN1
+set size(sense) {2 1}       ;# MSB, MSC
+set size(drive) {4 1}       ;# MXB, MXC, two fingers each
+set cd_side 6.0
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Via1 wants 0.01 um of Metal1 round its cut, more than Magic's contact border gives.
+proc via1 {x1 y1 x2 y2} {
+    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+# Places a generated kit cell with its origin at (x, y); getcell takes the cell's own origin,
+# where gencell would take its corner.
+proc place {generator name x y parameters} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
+# RUNS
+# A run is one diffusion read from left to right as strip, gate, strip, ..., strip, each entry
+# the net on that strip or gate.
+proc fingers {count gate drain source} {
+    set run [list $source]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend run $gate [expr {$k % 2 == 0 ? $drain : $source}]
+    }
+    return $run
+}
+
+proc chain {args} {
+    set run [lindex $args 0]
+    foreach next [lrange $args 1 end] {
+        if {[lindex $run end] ne [lindex $next 0]} {
+            error "runs $run and $next do not share their end strip"
+        }
+        set run [concat $run [lrange $next 1 end]]
+    }
+    return $run
+}
+
+
+
+# STACKS
+# Stack: name, type, run. Each logic gate is a run of its own, its PMOS above its NMOS, from the
+# range gate on the left to the last inverter on the right. The NOR's stacked PMOS pairs mirror
+# about their supply strip. The sense switches share SNS and the drive switches DRV, and every
+# switch keeps a strip of its own on its sense or force net.
+set stacks {
+    pn1   pmos {rangen RANGE VDD EN rangen}
+    pi1   pmos {select rangen VDD rangen select}
+    pd1   pmos {VDD select delay1}
+    pi2   pmos {selectd delay1 VDD delay1 selectd}
+    pn2   pmos {gateb select VDD selectd gateb}
+    pnor  pmos {gatecn select stack3 selectd VDD selectd stack3 select gatecn}
+    pi3   pmos {gatec gatecn VDD gatecn gatec}
+    nn1   nmos {rangen RANGE stack1 EN VSS}
+    ni1   nmos {VSS rangen select}
+    nd1   nmos {VSS select delay1}
+    ni2   nmos {VSS delay1 selectd}
+    nn2   nmos {gateb select stack2 selectd VSS}
+    nnor  nmos {VSS select gatecn selectd VSS}
+    ni3   nmos {VSS gatecn gatec}
+    sense nmos {BS gateb SNS gatec CS}
+    drive nmos {DRV gateb BF gateb DRV gatec CF gatec DRV}
+}
+foreach {name type run} $stacks {
+    set runs($name) $run
+    if {![info exists size($name)]} {
+        set size($name) $size(logic)
+    }
+}
+foreach name {pd1 nd1} {
+    set size($name) $size(delay)
+}
+
+# Strips on these nets lie between two gates of one run and need no wire.
+set local_nets {stack1 stack2}
+
+# ROWS
+# Each row has a band of gate tracks above it and a band of strip tracks below it, nearest track
+# first, and its strip band ends in a well or substrate tie.
+set logic_gates {RANGE EN rangen select delay1 selectd gatecn}
+set switch_strips {SNS DRV BS BF CS CF}
+set rows [list \
+    [list p_row  {pn1 pi1 pd1 pi2 pn2 pnor pi3} $logic_gates {rangen select delay1 selectd gateb gatecn stack3 gatec} VDD] \
+    [list n_row  {nn1 ni1 nd1 ni2 nn2 nnor ni3} $logic_gates {rangen select delay1 selectd gateb gatecn gatec} VSS] \
+    [list sw_row {sense drive} {gateb gatec} $switch_strips VSS]]
+
+# KIT CELL GEOMETRY
+# Read off the kit's MOS cells with the top gate contact only: the finger pitch is L plus 0.38 um,
+# the cell's origin sits 0.095 um above the diffusion's centre, and the gate contact's centre and
+# the top of its Metal2 sit 0.22 um and 0.51 um above the diffusion's edge.
+set finger_extra 0.38
+set origin_rise 0.095
+set pad_rise 0.22
+set pad_top_gap 0.51
+
+set track_width 0.38
+set track_pitch 0.8
+set pad_gap 0.4
+set strip_gap 0.6
+set band_gap 0.8
+set stack_gap 1.0
+set tie_height 0.8
+set tie_landing 0.5
+
+proc pitch {name} {
+    global size finger_extra
+    return [expr {[lindex $size($name) 1] + $finger_extra}]
+}
+
+proc run_width {name} {
+    global runs
+    set gates [expr {([llength $runs($name)] - 1) / 2}]
+    return [expr {$gates * [pitch $name] + 0.3}]
+}
+
+# PLACEMENT
+# Rows are laid from the top down, each stack centred on its row's line. A tie is its net, the
+# span of its diffusion and the span of the Metal1 on which vias land.
+set cursor 0.0
+set ties {}
+set row_index 0
+foreach row $rows {
+    lassign $row row_name members gate_nets strip_nets tie top_tie
+    set tallest 0
+    foreach name $members {
+        set tallest [expr {max($tallest, [lindex $size($name) 0])}]
+    }
+    set gap $pad_gap
+    if {$top_tie ne ""} {
+        set gap [expr {$pad_gap + 0.3 + $tie_height + $tie_landing}]
+    }
+    set line [expr {$cursor - [llength $gate_nets] * $track_pitch - $gap - $pad_top_gap - $tallest / 2.0}]
+    set x 0.0
+    foreach name $members {
+        set width [run_width $name]
+        set centre($name) [list [expr {$x + $width / 2.0}] $line]
+        set x [expr {$x + $width + $stack_gap}]
+    }
+    set right [expr {$x - $stack_gap}]
+    set row_right($row_index) $right
+
+    if {$top_tie ne ""} {
+        set y1 [expr {$line + $tallest / 2.0 + $pad_top_gap + 0.3}]
+        set y2 [expr {$y1 + $tie_height}]
+        lappend ties [list $row_index top $top_tie $y1 $y2 [expr {$y2 + 0.05}] [expr {$y2 + 0.45}]]
+    }
+    set band_top [expr {$line + $tallest / 2.0 + $pad_top_gap + $gap}]
+    set t 0
+    foreach net $gate_nets {
+        set y1 [expr {$band_top + $t * $track_pitch}]
+        set track($row_index,gate,$net) [list $y1 [expr {$y1 + $track_width}]]
+        incr t
+    }
+    set band_top [expr {$line - $tallest / 2.0 - $strip_gap}]
+    set t 0
+    foreach net $strip_nets {
+        set y2 [expr {$band_top - $t * $track_pitch}]
+        set track($row_index,strip,$net) [list [expr {$y2 - $track_width}] $y2]
+        incr t
+    }
+    set bottom [expr {$band_top - ($t - 1) * $track_pitch - $track_width}]
+    if {$tie ne ""} {
+        set y2 [expr {$bottom - 0.5}]
+        set y1 [expr {$y2 - $tie_height}]
+        lappend ties [list $row_index bottom $tie $y1 $y2 [expr {$y1 - 0.45}] [expr {$y1 - 0.05}]]
+        set bottom [expr {$y1 - $tie_landing}]
+    }
+    set row_line($row_index) $line
+    set row_tallest($row_index) $tallest
+    set cursor [expr {$bottom - $band_gap}]
+    incr row_index
+}
+set row_count $row_index
+
+proc bottom_tie {row net} {
+    global ties
+    foreach tie $ties {
+        if {[lindex $tie 0] == $row && [lindex $tie 1] eq "bottom" && [lindex $tie 2] eq $net} {
+            return $tie
+        }
+    }
+    return ""
+}
+
+# Gates shorter than 0.42 um get their via above the pad, because the kit cell's own via there
+# leaves its Metal2 too close to the strips (M2.b).
+foreach {name type run} $stacks {
+    lassign $size($name) w l
+    lassign $centre($name) x y
+    set nf [expr {([llength $run] - 1) / 2}]
+    set options [list w $w l $l nf $nf botc 0 doports 0]
+    if {$l < 0.42} {
+        lappend options viagate 0
+    }
+    place sg13_lv_$type $name $x [expr {$y + $origin_rise}] \
+        [dict merge [sg13g2::sg13_lv_${type}_defaults] $options]
+}
+
+
+# WIRING
+# Strips drop a Metal2 stub to their net's track or tie, gates raise one from their pad.
+# Neighbouring gates on one net share a Metal1 bar over their contacts.
+proc extend {key x1 x2} {
+    global reach
+    if {[info exists reach($key)]} {
+        lassign $reach($key) low high
+        set reach($key) [list [expr {min($low, $x1)}] [expr {max($high, $x2)}]]
+    } else {
+        set reach($key) [list $x1 $x2]
+    }
+}
+
+for {set r 0} {$r < $row_count} {incr r} {
+    lassign [lindex $rows $r] row_name members
+    foreach name $members {
+        lassign $size($name) w l
+        lassign $centre($name) xc yc
+        set run $runs($name)
+        set nf [expr {([llength $run] - 1) / 2}]
+        set p [pitch $name]
+        set half [expr {$p < 0.8 ? 0.1 : 0.15}]
+
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $run [expr {2 * $k}]]
+            set x [expr {$xc + ($k - $nf / 2.0) * $p}]
+            if {$w < 0.5} {
+                rect m1 [expr {$x - 0.15}] [expr {$yc - 0.25}] [expr {$x + 0.15}] [expr {$yc + $w / 2.0 - 0.05}]
+            }
+            if {$net in $local_nets} {
+                continue
+            }
+            set tie [bottom_tie $r $net]
+            if {$tie ne ""} {
+                lassign [lrange $tie 5 6] y1 y2
+                rect m2 [expr {$x - $half}] $y1 [expr {$x + $half}] $yc
+                via1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+                continue
+            }
+            if {![info exists track($r,strip,$net)]} {
+                error "row $row_name has no strip track for $net"
+            }
+            lassign $track($r,strip,$net) y1 y2
+            rect m2 [expr {$x - $half}] $y1 [expr {$x + $half}] $yc
+            rect via2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+            extend $r,strip,$net [expr {$x - $half}] [expr {$x + $half}]
+        }
+
+        set pad [expr {$yc + $w / 2.0 + $pad_rise}]
+        set k 0
+        while {$k < $nf} {
+            set net [lindex $run [expr {2 * $k + 1}]]
+            set last $k
+            while {$last + 1 < $nf && [lindex $run [expr {2 * $last + 3}]] eq $net} {
+                incr last
+            }
+            set first_x [expr {$xc + ($k - ($nf - 1) / 2.0) * $p}]
+            set last_x [expr {$xc + ($last - ($nf - 1) / 2.0) * $p}]
+            if {$last > $k} {
+                rect m1 [expr {$first_x - $l / 2.0 + 0.06}] [expr {$pad - 0.105}] \
+                    [expr {$last_x + $l / 2.0 - 0.06}] [expr {$pad + 0.105}]
+            }
+            # Gate pads shorter than 0.72 um carry too little Metal2 alone (M2.d), so each gets a stub.
+            if {$l < 0.72} {
+                set stubbed {}
+                for {set g $k} {$g <= $last} {incr g} {
+                    lappend stubbed $g
+                }
+            } else {
+                set stubbed [list [expr {($k + $last) / 2}]]
+            }
+            if {![info exists track($r,gate,$net)]} {
+                error "row $row_name has no gate track for $net"
+            }
+            lassign $track($r,gate,$net) y1 y2
+            set gate_half [expr {$l < 0.5 ? 0.1 : 0.15}]
+            foreach g $stubbed {
+                set x [expr {$xc + ($g - ($nf - 1) / 2.0) * $p}]
+                set stub_bottom $pad
+                if {$l < 0.42} {
+                    set stub_bottom [expr {$pad + 0.3}]
+                    rect m1 [expr {$x - 0.15}] [expr {$pad - 0.1}] [expr {$x + 0.15}] $stub_bottom
+                    via1 [expr {$x - 0.1}] $stub_bottom [expr {$x + 0.1}] [expr {$stub_bottom + 0.2}]
+                    set stub_bottom [expr {$stub_bottom - 0.05}]
+                }
+                rect m2 [expr {$x - $gate_half}] $stub_bottom [expr {$x + $gate_half}] $y2
+                rect via2 [expr {$x - $gate_half}] $y1 [expr {$x + $gate_half}] $y2
+                extend $r,gate,$net [expr {$x - $gate_half}] [expr {$x + $gate_half}]
+            }
+            set k [expr {$last + 1}]
+        }
+    }
+}
+
+
+# RISERS
+# Metal4 verticals join a net's tracks and ties across the rows, one net a column left of the rows.
+# The switches' own nets stay in the switch row, on tracks that run out to its right edge.
+set risers {}
+set x -1.0
+foreach net [concat VSS delay1 VDD gateb gatec $logic_gates] {
+    if {[info exists placed($net)]} {
+        continue
+    }
+    set placed($net) 1
+    lappend risers $net $x
+    set x [expr {$x - 0.8}]
+}
+
+foreach {net x} $risers {
+    set spans {}
+    foreach key [array names track] {
+        lassign [split $key ,] r band name
+        if {$name eq $net} {
+            lappend spans $track($key)
+            extend $key [expr {$x - 0.19}] [expr {$x + 0.19}]
+            lassign $track($key) y1 y2
+            rect via3 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
+        }
+    }
+    set index 0
+    foreach tie $ties {
+        if {[lindex $tie 2] eq $net} {
+            lassign [lrange $tie 5 6] y1 y2
+            via1 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
+            rect via2 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
+            rect via3 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2
+            lappend spans [list $y1 $y2]
+            lappend tie_reach($index) [expr {$x - 0.3}] [expr {$x + 0.3}]
+        }
+        incr index
+    }
+    set low [lindex [lsort -real [lmap span $spans {lindex $span 0}]] 0]
+    set high [lindex [lsort -real [lmap span $spans {lindex $span 1}]] end]
+    set riser_span($net) [list $x $low $high]
+}
+
+set switch_right [expr {$row_right(2) + 1.0}]
+foreach net $switch_strips {
+    extend 2,strip,$net [expr {$switch_right - 0.38}] $switch_right
+}
+
+# DELAY CAPACITOR
+# CD1 stands under the switch row. Its Metal5 bottom plate is VSS through a tab to the VSS riser,
+# and delay1 drops past the plate to a landing, from which a TopMetal1 strap reaches the top plate.
+# The strap is as wide as the plate where it joins it, to leave no notch in TopMetal1 (TM1.b).
+set cd_half [expr {$cd_side / 2.0 + 0.6}]
+set cd_x [expr {0.5 + $cd_half}]
+set cd_y [expr {$cursor - 1.0 - $cd_half}]
+place cap_cmim CD1 $cd_x $cd_y [dict merge [sg13g2::cap_cmim_defaults] [list w $cd_side l $cd_side]]
+
+lassign $riser_span(VSS) x low high
+rect m5 [expr {$x - 0.3}] [expr {$cd_y - 0.4}] [expr {$cd_x - $cd_half + 0.1}] [expr {$cd_y + 0.4}]
+rect via4 [expr {$x - 0.19}] [expr {$cd_y - 0.3}] [expr {$x + 0.19}] [expr {$cd_y + 0.3}]
+set riser_span(VSS) [list $x [expr {$cd_y - 0.4}] $high]
+
+lassign $riser_span(delay1) x low high
+set landing [expr {$cd_y - $cd_half - 1.0 - 1.6}]
+rect m4 [expr {$x - 0.8}] $landing [expr {$x + 0.8}] [expr {$landing + 1.6}]
+rect via4 [expr {$x - 0.6}] [expr {$landing + 0.2}] [expr {$x + 0.6}] [expr {$landing + 1.4}]
+rect m5 [expr {$x - 0.8}] $landing [expr {$x + 0.8}] [expr {$landing + 1.6}]
+rect via5 [expr {$x - 0.4}] [expr {$landing + 0.4}] [expr {$x + 0.4}] [expr {$landing + 1.2}]
+rect metal6 [expr {$x - 1.0}] [expr {$landing - 0.2}] [expr {$cd_x + $cd_side / 2.0}] [expr {$landing + 1.8}]
+rect metal6 [expr {$cd_x - $cd_side / 2.0}] [expr {$landing - 0.2}] [expr {$cd_x + $cd_side / 2.0}] [expr {$cd_y - $cd_side / 2.0 + 1.5}]
+set riser_span(delay1) [list $x $landing $high]
+
+foreach {net x} $risers {
+    lassign $riser_span($net) x low high
+    rect m4 [expr {$x - 0.19}] $low [expr {$x + 0.19}] $high
+}
+
+# TRACKS
+foreach key [array names reach] {
+    lassign $reach($key) x1 x2
+    lassign $track($key) y1 y2
+    rect m3 $x1 $y1 $x2 $y2
+}
+
+
+# WELLS AND TIES
+# A tie runs the width of its row and carries the row's supply or well net.
+set index 0
+foreach tie $ties {
+    lassign $tie r side net y1 y2 land1 land2
+    set x1 -0.5
+    set x2 [expr {$row_right($r) + 0.5}]
+    if {[info exists tie_reach($index)]} {
+        set x1 [expr {min($x1, [lindex [lsort -real $tie_reach($index)] 0])}]
+        set x2 [expr {max($x2, [lindex [lsort -real $tie_reach($index)] end])}]
+    }
+    set tie_x($r,$side) [list $x1 $x2]
+    set in_well [expr {$net ne "VSS"}]
+    rect [expr {$in_well ? "nsd" : "psd"}] $x1 $y1 $x2 $y2
+    rect m1 $x1 [expr {min($y1, $land1 - 0.05)}] $x2 [expr {max($y2, $land2 + 0.05)}]
+    rect [expr {$in_well ? "nsc" : "psc"}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    set tie_y($r,$side) [list $y1 $y2]
+    incr index
+}
+
+proc well {first last} {
+    global row_line row_tallest tie_x tie_y
+    set top [expr {$row_line($first) + $row_tallest($first) / 2.0 + 0.5}]
+    if {[info exists tie_y($first,top)]} {
+        set top [expr {[lindex $tie_y($first,top) 1] + 0.4}]
+    }
+    set bottom [expr {[lindex $tie_y($last,bottom) 0] - 0.4}]
+    lassign $tie_x($last,bottom) x1 x2
+    rect nwell [expr {$x1 - 0.4}] $bottom [expr {$x2 + 0.4}] $top
+}
+well 0 0
+
+# PORTS
+foreach net {VDD VSS EN RANGE} {
+    lassign $riser_span($net) x low high
+    box values [expr {$x - 0.19}]um [expr {$high - 0.38}]um [expr {$x + 0.19}]um ${high}um
+    label $net c m4
+}
+foreach net $switch_strips {
+    lassign $track(2,strip,$net) y1 y2
+    box values [expr {$switch_right - 0.38}]um ${y1}um ${switch_right}um ${y2}um
+    label $net c m3
+}
+
+save gd_rsw
+writeall force
+gds write gd_rsw.gds
+quit -noprompt
