@@ -25,9 +25,11 @@ let sense_hi = (v(sns_hi) - v(b_hi)) * 1000
 let sense_lo = (v(sns_lo) - v(c_lo)) * 1000
 let node_hi = (v(b_hi) - 0.4) * 1000
 let node_lo = (v(c_lo) - 0.4) * 1000
-* The network sets the node within a few mV of VC only if the current reaches the sensed node.
-if abs(node_hi) > 20 or abs(node_lo) > 20
-  echo rsw: the range current did not reach the sensed node
+let arm_hi = (v(c_hi) - v(b_hi)) * 1000
+let arm_lo = (v(c_lo) - v(b_lo)) * 1000
+* The open arm B-C carries current only if the low range's node C is driven, about 11 mV at 2 uA.
+if abs(arm_hi) > 1 or arm_lo < 5
+  echo error: the range current did not reach the node of its range
   quit 1
 end
 echo drop_hi_mv = $&drop_hi

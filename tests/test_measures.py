@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "stub_goalder.spice"
 LOOP_STUB = ROOT / "tests" / "cases" / "stub_loop.spice"
 TRIM_STUB = ROOT / "tests" / "cases" / "stub_trim_switches.spice"
+RSW_STUB = ROOT / "tests" / "cases" / "stub_range_switches.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 HEADER = f"""
 .lib {MODELS}/models/cornerMOSlv.lib mos_tt
@@ -310,6 +311,29 @@ class TrimSwitches(unittest.TestCase):
             stub.write_text(TRIM_STUB.read_text().replace(" T6\n", "\n", 1))
             figures, errors = self.run_switches(stub=stub)
         self.assertNotIn("ron_max_pct", figures)
+        self.assertNotEqual(errors, [])
+
+
+class RangeSwitches(unittest.TestCase):
+    """The range switch bench on a set drive resistance and a network of set resistances."""
+
+    def run_switches(self, **params):
+        values = {"rdrv": 500.0, "swap": 0} | params
+        title, _, body = (ROOT / "benches" / "rsw.cir").read_text().partition("\n")
+        param = ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
+        return run_deck("\n".join([title, HEADER, param, f".include {RSW_STUB}", body]))
+
+    def test_known_drop(self):
+        figures, errors = self.run_switches(rdrv=500.0)
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["drop_hi_mv"], 12e-6 * 500 * 1e3, delta=0.01)
+        self.assertAlmostEqual(figures["drop_lo_mv"], 2.06e-6 * 500 * 1e3, delta=0.01)
+        self.assertAlmostEqual(figures["node_hi_mv"], 12e-6 * 100 * 1e3, delta=0.01)
+        self.assertAlmostEqual(figures["node_lo_mv"], 2.06e-6 * (100 + 5550) * 1e3, delta=0.01)
+
+    def test_current_into_the_wrong_node_fails(self):
+        figures, errors = self.run_switches(rdrv=500.0, swap=1)
+        self.assertNotIn("drop_hi_mv", figures)
         self.assertNotEqual(errors, [])
 
 
