@@ -35,7 +35,7 @@ build/netlists/rsw_neighbours.spice: build/netlists/gd_tnet.spice
 # LAYOUTS FROM MAGIC SCRIPTS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
-LAYOUTS := gd_tnet gd_ea gd_trim gd_rsw
+LAYOUTS := gd_tnet gd_ea gd_trim gd_rsw gd_bias
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic would load a stale top cell from the folder and paint over it, so it goes first.

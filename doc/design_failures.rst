@@ -519,8 +519,8 @@ Trim through the controller (rtl/gd_ctrl.sv, benches)
   lines were those of the output register before trim_a joined it. The patch now carries the
   register's new lines and still fails the ctrl bench on its latency check.
 
-Drawn switches (gd_trim, gd_rsw)
---------------------------------
+Drawn switches and bias (gd_trim, gd_rsw, gd_bias)
+--------------------------------------------------
 
 - Tie over short gates (gd_trim). The driver rows were first drawn with a well tie above the
   PMOS row, as in gd_ea. Every gate of 0.13 um takes its via above the pad, and with 1 um
@@ -530,6 +530,27 @@ Drawn switches (gd_trim, gd_rsw)
 - TopMetal1 notch (gd_rsw). The strap from delay1's landing to CD1's top plate was first 2 um
   wide, and it left a 1.4 um notch between the landing's strap and the plate's own TopMetal1
   (TM1.b, 1.64 um). The strap is now as wide as the plate where it joins it.
+- Bias diodes in narrow fingers (gd_bias). The first drawing split M12, M13, M14 and M15 into
+  1 um fingers. LVS merged them, but the extracted PB sat at 674.4 mV below VDD at tt against
+  685.3 mV on the schematic (bias bench), which moves every PB copy in gd_ea and gd_fvf, whose
+  devices are drawn in 2 um fingers. In the whole-circuit dc bench at tt the supply current fell
+  from 232.4 to 230.8 uA and the READY margins from 0.91 and 0.90 us to 0.79 and 0.77 us. The
+  bias diodes and their copies are now single fingers as in the schematic, and PB sits at
+  685.2 mV.
+- Bias start at ss_cold (gd_bias, open). On the extracted cell the bias bench gives 0.445 us at
+  ss_cold (0.235 us at tt, 0.192 us at ff_hot) against the 0.4 us budget, where the schematic
+  gives 0.274 us. In a copy of the ss_cold deck with the extracted netlist edited by hand, the
+  start fell to 0.318 us without the capacitors on core, and to 0.332 us without only core's
+  coupling to sense, top and replica (31 fF, gate poly beside the strips of M21 to M24 and M10).
+  Its 68 fF to the substrate barely matters (0.434 us without it), so no routing change can
+  recover the budget. A stronger kick would: M25 at 1u/8u gives 0.348 us and at 1u/4u 0.304 us,
+  but NR's start-up overshoot at ff_hot then grows from 32% to 49% and 70%. That is a circuit
+  change with whole-circuit runs to follow, so gd_bias stays out of goalder.toml and its row
+  is open in signoff/pending.
+- Supply in the bias bench's control block (gd_bias). The first benches/bias.cir took VSG of
+  PB and PCAS as vdd less the line, and ngspice gave no figure ("RHS (vdd - fpb) * 1000
+  invalid"), because vdd is a deck parameter and no vector inside .control. The bench now
+  averages v(vdd) over the same window as the lines.
 - dc check without the co-simulation. The first `signoff sim signoff/goalder.toml dc` after
   gd_trim joined goalder.toml gave no values, because build/gd_ctrl_cosim.vvp was not built
   in the new worktree. `make cosim` (or `make sim`) builds it before the bench.

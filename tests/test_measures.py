@@ -14,6 +14,7 @@ STUB = ROOT / "tests" / "cases" / "stub_goalder.spice"
 LOOP_STUB = ROOT / "tests" / "cases" / "stub_loop.spice"
 TRIM_STUB = ROOT / "tests" / "cases" / "stub_trim_switches.spice"
 RSW_STUB = ROOT / "tests" / "cases" / "stub_range_switches.spice"
+BIAS_STUB = ROOT / "tests" / "cases" / "stub_bias.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 HEADER = f"""
 .lib {MODELS}/models/cornerMOSlv.lib mos_tt
@@ -334,6 +335,35 @@ class RangeSwitches(unittest.TestCase):
     def test_current_into_the_wrong_node_fails(self):
         figures, errors = self.run_switches(rdrv=500.0, swap=1)
         self.assertNotIn("drop_hi_mv", figures)
+        self.assertNotEqual(errors, [])
+
+
+class BiasStart(unittest.TestCase):
+    """The bias bench on a stand-in whose NR and BIASOK step at set times."""
+
+    def run_bias(self, **params):
+        values = {"tnr": 0.35e-6, "vnr": 0.068, "tok": 0.3e-6} | params
+        title, _, body = (ROOT / "benches" / "bias.cir").read_text().partition("\n")
+        param = ".param " + " ".join(f"{key}={value:g}" for key, value in values.items())
+        return run_deck("\n".join([title, HEADER, param, f".include {BIAS_STUB}", body]))
+
+    def test_known_times(self):
+        figures, errors = self.run_bias(tnr=0.35e-6, tok=0.3e-6)
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["start_us"], 0.25, delta=0.01)
+        self.assertAlmostEqual(figures["biasok_us"], 0.2, delta=0.01)
+        self.assertAlmostEqual(figures["nr_mv"], 68.0, delta=0.1)
+        self.assertAlmostEqual(figures["pb_vsg_mv"], 670.0, delta=0.1)
+
+    def test_start_follows_nr_not_biasok(self):
+        figures, errors = self.run_bias(tnr=0.6e-6, tok=0.2e-6)
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["start_us"], 0.5, delta=0.01)
+        self.assertAlmostEqual(figures["biasok_us"], 0.1, delta=0.01)
+
+    def test_core_that_never_starts_fails(self):
+        figures, errors = self.run_bias(vnr=0.0)
+        self.assertNotIn("start_us", figures)
         self.assertNotEqual(errors, [])
 
 
