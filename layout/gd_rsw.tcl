@@ -60,8 +60,8 @@ proc chain {args} {
 
 
 # STACKS
-# Stack: name, type, run. Each logic gate is a run of its own, its PMOS above its NMOS, from the
-# range gate on the left to the last inverter on the right. The NOR's stacked PMOS pairs mirror
+# Stack: name, type, run. Each logic gate is a PMOS run in the upper row and an NMOS run in the
+# lower one, in signal order from the range gate on the left to the last inverter on the right. The NOR's stacked PMOS pairs mirror
 # about their supply strip. The sense switches share SNS and the drive switches DRV, and every
 # switch keeps a strip of its own on its sense or force net.
 set stacks {

@@ -87,7 +87,7 @@ foreach {name type run} $stacks {
 # ROWS
 # Each row has a band of gate tracks above it and a band of strip tracks below it, nearest track
 # first, and its strip band ends in a well or substrate tie. The drivers' rows stand above the
-# switch row in the order of the bits, so each bit's gate net falls straight to its switch.
+# switch row, each row in the order of the bits.
 set driver_gates {}
 set driver_strips {}
 foreach k $bits {
