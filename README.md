@@ -186,14 +186,39 @@ The node-analysis column uses the unit resistance that the bench measures at tha
 | high | 0 | B | 24 R_u = 33.3 kohm | 12.01 uA |
 | low | 1 | C | 140 R_u = 194.25 kohm | 2.059 uA |
 
-The network and the amplifier are drawn (layout/gd_tnet.tcl, layout/gd_ea.tcl). Each of VC, B
-and C leaves gd_tnet as one port, with a force strap and a separate sense strap from one unit's
-head, so the amplifier's sense taps carry no network current. The levels above pass the same
-net to the force and sense pins of gd_fvf and gd_rsw.
+Each leaf is drawn by a short Magic Tcl script of its own (layout/CELL.tcl), built into
+build/layout by `make layout` and signed off alone in signoff/CELL.toml with DRC, LVS,
+extraction and one row on that block with its next stage as load. Each of VC, B and C leaves
+gd_tnet as one port, with a force strap and a separate sense strap. The sense strap has its own
+pad and Via1 cut on the unit's head, so it meets the node's current only in the head's Metal1
+(tools/kelvin.py, row kelvin_err). The levels above pass the same net to the force and sense
+pins of gd_fvf and gd_rsw.
 
-| gd_tnet | gd_ea |
-|---|---|
-| ![gd_tnet layout](layout/gd_tnet.png) | ![gd_ea layout](layout/gd_ea.png) |
+| cell | matching | area (um2) | wiring (fF) | own row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| gd_tnet | units and trim strips in common-centroid arrays with dummies | 6774 | 335.7 | rt_ratio (%) | ±1.5 | -3.4e-07 | -3.4e-07 | -3.4e-07 |
+| gd_ea | input pair and load common centroid | 12240 | 794.6 | ea_gain (dB) | ≥ 66 | 89.77 | 91.89 | 77.65 |
+| gd_mirror | inputs and outputs in one common-centroid array with dummies, each output under its cascode | 8177.2 | 408.8 | mirror_ratio (%) | ±0.2 | -0.028 | -0.017 | +0.008 |
+| gd_pass | P0, P1A, P1B and P2 interdigitated about one centroid, cascodes in the same order | 624.2 | 56.1 | copy_shift (%) | ±0.2 | 0.016 | 0.044 | 0.028 |
+| gd_trim | switches beside their drivers | 3008.8 | 391.2 | trim_ron (%) | ≤ 2 | 0.559 | 1.446 | 0.411 |
+| gd_rsw | switches beside their level logic, sense and force kept apart | 1529.1 | 118.2 | drive_drop (mV) | ≤ 50 | 7.98 | 9.54 | 9.31 |
+| gd_bias | ratioed pair common centroid, resistor with dummies | 9500.8 | 510.0 | bias_start (us) | ≤ 0.4 | 0.235 | 0.445 (open) | 0.192 |
+| gd_fvf | input quad common centroid, shunt device and MIMs beside | | | vc_shift | | | | |
+
+The areas are those that signoff prints for each drawn cell and the wiring is the sum of the
+capacitors of signoff's extraction (`signoff run signoff/CELL.toml` on commit 2a9aed2 for
+gd_mirror, gd_pass, gd_trim and gd_rsw, on e8da474 for gd_bias, and in the fresh-clone run of
+the results table for gd_tnet and gd_ea). gd_bias's start-up misses its budget at ss_cold once
+extracted, so it is simulated from its schematic in the whole circuit and stands open in
+signoff/pending. gd_fvf is still simulated from its schematic.
+
+| gd_tnet | gd_ea | gd_mirror | gd_pass |
+|---|---|---|---|
+| ![gd_tnet layout](layout/gd_tnet.png) | ![gd_ea layout](layout/gd_ea.png) | ![gd_mirror layout](layout/gd_mirror.png) | ![gd_pass layout](layout/gd_pass.png) |
+
+| gd_trim | gd_rsw | gd_bias |
+|---|---|---|
+| ![gd_trim layout](layout/gd_trim.png) | ![gd_rsw layout](layout/gd_rsw.png) | ![gd_bias layout](layout/gd_bias.png) |
 
 ## Pins
 
@@ -619,7 +644,7 @@ cells, 20 buffer the ports, 6 split the reset net and 6 are the clock tree's dum
 | folder | contents |
 |---|---|
 | schematics/ | leaf cells, hand-drawn xschem schematics with a size note beside each device |
-| layout/ | Magic Tcl scripts of the drawn core (gd_tnet, gd_ea) and pictures of their layout |
+| layout/ | Magic Tcl scripts of the drawn cells and pictures of their layout |
 | spice/ | goalder_core and goalder, hand-written SPICE |
 | benches/ | ngspice decks, one per bench, and the controller's testbenches |
 | rtl/ | the controller RTL |
@@ -630,7 +655,8 @@ cells, 20 buffer the ports, 6 split the reset net and 6 are the clock tree's dum
 | tests/ | known-answer tests of the bench measurements and tools; planted faults |
 | doc/ | datasheet and its plots, design review, design-failure notes, crossing and mismatch results |
 
-Wire loads between blocks are kit `cparasitic` estimates in the schematics and in the
-hand-written levels. The whole-circuit benches simulate gd_tnet and gd_ea as extracted by
-signoff (capacitance only, so strap and wire resistance is not simulated) and every other block
-from its schematic.
+Wire loads between blocks are kit `cparasitic` estimates in the hand-written levels, and in the
+schematics of the cells not yet in the whole circuit as drawn. The whole-circuit benches
+simulate gd_tnet, gd_ea, gd_mirror, gd_pass, gd_trim and gd_rsw as extracted by signoff
+(capacitance only, so strap and wire resistance is not simulated, which tools/kelvin.py covers
+for the Kelvin junctions) and gd_fvf and gd_bias from their schematics.
