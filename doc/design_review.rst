@@ -273,16 +273,21 @@ are listed with the step that covers them.
      - Five of seven leaves are simulated from schematics with wire-load estimates, and there
        is no macro view.
      - matching and copy ratio rest on undrawn blocks
-     - Planned as the next step after the trim: every leaf drawn, extracted and signed off
-       alone.
-     - That step's own configurations.
+     - Every leaf drawn by its own Magic Tcl script with the matching it needs and signed off
+       alone. gd_mirror, gd_pass, gd_trim and gd_rsw join gd_tnet and gd_ea as extracted in
+       the whole circuit; gd_bias is drawn but open on its start-up time at ss_cold, and
+       gd_fvf is being drawn. The macro view is the step after supply rejection.
+     - signoff/gd_mirror.toml, gd_pass.toml, gd_trim.toml, gd_rsw.toml and gd_bias.toml, the
+       rules rows of every drawn cell, and signoff/pending for gd_bias and gd_fvf.
    * - SR4
      - The metal that a Kelvin junction shares with its sense strap is not in any simulation,
        because the extraction is capacitance only.
      - an unmeasured error of up to 0.35% per ohm
-     - Planned with the drawing of every leaf: the shared resistance of each junction measured
-       from the GDS, with the output error it makes, held by a row.
-     - That step's rule measurement.
+     - tools/kelvin.py solves the Metal2, Via1 and Metal1 of each junction from the GDS for the
+       sense potential per ampere of force current and multiplies it by the junction's highest
+       current and the network's error gain. The first drawing shared the head pad's Via1 cuts
+       (0.758%); each sense strap now has its own pad and cut, and the figure is 0.0001%.
+     - kelvin_err (at most 0.1%) on the kelvin bench; tests/test_kelvin.py.
    * - SR5
      - The README called gd_fvf a folded voltage follower.
      - naming

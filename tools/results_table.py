@@ -96,14 +96,14 @@ def view(row, drawn, cells):
     if bench == "rules":
         return "layout (GDS)"
     if bench == "model":
-        return "model against core extracted"
+        return "model against the whole circuit"
     if bench == "ctrl":
         return "RTL (Icarus)"
     if bench == "flow":
         return "routed controller"
     if row.get("cell") in drawn or (cells and set(cells) <= drawn):
         return "extracted"
-    return "core extracted"
+    return "extracted but " + ", ".join(sorted(set(cells) - drawn))
 
 
 def table(name, root):
