@@ -518,3 +518,38 @@ Trim through the controller (rtl/gd_ctrl.sv, benches)
   faults check, because tests/faults/ctrl_one_sync_stage.patch no longer applied: its context
   lines were those of the output register before trim_a joined it. The patch now carries the
   register's new lines and still fails the ctrl bench on its latency check.
+
+Mirror layout (gd_mirror)
+-------------------------
+
+The mirror is drawn as one row of sixteen bottom runs under a row of cascode runs, each unit
+split into two halves about the centre (layout/gd_mirror.tcl). Its sign-off row holds the
+high-range output error less the low-range one to the 0.2% that the range-ratio budget gives
+the NMOS mirror.
+
+- Cascode diode against the outputs' drain voltage. With MD drawn at the output cascodes'
+  20u/1u, the extracted mirror bench gave 0.2005% at ff_hot against the 0.2% row (0.199% on the
+  schematic), from +0.76% of error in high range and +0.56% in low range. The output cascodes'
+  drains sit at the lanes' 1.02 V and 1.11 V while MD's sits at IBIAS (0.52 V and 0.31 V), so
+  their gate voltage is lower and each output bottom's drain sat 5.8 mV (high range) and 7.8 mV
+  (low range) above base. At ff_hot the bottoms are close to triode and move about 0.13% per mV.
+  MD is now 4 x 20.5u/1u. A scratch copy of the netlist with MD's width stepped gave, on the
+  mirror bench (schematic):
+
+  ============ ========== ========== ==========
+  MD width     tt         ss_cold    ff_hot
+  ============ ========== ========== ==========
+  20u          +0.036%    -0.013%    +0.199%
+  20.5u        -0.028%    -0.017%    +0.007%
+  21u          -0.095%    -0.021%    -0.183%
+  ============ ========== ========== ==========
+
+  At the currents of trim code 0 (16.4 uA) the same change moved the mirror's ratio error from
+  +0.44% to +0.12% at ff_hot and from -0.06% to -0.17% at ss_cold (the mirror bench's deck with
+  those currents). In the whole circuit, range_ratio_ends at ss_cold went from 5.7604 to 5.7580
+  (dc bench, gd_tnet, gd_ea and gd_mirror extracted, commit d86d94e).
+- Metal1 at the 0.3 um clamps. MOFF1 and MOFF2 share a strip between their 0.13 um gates. The
+  Metal1 that carries each gate's raised via started 0.1 um below the gate contact, 0.165 um
+  from the Metal1 of the strips (M1.b, 0.18 um), and the bar that joined the two gate pads sat
+  0.16 um from the shared strip. The raised Metal1 now starts at the contact's own Metal1, and
+  short gates get no bar, because each has its own stub to the gate track already.
