@@ -161,9 +161,8 @@ gd_tnet, with its trim branches, is 6774 um2 with 335.7 fF of extracted wiring, 
 um2 with 794.6 fF (signoff's extraction in the run above). The ea bench loads the amplifier with
 the pass pair at 12 uA.
 
-The block benches print figures without a row (`make blocks`, run on the circuit of commit
-6cece59, with gd_tnet's trim branches drawn and the tnet bench's T6 tied to A, the middle code;
-the figures are those of the earlier run on f8c0ad1 to the digits shown):
+The block benches print figures without a row (`make blocks`, run on commit 5d49162, with
+gd_tnet, gd_ea and gd_mirror drawn and the tnet bench's T6 tied to A, the middle code):
 
 | figure | bench | view | tt | ss_cold | ff_hot | node analysis at tt |
 |---|---|---|---|---|---|---|
@@ -173,8 +172,8 @@ the figures are those of the earlier run on f8c0ad1 to the digits shown):
 | R_out at C, low range (kohm) | tnet | extracted | 6.7006 | 7.2956 | 6.1522 | 6.6981 |
 | VC - VREF, high range (mV) | fvf | schematic | 0.089 | 0.026 | 0.122 | |
 | VC - VREF, low range (mV) | fvf | schematic | 0.075 | 0.013 | 0.089 | |
-| mirror error, high range, ideal input (%) | mirror | schematic | +0.078 | -0.022 | +0.761 | |
-| mirror error, low range, ideal input (%) | mirror | schematic | +0.043 | -0.009 | +0.561 | |
+| mirror error, high range, ideal input (%) | mirror | extracted | -0.014 | -0.051 | +0.447 | |
+| mirror error, low range, ideal input (%) | mirror | extracted | +0.015 | -0.034 | +0.439 | |
 
 The node-analysis column uses the unit resistance that the bench measures at that corner
 (1.3875 kohm at tt). The extracted R_T lies 0.04% above it in both ranges.
