@@ -33,10 +33,17 @@ netlists: build/netlists/pass_neighbours.spice
 build/netlists/pass_neighbours.spice: build/netlists/gd_bias.spice build/netlists/gd_tnet.spice build/netlists/gd_mirror.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $^ > $@
 
+# The buffer's sign-off loads it with the network and its trim switches and biases it from
+# gd_bias, all as schematics.
+netlists: build/netlists/fvf_neighbours.spice
+
+build/netlists/fvf_neighbours.spice: build/netlists/gd_bias.spice build/netlists/gd_tnet.spice build/netlists/gd_trim.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $^ > $@
+
 # LAYOUTS FROM MAGIC SCRIPTS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
-LAYOUTS := gd_tnet gd_ea gd_pass
+LAYOUTS := gd_tnet gd_ea gd_pass gd_fvf
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic would load a stale top cell from the folder and paint over it, so it goes first.

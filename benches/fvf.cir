@@ -40,5 +40,7 @@ let vc_vref_hi = eh * 1e3
 let vc_vref_lo = el * 1e3
 echo vc_vref_hi_mv = $&vc_vref_hi
 echo vc_vref_lo_mv = $&vc_vref_lo
+let vc_shift = vc_vref_lo - vc_vref_hi
+echo vc_shift_mv = $&vc_shift
 .endc
 .end

@@ -539,3 +539,38 @@ sign-off and the whole-circuit check.
   such vector as copy_cas_h", because the dc bench probes the pass pair's internal nodes
   (pass, copya, bias) and the extraction had named them after their positions. The layout now
   labels the four internal tracks with the schematic's names.
+
+Buffer drawn (layout/gd_fvf.tcl)
+--------------------------------
+
+gd_fvf is drawn with the rows, tracks and risers of gd_ea: a PMOS row on VDD, the input pair
+as a common-centroid quad in two rows on its own well (common), and two NMOS rows. RB and RZ
+stand in a column right of the rows, CC beside them and CREF left of the riser bank. LVS and the
+vc_shift row passed on the first build. These are the failures met on the way to a clean DRC
+and to the buffer's loop rows with the drawn cell.
+
+- MIM size. The kit's cap_cmim generator takes at most 30 um a side, and the schematic held CREF
+  at 36.5 um and CC at 57.7 um. Each is now split in its schematic and layout into equal units
+  (two of 25.75 um and four of 28.75 um), which keep the capacitance within 0.2% once the
+  perimeter term is counted.
+- Metal2 area on the narrow resistor's heads (M2.d). RB's 0.5 um heads carry 0.13 um2 of Metal2
+  each, under the 0.144 um2 minimum, where two segments are joined in Metal1 only. The joined
+  heads now share a Metal2 bar as well.
+- Metal3 area at the strap landings (M3.d). A Metal2 strap from a resistor head that lands on
+  a riser through Via2 and Via3 left a Metal3 piece of the vias' size. Each landing now gets a
+  Metal3 patch, and a patch close to a track of its own net is joined to it, because the first
+  patch left a 0.13 um notch on mirror (M3.b).
+- Metal1 space at a 0.3 um finger (M1.b). MNBST is 0.3u/0.13u. The Metal1 under its raised gate
+  via started 0.02 um below the kit pad's and came 0.165 um from the strips' Metal1. It now
+  starts level with the kit pad's, 0.185 um from the strips.
+- Buffer loop phase margin with the drawn wiring. The first loop run with gd_fvf extracted
+  (`signoff sim signoff/goalder.toml loop --corner tt`) gave pm_fvf_hi 53.5 deg and 48.6 deg at
+  code 0, against 64.0 deg and 59.6 deg with the schematic in the same run. Scratch runs of the
+  extracted deck with the wiring capacitance of one group of nets taken out put 6 deg on the
+  fold nodes, which had 13 fF between them where their tracks and risers ran side by side,
+  3.6 deg on gate, which ran beside pcas, and 4 deg on mirror, pcas, ncas and common. The
+  tracks and risers were reordered so that none of these nets runs beside another, with an
+  empty track between the fold nodes, which gave 58.6 deg and 53.8 deg at code 0. What remains
+  is load (about 23 fF on each fold node and 26 fF on gate), so RZ was cut from 46 um
+  (6.0 kohm) to 36 um (4.7 kohm). The lower gain above the zero brings the crossover down from
+  22 MHz to 20 MHz, and the drawn buffer gives 67.4 deg and 61.7 deg at code 0.

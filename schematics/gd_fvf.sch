@@ -56,11 +56,14 @@ N 460 -270 460 380 {}
 N 460 380 700 380 {}
 N 700 380 820 380 {}
 C {lab_wire.sym} 700 380 0 0 {name=l4 lab=foldb}
-C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=CREF w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
-T {2 pF: low pass with
-the 10 kohm VREF feed} 30 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=CREF1 w=25.75u l=25.75u m=1 model=cap_cmim spiceprefix=X}
+T {2 pF in two units: low pass
+with the 10 kohm VREF feed} 30 -60 0 0 0.15 0.15 {}
 N 0 -200 0 -130 {}
 N 0 -70 0 700 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=CREF2 w=25.75u l=25.75u m=1 model=cap_cmim spiceprefix=X}
+N -100 -200 -100 -130 {}
+N -100 -70 -100 700 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNCA w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {long L for output
 resistance at 125 C} 660 340 0 0 0.15 0.15 {}
@@ -140,16 +143,17 @@ N 820 -200 1000 -200 {}
 N 1000 -200 1050 -200 {}
 N 1050 -200 1100 -200 {}
 C {lab_wire.sym} 1050 -200 0 0 {name=l16 lab=gate}
-C {sg13g2_pr/rppd.sym} 1000 -330 2 0 {name=RZ w=2u l=46u b=0 body=VSS m=1 model=rppd spiceprefix=X value=5.98k}
-T {6 kohm: zero near 5 MHz,
-below the VC pole} 1030 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 -330 2 0 {name=RZ w=2u l=36u b=0 body=VSS m=1 model=rppd spiceprefix=X value=4.72k}
+T {4.7 kohm: zero near 7 MHz, low
+enough a gain above it to keep the
+margin with the drawn wiring} 1030 -320 0 0 0.15 0.15 {}
 N 1000 -300 1000 -200 {}
 N 1000 -360 1000 -400 {}
 N 1000 -400 1000 -440 {}
 C {lab_wire.sym} 1000 -400 0 0 {name=l17 lab=zero}
-C {sg13g2_pr/cap_cmim.sym} 1000 -470 2 0 {name=CC w=57.7u l=57.7u m=1 model=cap_cmim spiceprefix=X}
-T {5 pF: dominant pole at the shunt
-gate, to VDD for supply rejection} 1030 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -470 2 0 {name=CC1 w=28.75u l=28.75u m=1 model=cap_cmim spiceprefix=X}
+T {5 pF in four units: dominant pole at the
+shunt gate, to VDD for supply rejection} 1030 -520 0 0 0.15 0.15 {}
 N 1000 -500 1000 -700 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=MPS w=30u l=0.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {63 to 73 uA at
@@ -333,3 +337,19 @@ N 3340 400 3380 400 {}
 N 3420 430 3420 700 {}
 N 3420 400 3450 400 {}
 N 3450 400 3450 700 {}
+C {sg13g2_pr/cap_cmim.sym} 1350 -470 2 0 {name=CC2 w=28.75u l=28.75u m=1 model=cap_cmim spiceprefix=X}
+N 1350 -500 1350 -530 {}
+C {lab_pin.sym} 1350 -530 0 1 {name=lc2v lab=VDD}
+N 1350 -440 1350 -410 {}
+C {lab_pin.sym} 1350 -410 0 1 {name=lc2z lab=zero}
+C {sg13g2_pr/cap_cmim.sym} 1450 -470 2 0 {name=CC3 w=28.75u l=28.75u m=1 model=cap_cmim spiceprefix=X}
+N 1450 -500 1450 -530 {}
+C {lab_pin.sym} 1450 -530 0 1 {name=lc3v lab=VDD}
+N 1450 -440 1450 -410 {}
+C {lab_pin.sym} 1450 -410 0 1 {name=lc3z lab=zero}
+C {sg13g2_pr/cap_cmim.sym} 1550 -470 2 0 {name=CC4 w=28.75u l=28.75u m=1 model=cap_cmim spiceprefix=X}
+N 1550 -500 1550 -530 {}
+C {lab_pin.sym} 1550 -530 0 1 {name=lc4v lab=VDD}
+N 1550 -440 1550 -410 {}
+C {lab_pin.sym} 1550 -410 0 1 {name=lc4z lab=zero}
+T {CC units} 1350 -380 0 0 0.15 0.15 {}

@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-CELLS = ("gd_ea", "gd_tnet", "gd_pass")
+CELLS = ("gd_ea", "gd_tnet", "gd_pass", "gd_fvf")
 
 
 def render(gds, png, width):
