@@ -39,10 +39,17 @@ netlists: build/netlists/rsw_neighbours.spice
 build/netlists/rsw_neighbours.spice: build/netlists/gd_tnet.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $^ > $@
 
+# The buffer's sign-off loads it with the network and its trim switches and biases it from
+# gd_bias, all as schematics.
+netlists: build/netlists/fvf_neighbours.spice
+
+build/netlists/fvf_neighbours.spice: build/netlists/gd_bias.spice build/netlists/gd_tnet.spice build/netlists/gd_trim.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $^ > $@
+
 # LAYOUTS FROM MAGIC SCRIPTS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
-LAYOUTS := gd_tnet gd_ea gd_mirror gd_pass gd_trim gd_rsw gd_bias
+LAYOUTS := gd_tnet gd_ea gd_mirror gd_pass gd_trim gd_rsw gd_bias gd_fvf
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic would load a stale top cell from the folder and paint over it, so it goes first.
