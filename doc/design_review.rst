@@ -274,11 +274,11 @@ are listed with the step that covers them.
        is no macro view.
      - matching and copy ratio rest on undrawn blocks
      - Every leaf drawn by its own Magic Tcl script with the matching it needs and signed off
-       alone. gd_mirror, gd_pass, gd_trim and gd_rsw join gd_tnet and gd_ea as extracted in
-       the whole circuit; gd_bias is drawn but open on its start-up time at ss_cold, and
-       gd_fvf is being drawn. The macro view is the step after supply rejection.
-     - signoff/gd_mirror.toml, gd_pass.toml, gd_trim.toml, gd_rsw.toml and gd_bias.toml, the
-       rules rows of every drawn cell, and signoff/pending for gd_bias and gd_fvf.
+       alone. gd_mirror, gd_pass, gd_fvf, gd_trim and gd_rsw join gd_tnet and gd_ea as
+       extracted in the whole circuit; gd_bias is drawn but open on its start-up time at
+       ss_cold. The macro view is the step after supply rejection.
+     - signoff/gd_mirror.toml, gd_pass.toml, gd_fvf.toml, gd_trim.toml, gd_rsw.toml and
+       gd_bias.toml, the rules rows of every drawn cell, and signoff/pending for gd_bias.
    * - SR4
      - The metal that a Kelvin junction shares with its sense strap is not in any simulation,
        because the extraction is capacitance only.

@@ -202,22 +202,22 @@ pins of gd_fvf and gd_rsw.
 | gd_trim | switches beside their drivers | 3008.8 | 391.2 | trim_ron (%) | ≤ 2 | 0.559 | 1.446 | 0.411 |
 | gd_rsw | switches beside their level logic, sense and force kept apart | 1529.1 | 118.2 | drive_drop (mV) | ≤ 50 | 7.98 | 9.54 | 9.31 |
 | gd_bias | ratioed pair common centroid, resistor with dummies | 9500.8 | 510.0 | bias_start (us) | ≤ 0.4 | 0.235 | 0.445 (open) | 0.192 |
-| gd_fvf | input quad common centroid, shunt device and MIMs beside | | | vc_shift | | | | |
+| gd_fvf | input quad common centroid with dummies, shunt device, resistors and MIM units beside | 12249 | 322.7 | vc_shift (mV) | ±0.8 | -0.014 | -0.013 | -0.033 |
 
 The areas are those that signoff prints for each drawn cell and the wiring is the sum of the
 capacitors of signoff's extraction (`signoff run signoff/CELL.toml` on commit 2a9aed2 for
-gd_mirror, gd_pass, gd_trim and gd_rsw, on e8da474 for gd_bias, and in the fresh-clone run of
-the results table for gd_tnet and gd_ea). gd_bias's start-up misses its budget at ss_cold once
-extracted, so it is simulated from its schematic in the whole circuit and stands open in
-signoff/pending. gd_fvf is still simulated from its schematic.
+gd_mirror, gd_pass, gd_trim and gd_rsw, on 7d41ba7 for gd_fvf, on e8da474 for gd_bias, and in
+the fresh-clone run of the results table for gd_tnet and gd_ea). gd_bias's start-up misses its
+budget at ss_cold once extracted, so it is simulated from its schematic in the whole circuit
+and stands open in signoff/pending.
 
 | gd_tnet | gd_ea | gd_mirror | gd_pass |
 |---|---|---|---|
 | ![gd_tnet layout](layout/gd_tnet.png) | ![gd_ea layout](layout/gd_ea.png) | ![gd_mirror layout](layout/gd_mirror.png) | ![gd_pass layout](layout/gd_pass.png) |
 
-| gd_trim | gd_rsw | gd_bias |
-|---|---|---|
-| ![gd_trim layout](layout/gd_trim.png) | ![gd_rsw layout](layout/gd_rsw.png) | ![gd_bias layout](layout/gd_bias.png) |
+| gd_fvf | gd_trim | gd_rsw | gd_bias |
+|---|---|---|---|
+| ![gd_fvf layout](layout/gd_fvf.png) | ![gd_trim layout](layout/gd_trim.png) | ![gd_rsw layout](layout/gd_rsw.png) | ![gd_bias layout](layout/gd_bias.png) |
 
 ## Pins
 
@@ -656,6 +656,6 @@ cells, 20 buffer the ports, 6 split the reset net and 6 are the clock tree's dum
 
 Wire loads between blocks are kit `cparasitic` estimates in the hand-written levels, and in the
 schematics of the cells not yet in the whole circuit as drawn. The whole-circuit benches
-simulate gd_tnet, gd_ea, gd_mirror, gd_pass, gd_trim and gd_rsw as extracted by signoff
-(capacitance only, so strap and wire resistance is not simulated, which tools/kelvin.py covers
-for the Kelvin junctions) and gd_fvf and gd_bias from their schematics.
+simulate every leaf but gd_bias as extracted by signoff (capacitance only, so strap and wire
+resistance is not simulated, which tools/kelvin.py covers for the Kelvin junctions) and gd_bias
+from its schematic.
