@@ -662,3 +662,15 @@ and to the buffer's loop rows with the drawn cell.
   is load (about 23 fF on each fold node and 26 fF on gate), so RZ was cut from 46 um
   (6.0 kohm) to 36 um (4.7 kohm). The lower gain above the zero brings the crossover down from
   22 MHz to 20 MHz, and the drawn buffer gives 67.4 deg and 61.7 deg at code 0.
+
+Planted faults in drawn cells (tests/faults/)
+---------------------------------------------
+
+The first sign-off run with gd_rsw and gd_trim extracted failed its faults check: select_swapped,
+sense_from_force and trim_msb_switch no longer moved their rows (iout_lo_typ, model_hi and
+trim_step_min). Each patched only the cell's schematic, and the whole circuit now simulates the
+cell as drawn, so the slip reached no simulation. A designer who makes the slip makes it in both
+views, so each patch now carries the same change to the layout script too and builds the
+layout. With both views patched LVS passes, and in a faults run on this tree the rows failed
+again: iout_lo_typ read 12.02 uA at tt, model_hi 57% to 73%, and trim_step_min -0.87% to
+-1.07%.
