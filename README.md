@@ -570,6 +570,8 @@ current's spread (tools/offset_shares.py, about 15 minutes on 2 jobs). `make lay
 drawn core, and `$PYTHON_EXE tools/layout_png.py` draws layout/gd_ea.png and layout/gd_tnet.png
 from it.
 The trim bench runs the search or the sweep of the codes alone (see [Trim](#trim)).
+`signoff run signoff/CELL.toml` signs off one drawn leaf alone, and `$PYTHON_EXE tools/kelvin.py
+build/layout/gd_tnet.gds VC B C` measures the network's Kelvin junctions from its GDS.
 `tools/ctrl_bench.sh` runs the controller's reset test and bench alone, and `make cosim` compiles
 the co-simulation that the dc bench loads. `make model` runs the real-number model alone and
 `make flow` the controller's OpenROAD flow. `make datasheet` runs the datasheet's benches with
@@ -649,8 +651,8 @@ cells, 20 buffer the ports, 6 split the reset net and 6 are the clock tree's dum
 | rtl/ | the controller RTL |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | model/ | the real-number model and its committed slow-corner parameters |
-| signoff/ | the sign-off configurations, the locked limits and the open items; the crossings and datasheet configurations run outside CI |
-| tools/ | the model and controller benches, the flow figures, the loop-copy comparison, the drawn-core rule measurement, the mismatch shares, the layout pictures, the results tables and the datasheet's tables and plots |
+| signoff/ | the whole circuit's configuration, one configuration for each drawn leaf, the passives crossing, the locked limits and the open items; the crossings and datasheet configurations run outside CI |
+| tools/ | the model and controller benches, the flow figures, the loop-copy comparison, the rule measurement of the drawn cells, the Kelvin junction measurement, the mismatch shares, the layout pictures, the results tables and the datasheet's tables and plots |
 | tests/ | known-answer tests of the bench measurements and tools; planted faults |
 | doc/ | datasheet and its plots, design review, design-failure notes, crossing and mismatch results |
 
