@@ -37,47 +37,49 @@ specification draws it.
 ## Results
 
 The tables below are printed by `tools/results_table.py` from the fresh-clone `.ci/run` of
-commit f1aa7ca (an empty HOME, `make test`, 1350 s of wall time on 8 cores), whose circuit has
-the 7-bit trim, brought in from the pins through gd_ctrl, and the amplifier with the halved
-random offset. All four configurations ended in SIGNOFF PASS and `signoff/pending` was empty.
-Each row names the bench that made it. In the view column, "core extracted" means that the
-whole-circuit bench simulated gd_tnet and gd_ea as extracted by signoff and the other blocks
-from their schematics (signoff labels these rows "met on the schematic" because five blocks and
-gd_trim have no layout). Every row but the trim rows runs at the middle trim code 64, which
-leaves the network untrimmed. Where a row runs at several settings at one corner (the rows
-ending in _ends at codes 0 and 127, the trimstep rows in both step directions), each corner
-shows the value nearer its limit. The model rows compare the real-number model with the same
-whole circuit at each corner. The match bench runs 30 mismatch samples at tt with a fixed seed
-and gives a sigma; doc/crossings.rst has the 300-sample run and the crossings between the
-corners.
+commit 438da45 (an empty HOME, `make test`, 1730 s of wall time on 8 cores), whose circuit has
+the 7-bit trim, brought in from the pins through gd_ctrl, and every leaf drawn. The whole
+circuit's configuration, the passives crossing and seven of the eight leaves' own
+configurations ended in SIGNOFF PASS. gd_bias's own configuration ended in SIGNOFF OPEN: its
+start-up row misses its budget at ss_cold once extracted and stands in `signoff/pending`, so
+the whole circuit still takes gd_bias from its schematic. Each row names the bench that made
+it. In the view column, "extracted but gd_bias" means that the whole-circuit bench simulated
+every other leaf as extracted by signoff (signoff labels these rows "met on the schematic"
+because one block is not extracted). Every row but the trim rows runs at the middle trim code
+64, which leaves the network untrimmed. Where a row runs at several settings at one corner (the
+rows ending in _ends at codes 0 and 127, the trimstep rows in both step directions), each
+corner shows the value nearer its limit. The model rows compare the real-number model with the
+same whole circuit at each corner. The match bench runs 30 mismatch samples at tt with a fixed
+seed and gives a sigma; doc/crossings.rst has the 300-sample run and the crossings between the
+corners, both from before the leaves were drawn.
 
 | row | bench | limit | tt | ss_cold | ff_hot | unit | view |
 |---|---|---|---|---|---|---|---|
-| iout_hi_typ | dc | ≥ 11.76 and ≤ 12.24 | 12.027 |  |  | uA | core extracted |
-| iout_lo_typ | dc | ≥ 2.0188 and ≤ 2.1012 | 2.062 |  |  | uA | core extracted |
-| iout_hi | dc | ≥ 10.2 and ≤ 13.8 | 12.027 | 11.038 | 13.189 | uA | core extracted |
-| iout_lo | dc | ≥ 1.751 and ≤ 2.369 | 2.062 | 1.8945 | 2.2539 | uA | core extracted |
-| range_ratio | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8331 | 5.8262 | 5.8516 |  | core extracted |
-| ea_gain_hi | loop | ≥ 66 | 89.766 | 91.988 | 77.673 | dB | core extracted |
-| ea_gain_lo | loop | ≥ 66 | 89.841 | 92.952 | 74.988 | dB | core extracted |
-| ea_offset_hi | dc | ≤ 0.25 | 0.0033903 | 0.0036786 | 0.0040955 | mV | core extracted |
-| ea_offset_lo | dc | ≤ 0.25 | 0.002235 | 0.00011338 | 0.026547 | mV | core extracted |
-| ripple_hi | ripple | ≤ 2 | 0.082623 | 0.2373 | 0.037517 | % | core extracted |
-| ripple_lo | ripple | ≤ 2 | 0.11747 | 0.3075 | 0.068827 | % | core extracted |
-| out_match | match | ≤ 1, sigma | 0.46527 |  |  | % | core extracted |
-| pm_ea_hi | loop | ≥ 55 | 89.962 | 91.385 | 85.329 | deg | core extracted |
-| pm_ea_lo | loop | ≥ 55 | 75.707 | 75.202 | 72.417 | deg | core extracted |
-| pm_fvf_hi | loop | ≥ 55 | 65.758 | 66.538 | 74.526 | deg | core extracted |
-| pm_fvf_lo | loop | ≥ 55 | 78.287 | 78.473 | 84.316 | deg | core extracted |
-| settle_hi | startup | ≤ 2 | 1.029 | 1.3905 | 0.90427 | us | core extracted |
-| settle_lo | startup | ≤ 2 | 1.039 | 1.4805 | 0.76927 | us | core extracted |
-| bias_start_en | startup | ≤ 2 | 0.1824 | 0.27019 | 0.14772 | us | core extracted |
-| ramp_settle | startup | ≤ 2 | 0.1925 | 0.2125 | 0.1925 | us | core extracted |
-| line_hi | line | ≤ 1 | 0.037414 | 0.044394 | 0.23303 | % | core extracted |
-| line_lo | line | ≤ 1 | 0.11411 | 0.11296 | 0.35407 | % | core extracted |
-| idd_hi_typ | dc | ≤ 300 | 232.41 |  |  | uA | core extracted |
-| model_hi | model | ≤ 2 | 0.017254 | 0.055406 | 0.082452 | % | model against core extracted |
-| model_lo | model | ≤ 2 | 0.033675 | 0.023126 | 0.35161 | % | model against core extracted |
+| iout_hi_typ | dc | ≥ 11.76 and ≤ 12.24 | 12.017 |  |  | uA | extracted but gd_bias |
+| iout_lo_typ | dc | ≥ 2.0188 and ≤ 2.1012 | 2.0614 |  |  | uA | extracted but gd_bias |
+| iout_hi | dc | ≥ 10.2 and ≤ 13.8 | 12.017 | 11.036 | 13.145 | uA | extracted but gd_bias |
+| iout_lo | dc | ≥ 1.751 and ≤ 2.369 | 2.0614 | 1.894 | 2.2514 | uA | extracted but gd_bias |
+| range_ratio | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8294 | 5.8266 | 5.8386 |  | extracted but gd_bias |
+| ea_gain_hi | loop | ≥ 66 | 89.795 | 92.034 | 77.674 | dB | extracted but gd_bias |
+| ea_gain_lo | loop | ≥ 66 | 89.824 | 92.959 | 74.77 | dB | extracted but gd_bias |
+| ea_offset_hi | dc | ≤ 0.25 | 0.003185 | 0.0035479 | 0.0030204 | mV | extracted but gd_bias |
+| ea_offset_lo | dc | ≤ 0.25 | 0.002344 | 5.8879e-05 | 0.02744 | mV | extracted but gd_bias |
+| ripple_hi | ripple | ≤ 2 | 0.074521 | 0.22663 | 0.033857 | % | extracted but gd_bias |
+| ripple_lo | ripple | ≤ 2 | 0.10438 | 0.28313 | 0.062673 | % | extracted but gd_bias |
+| out_match | match | ≤ 1, sigma | 0.49869 |  |  | % | extracted but gd_bias |
+| pm_ea_hi | loop | ≥ 55 | 89.853 | 91.266 | 85.244 | deg | extracted but gd_bias |
+| pm_ea_lo | loop | ≥ 55 | 75.94 | 75.492 | 72.596 | deg | extracted but gd_bias |
+| pm_fvf_hi | loop | ≥ 55 | 67.452 | 62.946 | 87.08 | deg | extracted but gd_bias |
+| pm_fvf_lo | loop | ≥ 55 | 78.076 | 73.336 | 87.179 | deg | extracted but gd_bias |
+| settle_hi | startup | ≤ 2 | 1.0123 | 1.3867 | 0.89439 | us | extracted but gd_bias |
+| settle_lo | startup | ≤ 2 | 1.0173 | 1.4967 | 0.76439 | us | extracted but gd_bias |
+| bias_start_en | startup | ≤ 2 | 0.18352 | 0.26982 | 0.14881 | us | extracted but gd_bias |
+| ramp_settle | startup | ≤ 2 | 0.1925 | 0.2075 | 0.1875 | us | extracted but gd_bias |
+| line_hi | line | ≤ 1 | 0.041608 | 0.050835 | 0.23898 | % | extracted but gd_bias |
+| line_lo | line | ≤ 1 | 0.11439 | 0.1133 | 0.35558 | % | extracted but gd_bias |
+| idd_hi_typ | dc | ≤ 300 | 232.36 |  |  | uA | extracted but gd_bias |
+| model_hi | model | ≤ 2 | 0.015443 | 0.049118 | 0.081535 | % | model against the whole circuit |
+| model_lo | model | ≤ 2 | 0.034106 | 0.022634 | 0.34907 | % | model against the whole circuit |
 | ctrl_bench | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
 | ctrl_reset | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
 | flow_drc | flow | ≤ 0 | 0 |  |  |  | routed controller |
@@ -85,47 +87,60 @@ corners.
 | flow_hold_slow | flow | ≥ 0 | 0.3129 |  |  | ns | routed controller |
 | flow_setup_fast | flow | ≥ 0 | 1.8664 |  |  | ns | routed controller |
 | flow_hold_fast | flow | ≥ 0 | 0.1025 |  |  | ns | routed controller |
-| compliance | compliance | ≤ 2 (stretch) |  | 0.481 |  | % | core extracted |
-| ratio_sigma | match | ≤ 3 (stretch), sigma | 0.92781 |  |  | % | core extracted |
-| abs_sigma | match | ≤ 3.3, sigma | 2.9488 |  |  | % | core extracted |
-| range_settle_down | rangestep | ≤ 2 | 0.41176 | 0.42945 | 0.45253 | us | core extracted |
-| range_settle_up | rangestep | ≤ 2 | 0.51138 | 0.55005 | 0.51054 | us | core extracted |
-| ready_after_settle_hi | dc | ≥ 0 | 0.91098 | 0.54997 | 1.0379 | us | core extracted |
-| ready_after_settle_lo | dc | ≥ 0 | 0.89996 | 0.45997 | 1.17 | us | core extracted |
-| ready_after_trim_hi | trimstep | ≥ 0 | 1.5023 | 1.4608 | 1.5023 | us | core extracted |
-| ready_after_trim_lo | trimstep | ≥ 0 | 1.5946 | 1.6008 | 1.5418 | us | core extracted |
+| compliance | compliance | ≤ 2 (stretch) |  | 0.46838 |  | % | extracted but gd_bias |
+| ratio_sigma | match | ≤ 3 (stretch), sigma | 1.0607 |  |  | % | extracted but gd_bias |
+| abs_sigma | match | ≤ 3.3, sigma | 3.0702 |  |  | % | extracted but gd_bias |
+| range_settle_down | rangestep | ≤ 2 | 0.41034 | 0.42662 | 0.4483 | us | extracted but gd_bias |
+| range_settle_up | rangestep | ≤ 2 | 0.5031 | 0.54679 | 0.50731 | us | extracted but gd_bias |
+| ready_after_settle_hi | dc | ≥ 0 | 0.92382 | 0.54997 | 1.0479 | us | extracted but gd_bias |
+| ready_after_settle_lo | dc | ≥ 0 | 0.91791 | 0.44382 | 1.1779 | us | extracted but gd_bias |
+| ready_after_trim_hi | trimstep | ≥ 0 | 1.5087 | 1.4687 | 1.5087 | us | extracted but gd_bias |
+| ready_after_trim_lo | trimstep | ≥ 0 | 1.6007 | 1.6087 | 1.5487 | us | extracted but gd_bias |
+| kelvin_err | kelvin | ≤ 0.1 | 0.0001019 |  |  | % | extracted but gd_bias |
 | lu_b_tnet | rules | ≤ 20 | 0 |  |  | um | layout (GDS) |
 | wide_space_tnet | rules | ≥ 0 | 0.12 |  |  | um | layout (GDS) |
 | lu_b_ea | rules | ≤ 20 | 14.32 |  |  | um | layout (GDS) |
 | wide_space_ea | rules | ≥ 0 | 0.265 |  |  | um | layout (GDS) |
-| trim_checks | trim | ≤ 0 | 0 | 0 | 0 |  | core extracted |
-| trim_27c | trim | ≥ -1 and ≤ 1 | -0.18583 | -0.02 | -0.046667 | % | core extracted |
-| trim_hi | trim | ≥ -3 and ≤ 3 | -0.18583 | 0.72083 | -1.2375 | % | core extracted |
-| trim_lo | trim | ≥ -3.5 and ≤ 3.5 | -0.19167 | 1.1349 | -1.755 | % | core extracted |
-| trim_sigma | trim | ≤ 0.5, sigma | 0.10535 |  |  | % | core extracted |
-| trim_switch | trimsw | ≤ 2 | 0.55929 | 1.4457 | 0.41125 | % | core extracted |
-| trim_sweep_checks | trim | ≤ 0 | 0 | 0 | 0 |  | core extracted |
-| trim_step_max | trim | ≤ 1.2 | 0.5651 | 0.56178 | 0.56732 | % | core extracted |
-| trim_step_min | trim | ≥ 0.1 | 0.32892 | 0.32798 | 0.33105 | % | core extracted |
-| trim_reach | trim | ≥ 3.3 | 6.4787 | 4.8886 | 3.3892 | % | core extracted |
-| range_ratio_ends | dc | ≥ 5.7459 and ≤ 5.9205 | 5.7806 | 5.7604 | 5.8753 |  | core extracted |
-| pm_ea_hi_ends | loop | ≥ 55 | 87.296 | 88.957 | 82.379 | deg | core extracted |
-| pm_ea_lo_ends | loop | ≥ 55 | 71.614 | 69.033 | 68.987 | deg | core extracted |
-| pm_fvf_hi_ends | loop | ≥ 55 | 61.761 | 65.271 | 70.122 | deg | core extracted |
-| pm_fvf_lo_ends | loop | ≥ 55 | 74.899 | 76.531 | 79.75 | deg | core extracted |
-| ea_gain_hi_ends | loop | ≥ 66 | 89.502 | 91.584 | 77.572 | dB | core extracted |
-| ea_gain_lo_ends | loop | ≥ 66 | 89.753 | 92.883 | 74.018 | dB | core extracted |
-| model_hi_ends | model | ≤ 2 | 0.10958 | 0.16824 | 0.178 | % | model against core extracted |
-| model_lo_ends | model | ≤ 2 | 0.03446 | 0.032548 | 0.35232 | % | model against core extracted |
+| lu_b_mirror | rules | ≤ 20 | 13.79 |  |  | um | layout (GDS) |
+| wide_space_mirror | rules | ≥ 0 | 0.265 |  |  | um | layout (GDS) |
+| lu_b_pass | rules | ≤ 20 | 0 |  |  | um | layout (GDS) |
+| wide_space_pass | rules | ≥ 0 | 0.32 |  |  | um | layout (GDS) |
+| lu_b_trim | rules | ≤ 20 | 12.45 |  |  | um | layout (GDS) |
+| wide_space_trim | rules | ≥ 0 | 10 |  |  | um | layout (GDS) |
+| lu_b_rsw | rules | ≤ 20 | 7.28 |  |  | um | layout (GDS) |
+| wide_space_rsw | rules | ≥ 0 | 2.765 |  |  | um | layout (GDS) |
+| lu_b_bias | rules | ≤ 20 | 13.08 |  |  | um | layout (GDS) |
+| wide_space_bias | rules | ≥ 0 | 1.27 |  |  | um | layout (GDS) |
+| lu_b_fvf | rules | ≤ 20 | 14.28 |  |  | um | layout (GDS) |
+| wide_space_fvf | rules | ≥ 0 | 0.4 |  |  | um | layout (GDS) |
+| trim_checks | trim | ≤ 0 | 0 | 0 | 0 |  | extracted but gd_bias |
+| trim_27c | trim | ≥ -1 and ≤ 1 | 0.14 | -0.076667 | -0.17333 | % | extracted but gd_bias |
+| trim_hi | trim | ≥ -3 and ≤ 3 | 0.14 | 0.70583 | -1.5292 | % | extracted but gd_bias |
+| trim_lo | trim | ≥ -3.5 and ≤ 3.5 | 0.20694 | 1.1106 | -1.8668 | % | extracted but gd_bias |
+| trim_sigma | trim | ≤ 0.5, sigma | 0.11105 |  |  | % | extracted but gd_bias |
+| trim_switch | trimsw | ≤ 2 | 0.55929 | 1.4457 | 0.41124 | % | extracted but gd_bias |
+| trim_sweep_checks | trim | ≤ 0 | 0 | 0 | 0 |  | extracted but gd_bias |
+| trim_step_max | trim | ≤ 1.2 | 0.56057 | 0.55735 | 0.56292 | % | extracted but gd_bias |
+| trim_step_min | trim | ≥ 0.1 | 0.32852 | 0.32795 | 0.32944 | % | extracted but gd_bias |
+| trim_reach | trim | ≥ 3.3 | 6.4908 | 4.8548 | 3.4126 | % | extracted but gd_bias |
+| range_ratio_ends | dc | ≥ 5.7459 and ≤ 5.9205 | 5.7659 | 5.7594 | 5.7808 |  | extracted but gd_bias |
+| pm_ea_hi_ends | loop | ≥ 55 | 86.973 | 88.634 | 82.11 | deg | extracted but gd_bias |
+| pm_ea_lo_ends | loop | ≥ 55 | 71.818 | 69.186 | 69.178 | deg | extracted but gd_bias |
+| pm_fvf_hi_ends | loop | ≥ 55 | 61.862 | 60.291 | 82.518 | deg | extracted but gd_bias |
+| pm_fvf_lo_ends | loop | ≥ 55 | 71.212 | 65.462 | 82.276 | deg | extracted but gd_bias |
+| ea_gain_hi_ends | loop | ≥ 66 | 89.546 | 91.646 | 77.599 | dB | extracted but gd_bias |
+| ea_gain_lo_ends | loop | ≥ 66 | 89.732 | 92.893 | 73.738 | dB | extracted but gd_bias |
+| model_hi_ends | model | ≤ 2 | 0.079983 | 0.1861 | 0.09923 | % | model against the whole circuit |
+| model_lo_ends | model | ≤ 2 | 0.034474 | 0.03194 | 0.34901 | % | model against the whole circuit |
 
 range_settle_down and range_settle_up are our own rows (RANGE stepped with the outputs
 settled), as are ready_after_settle_hi and ready_after_settle_lo (the time from the last output
 reaching 1% of its settled value to READY rising, with gd_ctrl co-simulated in the dc bench at a
 50 MHz clock), ready_after_trim_hi and ready_after_trim_lo (the same margin after the trim
 code steps between 0 and 127 through gd_ctrl, in the trimstep bench, described under
-[Controller](#controller)), model_hi_ends and model_lo_ends (the model rows at codes 0 and 127)
-and the four rules rows, which tools/rules.py measures on the drawn GDS (LU.b
-distance and wide-metal spacing margin). lu_b_tnet reads 0 because gd_tnet has no N+ active
+[Controller](#controller)), model_hi_ends and model_lo_ends (the model rows at codes 0 and
+127), the rules rows, which tools/rules.py measures on every drawn GDS (LU.b distance and
+wide-metal spacing margin), and kelvin_err, which tools/kelvin.py measures on gd_tnet's GDS. lu_b_tnet reads 0 because gd_tnet has no N+ active
 outside an n-well; the rules bench prints the number of such areas beside each distance (0 in
 gd_tnet, 13 in gd_ea, `signoff sim signoff/goalder.toml rules --corner tt` on commit ef42ed8).
 abs_sigma is our own too: the sigma of the untrimmed high-range current's error from 12 uA over
@@ -143,23 +158,25 @@ every locked row there:
 
 | row | bench | limit | ss_bcs_cold | unit | view |
 |---|---|---|---|---|---|
-| range_ratio_bcs | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8225 |  | core extracted |
-| line_hi_bcs | line | ≤ 1 | 0.010214 | % | core extracted |
+| range_ratio_bcs | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8232 |  | extracted but gd_bias |
+| line_hi_bcs | line | ≤ 1 | 0.018493 | % | extracted but gd_bias |
 
-The two drawn cells are signed off alone, each with DRC, LVS and extraction, in
-signoff/gd_tnet.toml and signoff/gd_ea.toml (both SIGNOFF PASS in that run):
+Each drawn leaf is signed off alone, with DRC, LVS and extraction, in signoff/CELL.toml; gd_bias's
+row is the open one:
 
-| row | bench | limit | tt | ss_cold | ff_hot | unit | view |
+| cell | row | bench | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|---|
-| rt_ratio | tnet | ≥ -1.5 and ≤ 1.5 | -3.4068e-07 | -3.4146e-07 | -3.4137e-07 | % | extracted |
+| gd_tnet | rt_ratio | tnet | ≥ -1.5 and ≤ 1.5 | -3.4068e-07 | -3.4146e-07 | -3.4137e-07 | % |
+| gd_ea | ea_gain | ea | ≥ 66 | 89.765 | 91.89 | 77.648 | dB |
+| gd_mirror | mirror_ratio | mirror | ≥ -0.2 and ≤ 0.2 | -0.028429 | -0.016934 | 0.0083083 | % |
+| gd_pass | copy_shift | pass | ≥ -0.2 and ≤ 0.2 | 0.016212 | 0.043592 | 0.027502 | % |
+| gd_fvf | vc_shift | fvf | ≥ -0.8 and ≤ 0.8 | -0.014166 | -0.013104 | -0.033085 | mV |
+| gd_trim | trim_ron | trimsw | ≤ 2 | 0.55929 | 1.4457 | 0.41124 | % |
+| gd_rsw | drive_drop | rsw | ≤ 50 | 7.9801 | 9.5351 | 9.3065 | mV |
+| gd_bias | bias_start | bias | ≤ 0.4 | 0.23485 | 0.44534 | 0.19151 | us |
 
-| row | bench | limit | tt | ss_cold | ff_hot | unit | view |
-|---|---|---|---|---|---|---|---|
-| ea_gain | ea | ≥ 66 | 89.765 | 91.89 | 77.648 | dB | extracted |
-
-gd_tnet, with its trim branches, is 6774 um2 with 335.7 fF of extracted wiring, and gd_ea 12240
-um2 with 794.6 fF (signoff's extraction in the run above). The ea bench loads the amplifier with
-the pass pair at 12 uA.
+The area and extracted wiring of each leaf are under [Principle](#principle). The ea bench
+loads the amplifier with the pass pair at 12 uA.
 
 The block benches print figures without a row (`make blocks`, run on commit 5d49162, with
 gd_tnet, gd_ea and gd_mirror drawn and the tnet bench's T6 tied to A, the middle code):
@@ -205,11 +222,10 @@ pins of gd_fvf and gd_rsw.
 | gd_fvf | input quad common centroid with dummies, shunt device, resistors and MIM units beside | 12249 | 322.7 | vc_shift (mV) | ±0.8 | -0.014 | -0.013 | -0.033 |
 
 The areas are those that signoff prints for each drawn cell and the wiring is the sum of the
-capacitors of signoff's extraction (`signoff run signoff/CELL.toml` on commit 2a9aed2 for
-gd_mirror, gd_pass, gd_trim and gd_rsw, on 7d41ba7 for gd_fvf, on e8da474 for gd_bias, and in
-the fresh-clone run of the results table for gd_tnet and gd_ea). gd_bias's start-up misses its
-budget at ss_cold once extracted, so it is simulated from its schematic in the whole circuit
-and stands open in signoff/pending.
+capacitors of signoff's extraction, both from the fresh-clone run of the results table (commit
+438da45). The eight leaves add up to 54103 um2 before they are placed and joined into a macro.
+gd_bias's start-up misses its budget at ss_cold once extracted, so it is simulated from its
+schematic in the whole circuit and stands open in signoff/pending.
 
 | gd_tnet | gd_ea | gd_mirror | gd_pass |
 |---|---|---|---|
@@ -477,15 +493,16 @@ sees, so each figure below applies from the start of the count:
 
 | figure | bench | worst | at | cycles at 50 MHz | margin at 50 MHz | margin at 25 MHz |
 |---|---|---|---|---|---|---|
-| settle_hi | startup | 1.403 us | ss_cold | 71 | 0.52 us | 2.44 us |
-| settle_lo | startup | 1.478 us | ss_cold | 74 | 0.44 us | 2.36 us |
+| settle_hi | startup | 1.387 us | ss_cold | 70 | 0.53 us | 2.45 us |
+| settle_lo | startup | 1.497 us | ss_cold | 75 | 0.42 us | 2.34 us |
 | range_settle_down | rangestep | 0.580 us | x_ff_wcs_hot | 29 | 1.34 us | 3.26 us |
 | range_settle_up | rangestep | 0.716 us | x_ff_wcs_hot | 36 | 1.20 us | 3.12 us |
 | trim step, 0 to 127, high range | trimstep | 0.480 us | ss_cold | 24 | 1.44 us | 3.36 us |
 | count | | | | 96 | 1.92 us | 3.84 us |
 
-The corner figures are those of the results table and the crossing figures those of
-doc/crossings.rst, both of commit 3051c3e, except the trim step's, which is the slowest of the
+The corner figures are those of the results table (commit 438da45, every leaf but gd_bias
+extracted) and the crossing figures those of doc/crossings.rst (commit 3051c3e, before the
+leaves were drawn), except the trim step's, which is the slowest of the
 trimstep bench's four steps (each range both ways between codes 0 and 127) at the three
 corners on commit bd4e680; its crossings have not been run. The cycles are each figure's worst rounded up to whole cycles, and the margins
 the count's time less the worst figure.
