@@ -61,6 +61,13 @@ xfl rgfl gfl_x gfl_x vfl_x vfl_y bench
 vifl vfl_y vfl_x dc 0 ac 0
 iifl 0 vfl_x dc 0 ac 0
 
+* POINTS PER DECADE
+* The buffer's phase falls 40 degrees within a quarter decade near its crossover at fast and
+* cold corners, so the sweep takes 100 points a decade. The source carries the number into the
+* control section, where a run can double it (--at loop_points=200) to check the grid.
+.param loop_points=100
+vpoints points 0 {loop_points}
+
 * The self-biased loops also have a zero-current solution, which the operating point finds
 * from a cold start. These guesses from a settled tt transient lead it to the live one.
 .nodeset v(xeh.xdut.pb)={vdd-0.685} v(xeh.xdut.nb)=0.4
@@ -74,6 +81,8 @@ iifl 0 vfl_x dc 0 ac 0
 * source stepping that fail on the four copies at ss_cold and leave NaN in the bias block.
 optran 0 0 0 50n 20u 0
 op
+let op_points = v(points)
+set points = $&op_points
 let iop_eh = i(v.xeh.xl1.vsense) * 1e6
 let iop_el = i(v.xel.xl1.vsense) * 1e6
 let iop_fh = i(v.xfh.xl1.vsense) * 1e6
@@ -88,7 +97,7 @@ alter vieh acmag = 1
 alter viel acmag = 1
 alter vifh acmag = 1
 alter vifl acmag = 1
-ac dec 20 1 1g
+ac dec $points 1 1g
 let tv_eh = -v(geh_x) / v(geh_y)
 let tv_el = -v(gel_x) / v(gel_y)
 let tv_fh = -v(vfh_x) / v(vfh_y)
@@ -105,7 +114,7 @@ alter iieh acmag = 1
 alter iiel acmag = 1
 alter iifh acmag = 1
 alter iifl acmag = 1
-ac dec 20 1 1g
+ac dec $points 1 1g
 let ii_eh = i(vieh)
 let ii_el = i(viel)
 let ii_fh = i(vifh)
