@@ -79,7 +79,7 @@ blocks: netlists layout
 
 # CROSSINGS AND MISMATCH, OUTSIDE CI
 # Each leaf's block bench and every whole-circuit bench but match, between and beyond the three corners.
-CROSSINGS := x_slow_cold x_fast_hot_low x_ss_bcs_cold x_ff_wcs_hot
+CROSSINGS := x_slow_cold x_fast_hot_low x_ss_bcs_cold x_ff_wcs_hot x_fast_cold x_fast_cold_low x_ff_wcs_cold
 CROSSING_BENCHES := tnet fvf ea mirror dc line loop startup rangestep trimstep ripple compliance
 JOBS ?= 4
 

@@ -34,6 +34,21 @@ outside CI.
      - wcs
      - 125 C
      - 1.32 V
+   * - x_fast_cold
+     - ff
+     - bcs
+     - -40 C
+     - 1.32 V
+   * - x_fast_cold_low
+     - ff
+     - bcs
+     - -40 C
+     - 1.08 V
+   * - x_ff_wcs_cold
+     - ff
+     - wcs
+     - -40 C
+     - 1.32 V
 
 ``make crossings`` runs, at each crossing,
 ``signoff sim signoff/crossings/crossings.toml tnet fvf ea mirror dc line loop startup rangestep ripple compliance --corner CROSSING -j 4``.
@@ -365,6 +380,46 @@ rows noted above.
 
 Every amplifier gain is at least 75.7 dB and every amplifier phase margin at least 69.3 degrees
 at the crossings, and the buffer's at least 72.9 degrees.
+
+Fast transistors at -40 C
+-------------------------
+
+Fast transistors at -40 C give both loops their highest gain, and the first four crossings
+have none. The loop bench alone ran at the three fast and cold crossings with gd_fvf's RZ at
+2.1 kohm and every leaf but gd_bias extracted, at code 64 and at both end codes
+(``signoff sim signoff/crossings/crossings.toml loop --corner CROSSING``). x_fast_cold is also
+the corner of signoff/fast_cold.toml, which CI runs. The other benches were not run there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, at codes 64 / 0 / 127
+     - x_fast_cold
+     - x_fast_cold_low
+     - x_ff_wcs_cold
+   * - buffer phase margin hi, deg
+     - 78.2 / 76.6 / 78.5
+     - 79.0 / 77.3 / 79.2
+     - 85.0 / 83.0 / 85.5
+   * - buffer phase margin lo, deg
+     - 74.5 / 73.0 / 74.8
+     - 75.2 / 73.8 / 75.6
+     - 82.4 / 81.1 / 82.6
+   * - amplifier phase margin hi, deg
+     - 86.7 / 83.5 / 88.6
+     - 85.8 / 82.5 / 87.7
+     - 93.8 / 90.6 / 95.5
+   * - amplifier phase margin lo, deg
+     - 71.3 / 65.7 / 74.1
+     - 70.1 / 64.9 / 73.0
+     - 76.6 / 66.0 / 80.6
+   * - amplifier gain hi, lo, dB, code 64
+     - 94.4, 93.6
+     - 92.4, 92.4
+     - 95.6, 94.8
+
+Before RZ was cut from 4.7 kohm, the buffer read 54.6 deg in high range at x_fast_cold and
+48.7 deg at code 0 (doc/design_failures.rst).
 
 Mismatch
 --------

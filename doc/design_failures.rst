@@ -627,7 +627,7 @@ the NMOS mirror.
   from the Metal1 of the strips (M1.b, 0.18 um), and the bar that joined the two gate pads sat
   0.16 um from the shared strip. The raised Metal1 now starts at the contact's own Metal1, and
   short gates get no bar, because each has its own stub to the gate track already.
-=======
+
 Buffer drawn (layout/gd_fvf.tcl)
 --------------------------------
 
@@ -661,7 +661,58 @@ and to the buffer's loop rows with the drawn cell.
   empty track between the fold nodes, which gave 58.6 deg and 53.8 deg at code 0. What remains
   is load (about 23 fF on each fold node and 26 fF on gate), so RZ was cut from 46 um
   (6.0 kohm) to 36 um (4.7 kohm). The lower gain above the zero brings the crossover down from
-  22 MHz to 20 MHz, and the drawn buffer gives 67.4 deg and 61.7 deg at code 0.
+  22 MHz to 20 MHz, and the drawn buffer gives 67.4 deg and 61.7 deg at code 0. The next note
+  cuts RZ again for fast transistors at -40 C.
+
+Buffer phase margin at fast transistors and -40 C (gd_fvf)
+----------------------------------------------------------
+
+At ff transistors with bcs passives, -40 C and 1.32 V the drawn buffer read pm_fvf_hi 54.61 deg
+at code 64 and 48.75 deg at code 0 (pm_fvf_lo 66.90 and 57.56 deg), with the crossover at
+24.5 MHz. The locked corners pair fast transistors only with 125 C, where the margin was 87 deg,
+and the crossings had no fast and cold case. The loop bench also swept only 20 points a decade
+and read 55.90 deg there, because the phase falls from -87 deg to -128 deg between 16 MHz and
+25 MHz. The bench now takes 100 points a decade, and 200 points move both margins by under
+0.04 deg. signoff/fast_cold.toml holds both margins at that crossing, at code 64 and at both end
+codes (``signoff sim signoff/fast_cold.toml loop --corner ff_bcs_cold``, with ``--at
+trim_code=0,127`` for the end codes, every leaf but gd_bias extracted).
+
+We located the phase fall in scratch copies of that deck with the amplifier loops left out
+(200 points a decade from 100 kHz, code 64).
+
+- With gd_fvf's extracted wiring capacitance removed the margin was 59.9 deg, and with gd_fvf
+  from its schematic 58.4 deg, so the drawn wiring costs only about 4 deg.
+- With the pass gates held by a source at their operating point, which opens the amplifier
+  loop, the margin was 87.1 deg and the fall was gone (-102 deg at 25 MHz, against -121 deg).
+- The amplifier loop itself has about 5 dB of gain margin at this corner. Its gain rises from
+  -8 dB at 10 MHz to -6 dB at 20 MHz while its phase passes -180 deg near 24 MHz, so the closed
+  amplifier loop peaks there, and that peak is part of the load that the buffer drives on VC.
+
+Above RZ's zero (6.8 MHz with 4.7 kohm and 5 pF) the buffer's loop gain is nearly flat, set by
+the pair, RZ, the shunt device and the load on VC. Fast transistors at -40 C held it 2 dB to
+4 dB above unity up to 21 MHz, so the crossover slid into the amplifier loop's peak. A larger
+A-VC conductance (lower codes) raises that gain further.
+
+RZ is now 16 um (2.1 kohm). The zero moves to 15 MHz and the gain above it stays under unity,
+so the crossover sits at 11.8 MHz in high range and 12.9 MHz in low range at that crossing, well
+below the peak. The same runs on the drawn and extracted buffer give 78.22 deg and 74.45 deg at
+code 64, 76.58 deg and 73.01 deg at code 0, and 78.45 deg and 74.80 deg at code 127. In the
+scratch deck RZ of 9 um lost too much lead (67.9 deg at code 64), and 14 um to 22 um all gave
+at least 70 deg wherever they were tried. 16 um keeps nearly the margin of 18 um and, like 14 um, still more than 60 deg where
+the loop gain is raised by a further 2 dB, where 18 um falls to 44.6 deg. Five or six CC units
+gave more margin again, but were not run on the start-up bench and were not taken. RB was
+centred on RZ. Centred on the shorter RZ it stood 2.1 um above the cell, and hung from RZ's top
+its mirror strap met the top row's gate strip track, so RB keeps the place it had, its centre
+19.025 um under RZ's landing.
+
+Against the results run of commit 438da45, ``signoff sim signoff/goalder.toml startup ripple
+--corner ss_cold`` on the mended buffer gives 30 ns more low-range settling (settle_lo 1.497 us
+to 1.527 us, settle_hi 1.387 us to 1.392 us) and a smaller ripple shift (ripple_hi 0.227% to
+0.132%, ripple_lo 0.283% to 0.240%). The amplifier loop's gain margin, read off the loop curves
+of the same runs, is not a row. It moved from 6.0 dB to 5.3 dB in high range at the fast and
+cold crossing with this change, and it reads 1.9 dB at its lowest, in low range at code 0 with
+ff transistors, wcs passives, -40 C and 1.32 V (``signoff sim signoff/crossings/crossings.toml
+loop --corner x_ff_wcs_cold``), and 4.8 dB in low range at ss_cold.
 
 Planted faults in drawn cells (tests/faults/)
 ---------------------------------------------

@@ -238,7 +238,7 @@ Review of the signed-off circuit and of the trim plan
 -----------------------------------------------------
 
 After sign-off the circuit was rerun outside its corners and its plan for a trim was reviewed
-against its budgets. The findings SR1 to SR5 are what a user of the IP would still meet, and T1
+against its budgets. The findings SR1 to SR6 are what a user of the IP would still meet, and T1
 to T5 are faults in the first trim plan. SR2 to SR4 are taken up by later steps of the plan and
 are listed with the step that covers them.
 
@@ -294,6 +294,12 @@ are listed with the step that covers them.
      - gd_fvf is a flipped voltage follower whose follower device is replaced by an amplifier
        pair (a folded PMOS pair), as the README and datasheet now say.
      - README, first paragraphs; datasheet, introduction.
+   * - SR6
+     - ff transistors, -40 C, 1.32 V: buffer phase margin 54.6 deg, crossing over at 24.5 MHz
+       into the amplifier loop's closed-loop peak.
+     - misses a row
+     - gd_fvf's RZ 4.7 to 2.1 kohm, crossover 11.8 MHz.
+     - signoff/fast_cold.toml.
    * - T1
      - A Kelvin tap on the first shunt cannot trim, because INN and gd_fvf's sense are one net
        and the B-VC shunt's top moves with the tap. High-value parallel branches cannot give the

@@ -32,7 +32,7 @@ set pair_fingers 4          ;# fingers of each quarter
 set rb_segments 3
 set rb_length 150.0
 set rb_width 0.5
-set rz_length 36.0
+set rz_length 16.0
 set rz_width 2.0
 set cc_side 28.75           ;# CC1 to CC4
 set cref_side 25.75         ;# CREF1, CREF2
@@ -491,13 +491,14 @@ rect m2 $riser_x(gate) [expr {$y - 0.185}] [expr {$rz_x + 0.8}] [expr {$y + 0.18
 land gate $riser_x(gate) [expr {$y - 0.185}] [expr {$y + 0.185}]
 
 # RB
-# Equal rppd segments joined head to head in Metal1, level with RZ. The first segment's bottom
-# head is pcas, the last one's top head mirror.
+# Equal rppd segments joined head to head in Metal1, beside RZ. The first segment's bottom head
+# is pcas, the last one's top head mirror. Their centre sits 19.025 um under RZ's landing, which
+# keeps the mirror strap above the top row's strip tracks.
 if {$rb_segments % 2 == 0} {
     error "an even count of RB segments puts its last head at the bottom"
 }
 set segment [expr {$rb_length / $rb_segments}]
-set rb_y $rz_y
+set rb_y [expr {$landing - 19.025}]
 set head_m1 [list [expr {$segment / 2.0 + 0.095}] [expr {$segment / 2.0 + 0.385}]]
 set head_m2 [list [expr {$segment / 2.0 + 0.055}] [expr {$segment / 2.0 + 0.425}]]
 set head_reach [expr {$rb_width / 2.0 - 0.02}]

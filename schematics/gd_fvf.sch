@@ -143,10 +143,10 @@ N 820 -200 1000 -200 {}
 N 1000 -200 1050 -200 {}
 N 1050 -200 1100 -200 {}
 C {lab_wire.sym} 1050 -200 0 0 {name=l16 lab=gate}
-C {sg13g2_pr/rppd.sym} 1000 -330 2 0 {name=RZ w=2u l=36u b=0 body=VSS m=1 model=rppd spiceprefix=X value=4.72k}
-T {4.7 kohm: zero near 7 MHz, low
-enough a gain above it to keep the
-margin with the drawn wiring} 1030 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 -330 2 0 {name=RZ w=2u l=16u b=0 body=VSS m=1 model=rppd spiceprefix=X value=2.12k}
+T {2.1 kohm: zero near 15 MHz, gain
+above it under unity, so the crossover
+stays below the amplifier loop's peak} 1030 -320 0 0 0.15 0.15 {}
 N 1000 -300 1000 -200 {}
 N 1000 -360 1000 -400 {}
 N 1000 -400 1000 -440 {}

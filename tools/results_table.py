@@ -2,8 +2,8 @@
 """Generates the README's results tables from a sign-off run's spec/values.csv files.
 
 Usage: tools/results_table.py BUILD_SIGNOFF_DIR
-BUILD_SIGNOFF_DIR holds one folder per configuration (goalder, passives and each drawn leaf), as
-signoff run leaves them under build/signoff/.
+BUILD_SIGNOFF_DIR holds one folder per configuration (goalder, passives, fast_cold and each drawn
+leaf), as signoff run leaves them under build/signoff/.
 """
 import csv
 import fnmatch
@@ -11,7 +11,7 @@ import pathlib
 import sys
 import tomllib
 
-CONFIGS = ["goalder", "passives", "gd_tnet", "gd_ea", "gd_mirror", "gd_pass", "gd_fvf", "gd_trim", "gd_rsw", "gd_bias"]
+CONFIGS = ["goalder", "passives", "fast_cold", "gd_tnet", "gd_ea", "gd_mirror", "gd_pass", "gd_fvf", "gd_trim", "gd_rsw", "gd_bias"]
 LOCK_CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
