@@ -37,10 +37,10 @@ specification draws it.
 ## Results
 
 The tables below are printed by `tools/results_table.py` from the fresh-clone `.ci/run` of
-commit 438da45 (an empty HOME, `make test`, 1730 s of wall time on 8 cores), whose circuit has
-the 7-bit trim, brought in from the pins through gd_ctrl, and every leaf drawn. The whole
-circuit's configuration, the passives crossing and seven of the eight leaves' own
-configurations ended in SIGNOFF PASS. gd_bias's own configuration ended in SIGNOFF OPEN: its
+commit faf890b (an empty HOME, `make test`, 2516 s of wall time on 8 cores, above the 30 minutes
+that CI aims at), whose circuit has the 7-bit trim, brought in from the pins through gd_ctrl,
+and every leaf drawn. The whole circuit's configuration, the passives crossing, the fast and
+cold crossing and seven of the eight leaves' own configurations ended in SIGNOFF PASS. gd_bias's own configuration ended in SIGNOFF OPEN: its
 start-up row misses its budget at ss_cold once extracted and stands in `signoff/pending`, so
 the whole circuit still takes gd_bias from its schematic. Each row names the bench that made
 it. In the view column, "extracted but gd_bias" means that the whole-circuit bench simulated
@@ -51,7 +51,8 @@ rows ending in _ends at codes 0 and 127, the trimstep rows in both step directio
 corner shows the value nearer its limit. The model rows compare the real-number model with the
 same whole circuit at each corner. The match bench runs 30 mismatch samples at tt with a fixed
 seed and gives a sigma; doc/crossings.rst has the 300-sample run and the crossings between the
-corners, both from before the leaves were drawn.
+corners, both from before the leaves were drawn, apart from the loop bench at the fast and cold
+crossings.
 
 | row | bench | limit | tt | ss_cold | ff_hot | unit | view |
 |---|---|---|---|---|---|---|---|
@@ -63,22 +64,22 @@ corners, both from before the leaves were drawn.
 | ea_gain_hi | loop | ≥ 66 | 89.795 | 92.034 | 77.674 | dB | extracted but gd_bias |
 | ea_gain_lo | loop | ≥ 66 | 89.824 | 92.959 | 74.77 | dB | extracted but gd_bias |
 | ea_offset_hi | dc | ≤ 0.25 | 0.003185 | 0.0035479 | 0.0030204 | mV | extracted but gd_bias |
-| ea_offset_lo | dc | ≤ 0.25 | 0.002344 | 5.8879e-05 | 0.02744 | mV | extracted but gd_bias |
-| ripple_hi | ripple | ≤ 2 | 0.074521 | 0.22663 | 0.033857 | % | extracted but gd_bias |
-| ripple_lo | ripple | ≤ 2 | 0.10438 | 0.28313 | 0.062673 | % | extracted but gd_bias |
-| out_match | match | ≤ 1, sigma | 0.49869 |  |  | % | extracted but gd_bias |
-| pm_ea_hi | loop | ≥ 55 | 89.853 | 91.266 | 85.244 | deg | extracted but gd_bias |
-| pm_ea_lo | loop | ≥ 55 | 75.94 | 75.492 | 72.596 | deg | extracted but gd_bias |
-| pm_fvf_hi | loop | ≥ 55 | 67.452 | 62.946 | 87.08 | deg | extracted but gd_bias |
-| pm_fvf_lo | loop | ≥ 55 | 78.076 | 73.336 | 87.179 | deg | extracted but gd_bias |
-| settle_hi | startup | ≤ 2 | 1.0123 | 1.3867 | 0.89439 | us | extracted but gd_bias |
-| settle_lo | startup | ≤ 2 | 1.0173 | 1.4967 | 0.76439 | us | extracted but gd_bias |
-| bias_start_en | startup | ≤ 2 | 0.18352 | 0.26982 | 0.14881 | us | extracted but gd_bias |
+| ea_offset_lo | dc | ≤ 0.25 | 0.002344 | 5.8894e-05 | 0.02744 | mV | extracted but gd_bias |
+| ripple_hi | ripple | ≤ 2 | 0.032933 | 0.13157 | 0.012915 | % | extracted but gd_bias |
+| ripple_lo | ripple | ≤ 2 | 0.07883 | 0.24028 | 0.047102 | % | extracted but gd_bias |
+| out_match | match | ≤ 1, sigma | 0.4986 |  |  | % | extracted but gd_bias |
+| pm_ea_hi | loop | ≥ 55 | 89.494 | 90.764 | 85.033 | deg | extracted but gd_bias |
+| pm_ea_lo | loop | ≥ 55 | 75.599 | 75.074 | 72.442 | deg | extracted but gd_bias |
+| pm_fvf_hi | loop | ≥ 55 | 82.271 | 86.021 | 78.824 | deg | extracted but gd_bias |
+| pm_fvf_lo | loop | ≥ 55 | 80.29 | 83.24 | 76.838 | deg | extracted but gd_bias |
+| settle_hi | startup | ≤ 2 | 1.0125 | 1.3921 | 0.87477 | us | extracted but gd_bias |
+| settle_lo | startup | ≤ 2 | 1.0125 | 1.5271 | 0.76477 | us | extracted but gd_bias |
+| bias_start_en | startup | ≤ 2 | 0.18342 | 0.26988 | 0.14925 | us | extracted but gd_bias |
 | ramp_settle | startup | ≤ 2 | 0.1925 | 0.2075 | 0.1875 | us | extracted but gd_bias |
 | line_hi | line | ≤ 1 | 0.041608 | 0.050835 | 0.23898 | % | extracted but gd_bias |
 | line_lo | line | ≤ 1 | 0.11439 | 0.1133 | 0.35558 | % | extracted but gd_bias |
 | idd_hi_typ | dc | ≤ 300 | 232.36 |  |  | uA | extracted but gd_bias |
-| model_hi | model | ≤ 2 | 0.015443 | 0.049118 | 0.081535 | % | model against the whole circuit |
+| model_hi | model | ≤ 2 | 0.015443 | 0.049093 | 0.081535 | % | model against the whole circuit |
 | model_lo | model | ≤ 2 | 0.034106 | 0.022634 | 0.34907 | % | model against the whole circuit |
 | ctrl_bench | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
 | ctrl_reset | ctrl | ≤ 0 | 0 |  |  |  | RTL (Icarus) |
@@ -89,13 +90,13 @@ corners, both from before the leaves were drawn.
 | flow_hold_fast | flow | ≥ 0 | 0.1025 |  |  | ns | routed controller |
 | compliance | compliance | ≤ 2 (stretch) |  | 0.46838 |  | % | extracted but gd_bias |
 | ratio_sigma | match | ≤ 3 (stretch), sigma | 1.0607 |  |  | % | extracted but gd_bias |
-| abs_sigma | match | ≤ 3.3, sigma | 3.0702 |  |  | % | extracted but gd_bias |
-| range_settle_down | rangestep | ≤ 2 | 0.41034 | 0.42662 | 0.4483 | us | extracted but gd_bias |
-| range_settle_up | rangestep | ≤ 2 | 0.5031 | 0.54679 | 0.50731 | us | extracted but gd_bias |
-| ready_after_settle_hi | dc | ≥ 0 | 0.92382 | 0.54997 | 1.0479 | us | extracted but gd_bias |
-| ready_after_settle_lo | dc | ≥ 0 | 0.91791 | 0.44382 | 1.1779 | us | extracted but gd_bias |
+| abs_sigma | match | ≤ 3.3, sigma | 3.0631 |  |  | % | extracted but gd_bias |
+| range_settle_down | rangestep | ≤ 2 | 0.41086 | 0.43171 | 0.44891 | us | extracted but gd_bias |
+| range_settle_up | rangestep | ≤ 2 | 0.50348 | 0.54693 | 0.50774 | us | extracted but gd_bias |
+| ready_after_settle_hi | dc | ≥ 0 | 0.92791 | 0.54382 | 1.0679 | us | extracted but gd_bias |
+| ready_after_settle_lo | dc | ≥ 0 | 0.92791 | 0.41099 | 1.1779 | us | extracted but gd_bias |
 | ready_after_trim_hi | trimstep | ≥ 0 | 1.5087 | 1.4687 | 1.5087 | us | extracted but gd_bias |
-| ready_after_trim_lo | trimstep | ≥ 0 | 1.6007 | 1.6087 | 1.5487 | us | extracted but gd_bias |
+| ready_after_trim_lo | trimstep | ≥ 0 | 1.6027 | 1.6087 | 1.5487 | us | extracted but gd_bias |
 | kelvin_err | kelvin | ≤ 0.1 | 0.0001019 |  |  | % | extracted but gd_bias |
 | lu_b_tnet | rules | ≤ 20 | 0 |  |  | um | layout (GDS) |
 | wide_space_tnet | rules | ≥ 0 | 0.12 |  |  | um | layout (GDS) |
@@ -116,21 +117,21 @@ corners, both from before the leaves were drawn.
 | trim_checks | trim | ≤ 0 | 0 | 0 | 0 |  | extracted but gd_bias |
 | trim_27c | trim | ≥ -1 and ≤ 1 | 0.14 | -0.076667 | -0.17333 | % | extracted but gd_bias |
 | trim_hi | trim | ≥ -3 and ≤ 3 | 0.14 | 0.70583 | -1.5292 | % | extracted but gd_bias |
-| trim_lo | trim | ≥ -3.5 and ≤ 3.5 | 0.20694 | 1.1106 | -1.8668 | % | extracted but gd_bias |
-| trim_sigma | trim | ≤ 0.5, sigma | 0.11105 |  |  | % | extracted but gd_bias |
+| trim_lo | trim | ≥ -3.5 and ≤ 3.5 | 0.20694 | 1.1101 | -1.8668 | % | extracted but gd_bias |
+| trim_sigma | trim | ≤ 0.5, sigma | 0.11206 |  |  | % | extracted but gd_bias |
 | trim_switch | trimsw | ≤ 2 | 0.55929 | 1.4457 | 0.41124 | % | extracted but gd_bias |
 | trim_sweep_checks | trim | ≤ 0 | 0 | 0 | 0 |  | extracted but gd_bias |
 | trim_step_max | trim | ≤ 1.2 | 0.56057 | 0.55735 | 0.56292 | % | extracted but gd_bias |
 | trim_step_min | trim | ≥ 0.1 | 0.32852 | 0.32795 | 0.32944 | % | extracted but gd_bias |
 | trim_reach | trim | ≥ 3.3 | 6.4908 | 4.8548 | 3.4126 | % | extracted but gd_bias |
 | range_ratio_ends | dc | ≥ 5.7459 and ≤ 5.9205 | 5.7659 | 5.7594 | 5.7808 |  | extracted but gd_bias |
-| pm_ea_hi_ends | loop | ≥ 55 | 86.973 | 88.634 | 82.11 | deg | extracted but gd_bias |
-| pm_ea_lo_ends | loop | ≥ 55 | 71.818 | 69.186 | 69.178 | deg | extracted but gd_bias |
-| pm_fvf_hi_ends | loop | ≥ 55 | 61.862 | 60.291 | 82.518 | deg | extracted but gd_bias |
-| pm_fvf_lo_ends | loop | ≥ 55 | 71.212 | 65.462 | 82.276 | deg | extracted but gd_bias |
+| pm_ea_hi_ends | loop | ≥ 55 | 86.14 | 87.658 | 81.578 | deg | extracted but gd_bias |
+| pm_ea_lo_ends | loop | ≥ 55 | 71.139 | 68.265 | 68.843 | deg | extracted but gd_bias |
+| pm_fvf_hi_ends | loop | ≥ 55 | 80.256 | 83.894 | 77.076 | deg | extracted but gd_bias |
+| pm_fvf_lo_ends | loop | ≥ 55 | 78.897 | 82.051 | 75.312 | deg | extracted but gd_bias |
 | ea_gain_hi_ends | loop | ≥ 66 | 89.546 | 91.646 | 77.599 | dB | extracted but gd_bias |
 | ea_gain_lo_ends | loop | ≥ 66 | 89.732 | 92.893 | 73.738 | dB | extracted but gd_bias |
-| model_hi_ends | model | ≤ 2 | 0.079983 | 0.1861 | 0.09923 | % | model against the whole circuit |
+| model_hi_ends | model | ≤ 2 | 0.079983 | 0.18607 | 0.099232 | % | model against the whole circuit |
 | model_lo_ends | model | ≤ 2 | 0.034474 | 0.03194 | 0.34901 | % | model against the whole circuit |
 
 range_settle_down and range_settle_up are our own rows (RANGE stepped with the outputs
@@ -152,14 +153,25 @@ trim_reach come from the sweep of the codes, and the _ends rows rerun the locked
 phase-margin and gain rows at codes 0 and 127. The controller rows run once in RTL simulation
 and the flow rows once, on the routed controller at the kit's slow and fast corners.
 
-The passives crossing (slow transistors with bcs resistors and capacitors, -40 C, 1.08 V) has
-its own configuration, signoff/passives.toml, because a corner in signoff/goalder.toml would run
-every locked row there:
+Two crossings have configurations of their own, because a corner in signoff/goalder.toml would
+run every locked row there. The passives crossing (slow transistors with bcs resistors and
+capacitors, -40 C, 1.08 V) in signoff/passives.toml holds the copy and mirror headroom:
 
 | row | bench | limit | ss_bcs_cold | unit | view |
 |---|---|---|---|---|---|
 | range_ratio_bcs | dc | ≥ 5.7459 and ≤ 5.9205 | 5.8232 |  | extracted but gd_bias |
 | line_hi_bcs | line | ≤ 1 | 0.018493 | % | extracted but gd_bias |
+
+Fast transistors at -40 C and 1.32 V with bcs passives (signoff/fast_cold.toml) give the VC
+buffer its highest loop gain, so its phase margin is held there at code 64 and at both end
+codes:
+
+| row | bench | limit | ff_bcs_cold | unit | view |
+|---|---|---|---|---|---|
+| pm_fvf_hi_fast_cold | loop | ≥ 55 | 78.217 | deg | extracted but gd_bias |
+| pm_fvf_lo_fast_cold | loop | ≥ 55 | 74.455 | deg | extracted but gd_bias |
+| pm_fvf_hi_ends_fast_cold | loop | ≥ 55 | 76.579 | deg | extracted but gd_bias |
+| pm_fvf_lo_ends_fast_cold | loop | ≥ 55 | 73.01 | deg | extracted but gd_bias |
 
 Each drawn leaf is signed off alone, with DRC, LVS and extraction, in signoff/CELL.toml; gd_bias's
 row is the open one:
@@ -170,7 +182,7 @@ row is the open one:
 | gd_ea | ea_gain | ea | ≥ 66 | 89.765 | 91.89 | 77.648 | dB |
 | gd_mirror | mirror_ratio | mirror | ≥ -0.2 and ≤ 0.2 | -0.028429 | -0.016934 | 0.0083083 | % |
 | gd_pass | copy_shift | pass | ≥ -0.2 and ≤ 0.2 | 0.016212 | 0.043592 | 0.027502 | % |
-| gd_fvf | vc_shift | fvf | ≥ -0.8 and ≤ 0.8 | -0.014166 | -0.013104 | -0.033085 | mV |
+| gd_fvf | vc_shift | fvf | ≥ -0.8 and ≤ 0.8 | -0.014166 | -0.013104 | -0.033084 | mV |
 | gd_trim | trim_ron | trimsw | ≤ 2 | 0.55929 | 1.4457 | 0.41124 | % |
 | gd_rsw | drive_drop | rsw | ≤ 50 | 7.9801 | 9.5351 | 9.3065 | mV |
 | gd_bias | bias_start | bias | ≤ 0.4 | 0.23485 | 0.44534 | 0.19151 | us |
@@ -219,11 +231,11 @@ pins of gd_fvf and gd_rsw.
 | gd_trim | switches beside their drivers | 3008.8 | 391.2 | trim_ron (%) | ≤ 2 | 0.559 | 1.446 | 0.411 |
 | gd_rsw | switches beside their level logic, sense and force kept apart | 1529.1 | 118.2 | drive_drop (mV) | ≤ 50 | 7.98 | 9.54 | 9.31 |
 | gd_bias | ratioed pair common centroid, resistor with dummies | 9500.8 | 510.0 | bias_start (us) | ≤ 0.4 | 0.235 | 0.445 (open) | 0.192 |
-| gd_fvf | input quad common centroid with dummies, shunt device, resistors and MIM units beside | 12249 | 322.7 | vc_shift (mV) | ±0.8 | -0.014 | -0.013 | -0.033 |
+| gd_fvf | input quad common centroid with dummies, shunt device, resistors and MIM units beside | 12249 | 317.7 | vc_shift (mV) | ±0.8 | -0.014 | -0.013 | -0.033 |
 
 The areas are those that signoff prints for each drawn cell and the wiring is the sum of the
 capacitors of signoff's extraction, both from the fresh-clone run of the results table (commit
-438da45). The eight leaves add up to 54103 um2 before they are placed and joined into a macro.
+faf890b). The eight leaves add up to 54103 um2 before they are placed and joined into a macro.
 gd_bias's start-up misses its budget at ss_cold once extracted, so it is simulated from its
 schematic in the whole circuit and stands open in signoff/pending.
 
@@ -493,14 +505,14 @@ sees, so each figure below applies from the start of the count:
 
 | figure | bench | worst | at | cycles at 50 MHz | margin at 50 MHz | margin at 25 MHz |
 |---|---|---|---|---|---|---|
-| settle_hi | startup | 1.387 us | ss_cold | 70 | 0.53 us | 2.45 us |
-| settle_lo | startup | 1.497 us | ss_cold | 75 | 0.42 us | 2.34 us |
+| settle_hi | startup | 1.392 us | ss_cold | 70 | 0.53 us | 2.45 us |
+| settle_lo | startup | 1.527 us | ss_cold | 77 | 0.39 us | 2.31 us |
 | range_settle_down | rangestep | 0.580 us | x_ff_wcs_hot | 29 | 1.34 us | 3.26 us |
 | range_settle_up | rangestep | 0.716 us | x_ff_wcs_hot | 36 | 1.20 us | 3.12 us |
 | trim step, 0 to 127, high range | trimstep | 0.480 us | ss_cold | 24 | 1.44 us | 3.36 us |
 | count | | | | 96 | 1.92 us | 3.84 us |
 
-The corner figures are those of the results table (commit 438da45, every leaf but gd_bias
+The corner figures are those of the results table (commit faf890b, every leaf but gd_bias
 extracted) and the crossing figures those of doc/crossings.rst (commit 3051c3e, before the
 leaves were drawn), except the trim step's, which is the slowest of the
 trimstep bench's four steps (each range both ways between codes 0 and 127) at the three
@@ -668,7 +680,7 @@ cells, 20 buffer the ports, 6 split the reset net and 6 are the clock tree's dum
 | rtl/ | the controller RTL |
 | flow/ | the controller's OpenROAD flow script, configuration and constraints |
 | model/ | the real-number model and its committed slow-corner parameters |
-| signoff/ | the whole circuit's configuration, one configuration for each drawn leaf, the passives crossing, the locked limits and the open items; the crossings and datasheet configurations run outside CI |
+| signoff/ | the whole circuit's configuration, one configuration for each drawn leaf, the passives crossing, the fast and cold crossing, the locked limits and the open items; the crossings and datasheet configurations run outside CI |
 | tools/ | the model and controller benches, the flow figures, the loop-copy comparison, the rule measurement of the drawn cells, the Kelvin junction measurement, the mismatch shares, the layout pictures, the results tables and the datasheet's tables and plots |
 | tests/ | known-answer tests of the bench measurements and tools; planted faults |
 | doc/ | datasheet and its plots, design review, design-failure notes, crossing and mismatch results |
