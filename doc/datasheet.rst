@@ -42,7 +42,7 @@ Pins
    * - CLK
      - gd_ctrl
      - input
-     - 25 MHz, 50 MHz maximum
+     - 25 MHz, 10 MHz minimum, 50 MHz maximum
    * - RST_N
      - gd_ctrl
      - input
@@ -98,13 +98,16 @@ Operating conditions
      - 10
      -
      - kohm
-   * - output pin voltage
-     - 0.3
+   * - output pin voltage. Below 0.425 V the high-range current falls when hot and the range
+       ratio misses its row. 0.3 V is met at ss_cold alone, the specification's compliance goal.
+     - 0.425
      -
      - 1.0
      - V
-   * - CLK frequency
-     -
+   * - CLK frequency. EN reaches the analog circuit up to three CLK periods after the pin, so
+       at 10 MHz the slowest settling from en_a in the README's results table (settle_lo,
+       1.53 us at ss_cold) ends 1.82 us after the pin, within the specification's 2 us.
+     - 10
      - 25
      - 50
      - MHz
@@ -141,10 +144,12 @@ Each output drives a lane input, modelled as a diode-connected PMOS of 100 um by
 Electrical characteristics
 --------------------------
 
-Every table in this section is taken at the middle trim code 64, untrimmed. The tables are
-printed by tools/datasheet_table.py. Each cell gives the minimum, the typical
-(tt) and the maximum over the three corners, the tt value alone for a statistic, or one named
-corner where CI runs a row at that corner alone. The columns come from these runs:
+The tables of this section describe the circuit of commit 0fa54ab, before the amplifier was
+resized, the trim was added and the leaves were drawn, and the README's results table holds the
+present circuit's figures. Every table is taken at the middle trim code 64, untrimmed, and is
+printed by tools/datasheet_table.py. Each cell gives the minimum, the typical (tt) and the
+maximum over the three corners, the tt value alone for a statistic, or one named corner where CI
+runs a row at that corner alone. The columns come from these runs:
 
 - Schematic: `make datasheet` on commit 0fa54ab, every block from its schematic
   (`signoff sim signoff/datasheet/datasheet.toml ... --schematic`).
@@ -165,95 +170,95 @@ lane's 1 pF of wiring, whose node follows VDD through the lane's diode-connected
 Normal operation (EN = 1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Parameter                                  | Conditions                   | Bench      | Schematic                     | Extracted core                   | Model                 | Unit    |
-+============================================+==============================+============+===============================+==================================+=======================+=========+
-| Output current, high range                 | RANGE = 0, each output       | dc         | 11.01 / 12.02 / 13.18         | 11 / 12.01 / 13.16               | 11.01 / 12.01 / 13.17 | uA      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Output current, low range                  | RANGE = 1, each output       | dc         | 1.891 / 2.061 / 2.25          | 1.89 / 2.059 / 2.248             | 1.891 / 2.06 / 2.255  | uA      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Range ratio                                | high range / low range       | dc         | 5.819 / 5.832 / 5.856         | 5.82 / 5.832 / 5.856             | 5.825 / 5.831 / 5.84  |         |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Supply current                             | high range, outputs included | dc         | 184.9 / 223.2 / 271.7         | 185 / 223.2 / 271.8              |                       | uA      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Line regulation, high range                | VDD 1.08 V to 1.32 V, DC     | line       | 0.1232 / 0.1232 / 0.2368      | 0.1256 / 0.1256 / 0.241          |                       | %       |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Line regulation, low range                 | VDD 1.08 V to 1.32 V, DC     | line       | 0.02456 / 0.02456 / 0.2837    | 0.02049 / 0.02049 / 0.2785       |                       | %       |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Compliance, high range                     | V(IOUT) 0.3 V to 1.0 V       | compliance | 0.4811 / 1.742 / 7.168        | 0.4813 (ss_cold)                 |                       | %       |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Compliance, low range                      | V(IOUT) 0.3 V to 1.0 V       | sweep      | 0.1289 / 0.1289 / 0.478       |                                  |                       | %       |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Mean shift under supply ripple, high range | 50 mV, 100 MHz square wave   | ripple     | 0.004723 / 0.004723 / 0.05838 | 0.003818 / 0.04359 / 0.1588      |                       | %       |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Mean shift under supply ripple, low range  | 50 mV, 100 MHz square wave   | ripple     | 0.02863 / 0.09096 / 0.2474    | 0.06806 / 0.1429 / 0.3474        |                       | %       |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Supply rejection, high range               | 1 kHz                        | psrr       | 38.2 / 44.55 / 45.2           |                                  |                       | dB      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Supply rejection, high range               | 1 MHz                        | psrr       | -10.17 / -8.799 / -7.399      |                                  |                       | dB      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Supply rejection, low range                | 1 kHz                        | psrr       | 33.24 / 50.01 / 50.01         |                                  |                       | dB      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Supply rejection, low range                | 1 MHz                        | psrr       | -10.32 / -8.509 / -6.784      |                                  |                       | dB      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Output noise density, high range           | 1 kHz, .noise estimate       | noise      | 125.2 / 150.8 / 181           |                                  |                       | pA/rtHz |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Output noise density, high range           | 1 MHz, .noise estimate       | noise      | 15.97 / 19.32 / 23.71         |                                  |                       | pA/rtHz |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Output noise density, low range            | 1 kHz, .noise estimate       | noise      | 24.63 / 28.16 / 32.57         |                                  |                       | pA/rtHz |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Output noise density, low range            | 1 MHz, .noise estimate       | noise      | 3.362 / 3.848 / 4.534         |                                  |                       | pA/rtHz |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Amplifier DC gain, high range              | in the loop                  | loop       | 81.06 / 87.33 / 89.12         | 81.18 / 88.3 / 91.38             |                       | dB      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Amplifier DC gain, low range               | in the loop                  | loop       | 78.97 / 87.35 / 89.95         | 79.15 / 88.21 / 92.03            |                       | dB      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Amplifier input error, high range          | magnitude                    | dc         | 0.003227 / 0.004167 / 0.01036 | 0.004448 / 0.006761 / 0.01801    |                       | mV      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Amplifier input error, low range           | magnitude                    | dc         | 0.001896 / 0.003367 / 0.01007 | 1.747e-05 / 1.747e-05 / 0.002117 |                       | mV      |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Phase margin, amplifier loop, high range   |                              | loop       | 87.92 / 90.81 / 92.04         | 87.14 / 90.11 / 91.44            |                       | deg     |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Phase margin, amplifier loop, low range    |                              | loop       | 77.57 / 81.73 / 84.07         | 75.01 / 78.87 / 80.9             |                       | deg     |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Phase margin, VC buffer, high range        |                              | loop       | 79.98 / 84.34 / 96.64         | 78.5 / 83.1 / 95.63              |                       | deg     |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
-| Phase margin, VC buffer, low range         |                              | loop       | 82.07 / 85.77 / 94.84         | 81.08 / 84.99 / 94.22            |                       | deg     |
-+--------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Parameter                                                  | Conditions                   | Bench      | Schematic                     | Extracted core                   | Model                 | Unit    |
++============================================================+==============================+============+===============================+==================================+=======================+=========+
+| Output current, high range                                 | RANGE = 0, each output       | dc         | 11.01 / 12.02 / 13.18         | 11 / 12.01 / 13.16               | 11.01 / 12.01 / 13.17 | uA      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Output current, low range                                  | RANGE = 1, each output       | dc         | 1.891 / 2.061 / 2.25          | 1.89 / 2.059 / 2.248             | 1.891 / 2.06 / 2.255  | uA      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Range ratio                                                | high range / low range       | dc         | 5.819 / 5.832 / 5.856         | 5.82 / 5.832 / 5.856             | 5.825 / 5.831 / 5.84  |         |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Supply current                                             | high range, outputs included | dc         | 184.9 / 223.2 / 271.7         | 185 / 223.2 / 271.8              |                       | uA      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Line regulation, high range                                | VDD 1.08 V to 1.32 V, DC     | line       | 0.1232 / 0.1232 / 0.2368      | 0.1256 / 0.1256 / 0.241          |                       | %       |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Line regulation, low range                                 | VDD 1.08 V to 1.32 V, DC     | line       | 0.02456 / 0.02456 / 0.2837    | 0.02049 / 0.02049 / 0.2785       |                       | %       |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Compliance, high range                                     | V(IOUT) 0.3 V to 1.0 V       | compliance | 0.4811 / 1.742 / 7.168        | 0.4813 (ss_cold)                 |                       | %       |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Compliance, low range (not rerun since 0fa54ab)            | V(IOUT) 0.3 V to 1.0 V       | sweep      | 0.1289 / 0.1289 / 0.478       |                                  |                       | %       |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Mean shift under supply ripple, high range                 | 50 mV, 100 MHz square wave   | ripple     | 0.004723 / 0.004723 / 0.05838 | 0.003818 / 0.04359 / 0.1588      |                       | %       |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Mean shift under supply ripple, low range                  | 50 mV, 100 MHz square wave   | ripple     | 0.02863 / 0.09096 / 0.2474    | 0.06806 / 0.1429 / 0.3474        |                       | %       |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Supply rejection, high range (not rerun since 0fa54ab)     | 1 kHz                        | psrr       | 38.2 / 44.55 / 45.2           |                                  |                       | dB      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Supply rejection, high range (not rerun since 0fa54ab)     | 1 MHz                        | psrr       | -10.17 / -8.799 / -7.399      |                                  |                       | dB      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Supply rejection, low range (not rerun since 0fa54ab)      | 1 kHz                        | psrr       | 33.24 / 50.01 / 50.01         |                                  |                       | dB      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Supply rejection, low range (not rerun since 0fa54ab)      | 1 MHz                        | psrr       | -10.32 / -8.509 / -6.784      |                                  |                       | dB      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Output noise density, high range (not rerun since 0fa54ab) | 1 kHz, .noise estimate       | noise      | 125.2 / 150.8 / 181           |                                  |                       | pA/rtHz |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Output noise density, high range (not rerun since 0fa54ab) | 1 MHz, .noise estimate       | noise      | 15.97 / 19.32 / 23.71         |                                  |                       | pA/rtHz |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Output noise density, low range (not rerun since 0fa54ab)  | 1 kHz, .noise estimate       | noise      | 24.63 / 28.16 / 32.57         |                                  |                       | pA/rtHz |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Output noise density, low range (not rerun since 0fa54ab)  | 1 MHz, .noise estimate       | noise      | 3.362 / 3.848 / 4.534         |                                  |                       | pA/rtHz |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Amplifier DC gain, high range                              | in the loop                  | loop       | 81.06 / 87.33 / 89.12         | 81.18 / 88.3 / 91.38             |                       | dB      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Amplifier DC gain, low range                               | in the loop                  | loop       | 78.97 / 87.35 / 89.95         | 79.15 / 88.21 / 92.03            |                       | dB      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Amplifier input error, high range                          | magnitude                    | dc         | 0.003227 / 0.004167 / 0.01036 | 0.004448 / 0.006761 / 0.01801    |                       | mV      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Amplifier input error, low range                           | magnitude                    | dc         | 0.001896 / 0.003367 / 0.01007 | 1.747e-05 / 1.747e-05 / 0.002117 |                       | mV      |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Phase margin, amplifier loop, high range                   |                              | loop       | 87.92 / 90.81 / 92.04         | 87.14 / 90.11 / 91.44            |                       | deg     |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Phase margin, amplifier loop, low range                    |                              | loop       | 77.57 / 81.73 / 84.07         | 75.01 / 78.87 / 80.9             |                       | deg     |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Phase margin, VC buffer, high range                        |                              | loop       | 79.98 / 84.34 / 96.64         | 78.5 / 83.1 / 95.63              |                       | deg     |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
+| Phase margin, VC buffer, low range                         |                              | loop       | 82.07 / 85.77 / 94.84         | 81.08 / 84.99 / 94.22            |                       | deg     |
++------------------------------------------------------------+------------------------------+------------+-------------------------------+----------------------------------+-----------------------+---------+
 
 Disabled (EN = 0)
 ~~~~~~~~~~~~~~~~~
 
-+----------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
-| Parameter                  | Conditions                  | Bench | Schematic                | Extracted core | Model | Unit |
-+============================+=============================+=======+==========================+================+=======+======+
-| Output leakage, high range | largest of the four outputs | off   | 0.003759 / 0.5748 / 43.6 |                |       | nA   |
-+----------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
-| Output leakage, low range  | largest of the four outputs | off   | 0.003759 / 0.5748 / 43.6 |                |       | nA   |
-+----------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
-| Supply current             | RANGE = 0                   | off   | 0.7831 / 22.52 / 1463    |                |       | nA   |
-+----------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
++------------------------------------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
+| Parameter                                            | Conditions                  | Bench | Schematic                | Extracted core | Model | Unit |
++======================================================+=============================+=======+==========================+================+=======+======+
+| Output leakage, high range (not rerun since 0fa54ab) | largest of the four outputs | off   | 0.003759 / 0.5748 / 43.6 |                |       | nA   |
++------------------------------------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
+| Output leakage, low range (not rerun since 0fa54ab)  | largest of the four outputs | off   | 0.003759 / 0.5748 / 43.6 |                |       | nA   |
++------------------------------------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
+| Supply current (not rerun since 0fa54ab)             | RANGE = 0                   | off   | 0.7831 / 22.52 / 1463    |                |       | nA   |
++------------------------------------------------------+-----------------------------+-------+--------------------------+----------------+-------+------+
 
 Power-up
 ~~~~~~~~
 
-+----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
-| Parameter                        | Conditions                          | Bench   | Schematic                | Extracted core           | Model                 | Unit |
-+==================================+=====================================+=========+==========================+==========================+=======================+======+
-| Settling from EN, high range     | to within 1%                        | startup | 0.8658 / 0.9645 / 1.295  | 0.8484 / 0.9401 / 1.26   | 0.849 / 0.939 / 1.265 | us   |
-+----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
-| Settling from EN, low range      | to within 1%                        | startup | 0.7958 / 0.8945 / 1.195  | 0.8134 / 0.8851 / 1.196  |                       | us   |
-+----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
-| Bias start from EN               |                                     | startup | 0.1478 / 0.1828 / 0.2664 | 0.147 / 0.181 / 0.2681   |                       | us   |
-+----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
-| Settling after the supply ramp   | 0 V to VDD in 10 us, EN tied to VDD | startup | 0.1875 / 0.1875 / 0.2125 | 0.1925 / 0.1925 / 0.2125 |                       | us   |
-+----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
-| READY from EN                    | 50 MHz clock                        | dc      | 1.992 / 1.992 / 1.992    | 1.992 / 1.992 / 1.992    |                       | us   |
-+----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
-| READY after settling, high range | margin to the 1% settling           | dc      | 0.6438 / 0.971 / 1.078   | 0.6779 / 0.9979 / 1.09   |                       | us   |
-+----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
-| READY after settling, low range  | margin to the 1% settling           | dc      | 0.74 / 1.048 / 1.142     | 0.741 / 1.054 / 1.128    |                       | us   |
-+----------------------------------+-------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
++----------------------------------+--------------------------------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| Parameter                        | Conditions                                                   | Bench   | Schematic                | Extracted core           | Model                 | Unit |
++==================================+==============================================================+=========+==========================+==========================+=======================+======+
+| Settling from EN, high range     | to within 1%, from en_a; the EN pin adds up to 3 CLK periods | startup | 0.8658 / 0.9645 / 1.295  | 0.8484 / 0.9401 / 1.26   | 0.849 / 0.939 / 1.265 | us   |
++----------------------------------+--------------------------------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| Settling from EN, low range      | to within 1%, from en_a; the EN pin adds up to 3 CLK periods | startup | 0.7958 / 0.8945 / 1.195  | 0.8134 / 0.8851 / 1.196  |                       | us   |
++----------------------------------+--------------------------------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| Bias start from EN               |                                                              | startup | 0.1478 / 0.1828 / 0.2664 | 0.147 / 0.181 / 0.2681   |                       | us   |
++----------------------------------+--------------------------------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| Settling after the supply ramp   | 0 V to VDD in 10 us, EN tied to VDD                          | startup | 0.1875 / 0.1875 / 0.2125 | 0.1925 / 0.1925 / 0.2125 |                       | us   |
++----------------------------------+--------------------------------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| READY from EN                    | 50 MHz clock                                                 | dc      | 1.992 / 1.992 / 1.992    | 1.992 / 1.992 / 1.992    |                       | us   |
++----------------------------------+--------------------------------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| READY after settling, high range | margin to the 1% settling                                    | dc      | 0.6438 / 0.971 / 1.078   | 0.6779 / 0.9979 / 1.09   |                       | us   |
++----------------------------------+--------------------------------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
+| READY after settling, low range  | margin to the 1% settling                                    | dc      | 0.74 / 1.048 / 1.142     | 0.741 / 1.054 / 1.128    |                       | us   |
++----------------------------------+--------------------------------------------------------------+---------+--------------------------+--------------------------+-----------------------+------+
 
 Range change (EN = 1)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -287,7 +292,7 @@ network's output resistance, which is 1/29 of its transresistance in either rang
 offset moves every output by about 7%. The amplifier has since been resized to halve its
 random offset (commit 3051c3e), and 300 samples of the match bench then give an error from
 12 uA of 2.59% sigma (-9.4% to +8.5%) and 3.02% over CI's 30 samples (doc/crossings.rst).
-The rest of this datasheet has not been rerun on that circuit. The buffer's offset moves VC and the outputs by 0.25%
+The buffer's offset moves VC and the outputs by 0.25%
 per mV. A lane that needs its bias within a few percent must trim it or calibrate against it.
 
 Notes on the tables:
@@ -295,11 +300,15 @@ Notes on the tables:
 - The model has one range-change time constant at each corner, fitted to the slower of the two
   steps, so the same model figure stands in both range-change rows.
 - CI runs the compliance row at ss_cold alone, where the specification sets its goal. The
-  output cascode needs more headroom when hot. At ff_hot the high-range output stays within 2%
-  of its value at 0.65 V from 0.38 V up and within 1% from 0.42 V up, and reads 7.2% low at
-  0.3 V. At tt it stays within 1% from 0.32 V up. A lane input that holds the pin above
-  0.42 V keeps the output within 1% in both ranges at every corner (compliance and sweep
-  curves of `make datasheet`, schematic).
+  output cascode needs more headroom when hot. The minimum pin voltage of the operating
+  conditions comes from a copy of the dc bench that holds all four outputs of each range at
+  one voltage, stepped from 0.65 V down to 0.3 V, on commit faf890b with every leaf but gd_bias
+  extracted at code 64. It ran at tt, ss_cold and ff_hot and at three hot crossings (ff
+  transistors with bcs passives at 1.08 V, ss with wcs passives at 1.08 V, tt at 1.32 V). At
+  0.425 V every output lies within 0.96% of its value at 0.65 V and the range ratio is at
+  least 5.752. At 0.42 V the high-range outputs of ff_hot and of its 1.08 V crossing lie 1.04%
+  low, and at 0.40 V the ratio reads 5.726 to 5.746 at the hot corners. At ss_cold the outputs
+  hold within 0.75% and the ratio reads 5.843 at 0.3 V.
 - The supply rejection falls by 20 dB per decade from about 1 kHz, where the amplifier loop's
   gain begins to fall. It is lowest between 3 and 5 MHz, with -13.8 dB at tt and -16.0 dB at
   ss_cold in low range (psrr curves of `make datasheet`, schematic), where 1 mV of supply

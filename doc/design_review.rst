@@ -238,7 +238,7 @@ Review of the signed-off circuit and of the trim plan
 -----------------------------------------------------
 
 After sign-off the circuit was rerun outside its corners and its plan for a trim was reviewed
-against its budgets. The findings SR1 to SR6 are what a user of the IP would still meet, and T1
+against its budgets. The findings SR1 to SR7 are what a user of the IP would still meet, and T1
 to T5 are faults in the first trim plan. SR2 to SR4 are taken up by later steps of the plan and
 are listed with the step that covers them.
 
@@ -300,6 +300,12 @@ are listed with the step that covers them.
      - misses a row
      - gd_fvf's RZ 4.7 to 2.1 kohm, crossover 11.8 MHz.
      - signoff/fast_cold.toml.
+   * - SR7
+     - Pins at 0.40 V and 125 C give a range ratio of 5.726, and a 5 MHz clock a settling of
+       2.12 us from the EN pin.
+     - datasheet too wide
+     - Pin minimum 0.425 V, CLK minimum 10 MHz.
+     - Datasheet's operating conditions.
    * - T1
      - A Kelvin tap on the first shunt cannot trim, because INN and gd_fvf's sense are one net
        and the B-VC shunt's top moves with the tap. High-value parallel branches cannot give the

@@ -489,7 +489,7 @@ circuit starts at the chosen code.
 
 | port | direction | function |
 |---|---|---|
-| CLK | input | configuration clock, 25 MHz (50 MHz maximum) |
+| CLK | input | configuration clock, 25 MHz (10 MHz minimum, 50 MHz maximum) |
 | RST_N | input | asynchronous reset, active low |
 | EN | input | enable pin, asynchronous to CLK |
 | RANGE | input | range pin, asynchronous to CLK (0 = 12 uA, 1 = 2.06 uA) |
