@@ -746,3 +746,80 @@ and ratio_sigma 0.88% (1.05% with 300 samples) against 3%.
 
 The untrimmed current rows are the nearest to their limits, because the rppd sheet resistance
 moves about 10% at its corners. The range ratio uses at most 0.57% of its 1.5% band.
+
+Margins of the present circuit
+------------------------------
+
+The table above is that of commit 3051c3e. On the present circuit (gd_fvf's RZ at 2.1 kohm,
+every leaf but gd_bias extracted) the rows nearest their limits in the fresh-clone CI run of
+commit f9ea66d, over tt, ss_cold, ff_hot, the passives crossing and the fast and cold crossing,
+are these. The four crossings of the first table were not rerun on this circuit, and the three
+fast and cold crossings ran the loop bench alone (section above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst
+     - at
+     - limit
+     - margin
+   * - range_ratio_ends
+     - 5.7594
+     - ss_cold, code 0
+     - 5.7459 to 5.9205
+     - 0.0135 (0.23%)
+   * - range_ratio, range_ratio_bcs
+     - 5.8266, 5.8232
+     - ss_cold, ss_bcs_cold
+     - 5.7459 to 5.9205
+     - 1.4%, 1.3%
+   * - iout_hi_typ, iout_lo_typ
+     - 12.017 uA, 2.0614 uA
+     - tt
+     - 2% of nominal
+     - 1.9%, 1.9%
+   * - iout_hi, iout_lo
+     - 13.145 uA, 2.2514 uA
+     - ff_hot
+     - 13.8 uA, 2.369 uA
+     - 0.655 uA, 0.118 uA
+   * - trim_reach
+     - 3.41%
+     - ff_hot
+     - at least 3.3%
+     - 0.11%
+   * - abs_sigma
+     - 3.06%
+     - tt, 30 samples
+     - 3.3%
+     - 0.24%
+   * - ea_gain_lo_ends, ea_gain_hi_ends
+     - 73.7 dB, 77.6 dB
+     - ff_hot
+     - 66 dB
+     - 7.7 dB, 11.6 dB
+   * - settle_lo, settle_hi
+     - 1.527 us, 1.392 us
+     - ss_cold
+     - 2 us
+     - 0.47 us, 0.61 us
+   * - ready_after_settle_lo
+     - 0.411 us
+     - ss_cold
+     - at least 0
+     - 0.411 us
+   * - pm_ea_lo_ends
+     - 68.3 deg
+     - ss_cold, code 0
+     - 55 deg
+     - 13.3 deg
+   * - pm_fvf_lo_ends_fast_cold
+     - 73.0 deg
+     - ff, bcs, -40 C, 1.32 V, code 0
+     - 55 deg
+     - 18.0 deg
+
+At the three fast and cold crossings the amplifier loop's margin falls to 64.9 deg in low range
+at code 0 (x_fast_cold_low), 9.9 deg above its limit. The same loop's gain margin, which no row
+bounds, is lowest at x_ff_wcs_cold, 1.9 dB in low range at code 0 (doc/design_failures.rst).
